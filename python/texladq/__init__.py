@@ -1,0 +1,1 @@
+"""Measurement code of the texladq modulator: spectra, filters, fits and bench bookkeeping."""

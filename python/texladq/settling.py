@@ -1,0 +1,48 @@
+"""Settling time of a step against the value it reaches when left to settle."""
+
+import numpy as np
+
+
+def crossing(times, vector, level, rising=True, after=0.0):
+    """First time after 'after' at which vector crosses level in the given direction."""
+    times = np.asarray(times, dtype=float)
+    vector = np.asarray(vector, dtype=float)
+    above = vector >= level
+    edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (times[1:] > after))
+    if len(edges) == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+    k = edges[0]
+    share = (level - vector[k]) / (vector[k + 1] - vector[k])
+    return float(times[k] + share * (times[k + 1] - times[k]))
+
+
+def settle_time(times, vector, start, final_from, final_to, tolerance=1e-3):
+    """Time from start until vector stays within tolerance times the step of its final value.
+
+    The final value is the mean over [final_from, final_to], a window that must lie long after the
+    step, and the step is measured from the value at start.
+    """
+    times = np.asarray(times, dtype=float)
+    vector = np.asarray(vector, dtype=float)
+    if not (times[0] <= start < final_from < final_to <= times[-1]):
+        raise ValueError("start and final window must lie inside the record, in order")
+    window = (times >= final_from) & (times <= final_to)
+    if np.count_nonzero(window) < 2:
+        raise ValueError("final window holds too few points")
+    final = float(np.mean(vector[window]))
+    initial = float(np.interp(start, times, vector))
+    step = final - initial
+    if step == 0:
+        raise ValueError("no step")
+    band = abs(step) * tolerance
+    span = (times >= start) & (times <= final_to)
+    outside = np.flatnonzero(span & (np.abs(vector - final) > band))
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(times) or times[last + 1] > final_to:
+        raise ValueError("never settles inside the record")
+    error_here = abs(vector[last] - final) - band
+    error_next = abs(vector[last + 1] - final) - band
+    share = error_here / (error_here - error_next)
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
