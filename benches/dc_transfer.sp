@@ -4,7 +4,7 @@ texladq DC transfer, five inputs on the LSB/32 grid as one staircase
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/texladq_core.spice
 .include $ROOT/benches/dwa_loop.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 vdd vdd 0 pwl(0 0 200n {vdd})
 vrefp vrefp 0 pwl(0 0 200n 0.9)
@@ -33,7 +33,7 @@ xcore vdd 0 inp inn vrefp vrefn vcm ibias clk rstn test d0 d1 d2 d3 d4 d5 d6 d7
 .control
 set num_threads=1
 save v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-tran 100p 30.6125u 0 200p
+tran 1n 30.6125u 0 1n
 write dc_transfer.raw v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc
 .end

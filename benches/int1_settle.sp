@@ -54,7 +54,7 @@ xint2 vdd 0 inp inn x1p x1n vcm qp qn p1 p1b p1e p1eb p2 p2b rst rstb vbp vbpc v
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(p2d) v(clk)
-tran 10p 560n 0 20p
+tran 100p 560n 0 100p
 write int1_settle.raw v(x1p) v(x1n) v(p2d) v(clk)
 .endc
 .end

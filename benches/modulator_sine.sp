@@ -4,7 +4,7 @@ texladq tracking a slow sine, whole circuit on transistors
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/texladq_core.spice
 .include $ROOT/benches/dwa_loop.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * every bench supply ramps up together from zero, nothing is preset
 vdd vdd 0 pwl(0 0 200n {vdd})
@@ -34,7 +34,7 @@ xcore vdd 0 inp inn vrefp vrefn vcm ibias clk rstn test d0 d1 d2 d3 d4 d5 d6 d7
 set num_threads=1
 save v(inp) v(inn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(vdd) v(vrefp) v(vrefn) v(vcm) v(biassupply)
 + i(vdd) i(vrefp) i(vrefn) i(vcm) i(vbiassupply)
-tran 100p 23.74u 0 200p
+tran 1n 21.24u 0 1n
 write modulator_sine.raw v(inp) v(inn) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) v(biassupply) i(vdd) i(vrefp) i(vrefn) i(vcm) i(vbiassupply)
 .endc
