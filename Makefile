@@ -7,10 +7,10 @@ all: netlists dwa
 
 netlists: $(NETLISTS)
 
-# xschem exits 1 without a netlist when HOME has no .xschem folder
+# xschem exits 1 without a netlist when HOME has no .xschem folder, and the kit's xschemrc reads PDK
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 

@@ -14,17 +14,17 @@ xunit7 VDD VSS INP INN VREFP VREFN TOPP TOPN PS PSB P2D SEL7 dac_unit
 
 * top plates to VCM on the early phase
 * 0.5 pF array: 12u/24u keeps the sampling time constant near 1 ns at ss, -40 C, where the gate sees VCM with 0.48 V overdrive
-XMVCMPN TOPP P1E VCM VSS sg13_lv_nmos w=12u l=0.13u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMVCMPP TOPP P1EB VCM VDD sg13_lv_pmos w=24u l=0.13u ng=1 m=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XMVCMNN TOPN P1E VCM VSS sg13_lv_nmos w=12u l=0.13u ng=1 m=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMVCMNP TOPN P1EB VCM VDD sg13_lv_pmos w=24u l=0.13u ng=1 m=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XMVCMPN TOPP P1E VCM VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XMVCMPP TOPP P1EB VCM VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=4.896p ad=4.896p ps=30.84u pd=30.84u
+XMVCMNN TOPN P1E VCM VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XMVCMNP TOPN P1EB VCM VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=4.896p ad=4.896p ps=30.84u pd=30.84u
 
 * top plates to the summing nodes in phase 2
 * in series with the integrating path: Ron x 0.5 pF stays under a fifth of the settling time constant at ss
-XMSUMPN TOPP P2 SUMP VSS sg13_lv_nmos w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMSUMPP TOPP P2B SUMP VDD sg13_lv_pmos w=32u l=0.13u ng=1 m=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XMSUMNN TOPN P2 SUMN VSS sg13_lv_nmos w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMSUMNP TOPN P2B SUMN VDD sg13_lv_pmos w=32u l=0.13u ng=1 m=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMSUMPN TOPP P2 SUMP VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+XMSUMPP TOPP P2B SUMP VDD sg13_lv_pmos w=32u l=0.13u ng=7 m=1 as=6.217p ad=6.217p ps=39.29u pd=39.29u
+XMSUMNN TOPN P2 SUMN VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+XMSUMNP TOPN P2B SUMN VDD sg13_lv_pmos w=32u l=0.13u ng=7 m=1 as=6.217p ad=6.217p ps=39.29u pd=39.29u
 
 * integrating capacitors, 500 fF (b1 = 1)
 XCIP X1P SUMP cap_cmim w=18.2u l=18.2u m=1

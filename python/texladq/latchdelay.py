@@ -1,0 +1,54 @@
+"""Comparator decision delay from the latch edge to the output, read from a transient record."""
+
+import numpy as np
+
+
+def _crossings(times, vector, level):
+    above = vector >= level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    share = (level - vector[edges]) / (vector[edges + 1] - vector[edges])
+    return times[edges] + share * (times[edges + 1] - times[edges]), above[edges + 1]
+
+
+def decision_delays(times, latch, output, supply, edges):
+    """Delay from each listed latch edge to the output crossing mid-supply in the expected direction.
+
+    edges is a list of (nominal time, expected output rising) pairs; the nominal time need only
+    lie within 1 ns before the latch crosses mid-supply. The output must cross once, in the
+    expected direction, before the next latch edge.
+    """
+    times = np.asarray(times, dtype=float)
+    latch = np.asarray(latch, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if times.ndim != 1 or len(times) < 2 or latch.shape != times.shape or output.shape != times.shape:
+        raise ValueError("time, latch and output vectors must be equal and one-dimensional")
+    level = supply / 2
+    latch_times, latch_rising = _crossings(times, latch, level)
+    rising_latch = latch_times[latch_rising]
+    output_times, output_rising = _crossings(times, output, level)
+    delays = []
+    for nominal, expect_rising in edges:
+        near = rising_latch[(rising_latch >= nominal) & (rising_latch <= nominal + 1e-9)]
+        if len(near) != 1:
+            raise ValueError(f"no single latch edge within 1 ns after {nominal:.4g} s")
+        start = near[0]
+        later = rising_latch[rising_latch > start]
+        stop = later[0] if len(later) else times[-1]
+        inside = (output_times > start) & (output_times < stop)
+        if np.count_nonzero(inside) != 1:
+            raise ValueError(f"output crosses {np.count_nonzero(inside)} times after the edge at {start:.4g} s")
+        if bool(output_rising[inside][0]) != expect_rising:
+            raise ValueError(f"output moves the wrong way after the edge at {start:.4g} s")
+        delays.append(float(output_times[inside][0] - start))
+    return delays
+
+
+def average_power(times, supply, current, start, stop):
+    """Mean power drawn from a supply of fixed voltage over [start, stop], current into the source."""
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (times[0] <= start < stop <= times[-1]):
+        raise ValueError("power window must lie inside the record")
+    grid = np.linspace(start, stop, 20001)
+    # ngspice reports the current into the source's positive node, negative while it delivers
+    return float(-supply * np.mean(np.interp(grid, times, current)))

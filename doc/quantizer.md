@@ -1,0 +1,59 @@
+# Quantizer
+
+The quantizer is a capacitive ladder with eight StrongARM comparators. Four chains (positive and negative thresholds, P and N sides) each run from an input plate through C0, C1, C2, C3 to a split C4, and comparator j compares node j of the P chain with node j of the N chain, so all eight share a zero threshold. In phase 1 the input plates follow OTA2's output (QP, QN) and the reference half of C4 on one chain of each pair falls from VREFP to VREFN, which sets the thresholds at ±1/8, ±3/8, ±5/8 and ±7/8 of 0.6 V referred to the modulator input. The comparators fire on the rising edge of LATCH, and P2D resets every node to VREFN (0.3 V) and the input plates to VCM after every comparator has decided.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | |
+| QP, QN | input | OTA2 output, the ladder input in normal operation |
+| INP, INN | input | modulator input, the ladder input while TEST is high |
+| VREFP, VREFN, VCM | input | 0.9 V, 0.3 V, 0.6 V |
+| P1, P1B | input | evaluation phase |
+| P2D, P2DB | input | ladder reset |
+| LATCH | input | high evaluates, the rising edge is the latch edge |
+| TEST | input | high selects INP, INN as the ladder input |
+| D0..D7 | output | thermometer code, D0 for the lowest threshold, held by an SR latch until the next latch edge |
+
+qladder brings out the sixteen ladder nodes as TPP0..3, TPN0..3 (positive pair) and TNP0..3, TNN0..3 (negative pair). D(4+j) comes from TPPj against TPNj and D(3-j) from TNPj against TNNj.
+
+## Ladder
+
+The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 60, 51, 82, 113 and 7 + 7 units (C0 = 660 fF). The ratios are solved for a node shunt of 4.5% of C0, which is the load the ladder carries at the decision, when the input pairs of the comparators already decided sit in triode (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
+
+| device | size | reason |
+|---|---|---|
+| node reset, 16 nmos | 3u/0.13u | 1 kohm at 0.3 V at ss_cold, 2.2 pF node settles in 7 time constants of P2D |
+| plate reset, 2 TG | 24u + 48u | 1.4 kohm at VCM at ss_cold against both C0 of a side |
+| plate select, 2 TG on P1 | 8u + 16u | 4 kohm at ss_cold |
+| test select, 4 TG | 8u + 16u | static, 4 kohm at ss_cold |
+| reference half of C4, 2 pmos to VREFP and 2 nmos to VREFN | 1u/0.13u | 77 fF in 0.3 ns |
+| TEST inverter | 1u, 0.5u | static |
+
+## Comparator
+
+strongarm has a PMOS input pair (4u/0.5u, 2 um2 for a pair sigma of 2.2 mV from the kit's mismatch model), cross-coupled PMOS (2u/0.13u) and NMOS (1u/0.25u) latches, output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock. The pins are VDD, VSS, INP, INN, LATCH and D, and D is high when INP is above INN.
+
+## Figures
+
+All figures are from the schematic netlists (build/xschem), with gear integration and reltol 1e-4.
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| decision delay at 2 mV, latch edge to D | 0.668 ns | 1.193 ns | 0.496 ns | comparator_delay |
+| comparator power, one comparator | 2.59 uW | 1.74 uW | 3.79 uW | comparator_delay |
+| worst threshold error, input-referred | 1.5 mV | fails, see doc/notes/ss_cold_thresholds.md | 13.8 mV | thresholds |
+| CPU per clock period, whole quantizer | 3.27 s | | 3.50 s | thresholds |
+
+The thresholds at tt, at the pins in test mode, are ±38.23, ±113.23, ±188.23 and ±263.23 mV (±262.94 mV for D0), read to 0.29 mV, so every threshold lies within 1.5 mV of ideal referred to the input. At ff_hot they are ±36.18, ±108.55, ±181.79 and ±255.62 mV, all inward by 2.6%.
+
+| cell | transistors |
+|---|---|
+| strongarm | 25 |
+| qladder | 38 |
+| quantizer | 238 |
+
+## Test mode
+
+With TEST high the input plates take INP and INN, and the thresholds appear at the pins at half their loop value. The thresholds bench bisects each of them in eight rounds of one warm-up cycle and eight cycles, cycle k holding the guess for threshold k, and then checks that no cycle remembers the one before: each threshold is probed 1 mV above and below its estimate, each probe following a cycle at the far opposite input (±0.28 V). The bench stands in for OTA2 with 2 kohm and 210 fF to VCM on QP and QN, drives every phase through 50 ohm with 100 ps edges, and loads each D output with 5 fF.
