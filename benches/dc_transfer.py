@@ -10,8 +10,8 @@ from texladq import looprecord, rawfile, sinc
 
 FIRST_RISE = 300e-9
 RESET_CYCLES = 16
-STEP_CYCLES = 152
-SETTLE_CYCLES = 24
+STEP_CYCLES = 136
+SETTLE_CYCLES = 8
 AVERAGE_CYCLES = 128
 INPUT_STEPS = (-96, -45, 5, 51, 99)  # in units of LSB/32 = 4.6875 mV
 GRID = 0.15 / 32

@@ -4,7 +4,7 @@ texladq DC transfer, five inputs on the LSB/32 grid as one staircase
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/texladq_core.spice
 .include $ROOT/benches/dwa_loop.inc
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 
 vdd vdd 0 pwl(0 0 200n {vdd})
 vrefp vrefp 0 pwl(0 0 200n 0.9)
@@ -19,11 +19,9 @@ rclk clksource clk 50
 vrstnsource rstnsource 0 pwl(0 0 925n 0 925.1n {vdd})
 rrstn rstnsource rstn 50
 
-* u = -96, -45, +5, +51, +99 steps of LSB/32, each held for 152 cycles from the start of a cycle
-vinp inpsource 0 pwl(0 0 200n 0.375 6862.5n 0.375 6862.6n 0.49453125 12800n 0.49453125 12800.1n 0.61171875
-+ 18737.5n 0.61171875 18737.6n 0.71953125 24675n 0.71953125 24675.1n 0.83203125)
-vinn innsource 0 pwl(0 0 200n 0.825 6862.5n 0.825 6862.6n 0.70546875 12800n 0.70546875 12800.1n 0.58828125
-+ 18737.5n 0.58828125 18737.6n 0.48046875 24675n 0.48046875 24675.1n 0.36796875)
+* u = -96, -45, +5, +51, +99 steps of LSB/32, each held for 136 cycles from the start of a cycle
+vinp inpsource 0 pwl(0 0 200n 0.375 6237.5n 0.375 6237.6n 0.49453125 11550n 0.49453125 11550.1n 0.61171875 16862.5n 0.61171875 16862.6n 0.71953125 22175n 0.71953125 22175.1n 0.83203125)
+vinn innsource 0 pwl(0 0 200n 0.825 6237.5n 0.825 6237.6n 0.70546875 11550n 0.70546875 11550.1n 0.58828125 16862.5n 0.58828125 16862.6n 0.48046875 22175n 0.48046875 22175.1n 0.36796875)
 rinp inpsource inp 50
 rinn innsource inn 50
 
@@ -33,7 +31,7 @@ xcore vdd 0 inp inn vrefp vrefn vcm ibias clk rstn test d0 d1 d2 d3 d4 d5 d6 d7
 .control
 set num_threads=1
 save v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-tran 1n 30.6125u 0 1n
+tran 1n 27487.5n 0 1n
 write dc_transfer.raw v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc
 .end

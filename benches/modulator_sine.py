@@ -10,7 +10,7 @@ from texladq import looprecord, power, rawfile, sinc
 
 FIRST_RISE = 300e-9
 FIRST_CYCLE = 24  # reset released at cycle 16, eight cycles to reach the sine
-LAST_CYCLE = 535  # one sine period after the first sampled cycle
+LAST_CYCLE = 279  # one sine period after the first sampled cycle
 SINC_LENGTH = 16
 SOURCES = ("vdd", "vrefp", "vrefn", "vcm", "vbiassupply")
 NODES = {"vdd": "v(vdd)", "vrefp": "v(vrefp)", "vrefn": "v(vrefn)", "vcm": "v(vcm)", "vbiassupply": "v(biassupply)"}

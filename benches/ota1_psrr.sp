@@ -44,6 +44,7 @@ xint2 vdd 0 inp inn x1p x1n vcm qp qn p1 p1b p1e p1eb p2 p2b rst rstb vbp vbpc v
 set num_threads=1
 save v(x1p) v(x1n) v(vdd)
 tran 1n 7.55u 0 1n
+rusage all
 write ota1_psrr.raw v(x1p) v(x1n) v(vdd)
 .endc
 .end

@@ -4,7 +4,7 @@ texladq start-up, whole circuit for 50 clock periods from a supply ramp
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/texladq_core.spice
 .include $ROOT/benches/dwa_loop.inc
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 
 vdd vdd 0 pwl(0 0 200n {vdd})
 vrefp vrefp 0 pwl(0 0 200n 0.9)
@@ -32,7 +32,7 @@ xcore vdd 0 inp inn vrefp vrefn vcm ibias clk rstn test d0 d1 d2 d3 d4 d5 d6 d7
 set num_threads=1
 save v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xcore.x1p) v(xcore.x1n) v(xcore.qp) v(xcore.qn)
 tran 1n 2.2531u 0 1n
-rusage time
+rusage all
 write startup.raw v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xcore.x1p) v(xcore.x1n) v(xcore.qp) v(xcore.qn)
 .endc
 .end

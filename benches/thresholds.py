@@ -7,30 +7,25 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from texladq import rawfile, thresholds
+from texladq import thresholds
 
-PERIOD = 39.06e-9
+PERIOD = 39.0625e-9
 EDGE = 100e-12
-FIRST_CYCLE = 10e-9
-P1_RISE = 0.3e-9
-P1_FALL = 19.53e-9
-LATCH_RISE = 19.13e-9
-P2D_RISE = LATCH_RISE + 4.0e-9
-LATCH_FALL = P2D_RISE + 1.0e-9
-SAMPLE = 28e-9
-INPUT_CHANGE = 31e-9
+FIRST_RISE = 5e-9
+SAMPLE = 10e-9
 WARM_UP_CYCLES = 1
 ROUNDS = 8
 HALF_WIDTH = 0.0375
 PROBE_STEP = 0.001
 FAR_INPUT = 0.28
 COMMON_MODE = 0.6
+PRINT_STEP = "1n"
+MAXIMUM_STEP = "2n"
 
 DECK = """quantizer thresholds in test mode, {title}
 .include {header}
 .include {netlist}
 .include {root}/spice/quantizer.spice
-.option method=gear reltol=1e-4
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -38,27 +33,36 @@ vrefp vrefp 0 0.9
 vrefn vrefn 0 0.3
 vcm vcm 0 0.6
 
-* phases through 50 ohm: reset before the first cycle, then P1, latch edge, P2D
-vp1 p1source 0 {p1}
-rp1 p1source p1 50
-vp1b p1bsource 0 {p1b}
-rp1b p1bsource p1b 50
-vp2d p2dsource 0 {p2d}
-rp2d p2dsource p2d 50
-vp2db p2dbsource 0 {p2db}
-rp2db p2dbsource p2db 50
-vlatch latchsource 0 {latch}
-rlatch latchsource latch 50
+* clock, reset and test mode through 50 ohm
+vclk clksource 0 pulse(0 {vdd} {clock_delay:.6e} {edge:.1e} {edge:.1e} {clock_width:.6e} {period:.6e})
+rclk clksource clk 50
+vrstn rstnsource 0 {vdd}
+rrstn rstnsource rstn 50
 vtest testsource 0 {vdd}
 rtest testsource test 50
 
-* one input per cycle, changed while the ladder is in reset
+xclocks vdd 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen
+
+* clock loads of the rest of the modulator, the ladder and comparators being in the deck
+xlp1e p1e 0 cparasitic C=42f
+xlp1eb p1eb 0 cparasitic C=70f
+xlp1 p1 0 cparasitic C=50f
+xlp1b p1b 0 cparasitic C=80f
+xlp2 p2 0 cparasitic C=105f
+xlp2b p2b 0 cparasitic C=170f
+xlp2d p2d 0 cparasitic C=100f
+xlps ps 0 cparasitic C=84f
+xlpsb psb 0 cparasitic C=140f
+xlrst rst 0 cparasitic C=10f
+xlrstb rstb 0 cparasitic C=18f
+
+* one input per cycle, changed in phase 2 after the decision is sampled
 vinp inpsource 0 {inp}
 rinp inpsource inp 50
 vinn innsource 0 {inn}
 rinn innsource inn 50
 
-* OTA2 held in reset stands in for the loop: output resistance and Ci2 on QP and QN
+* OTA2 held in reset: output resistance and Ci2 on QP and QN
 rqp qp vcm 2k
 xcqp qp 0 cparasitic C=210f
 rqn qn vcm 2k
@@ -79,50 +83,48 @@ xload7 d7 0 cparasitic C=5f
 
 .control
 set num_threads=1
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd)
-tran 20p {stop:.6e} 0 200p
-write {raw} v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd)
+save {vectors}
+tran {print_step} {stop:.6e} 0 {maximum_step}
+write {raw} {vectors}
 .endc
 .end
 """
 
-
-def pulse(low, high, delay, width, polarity):
-    """Periodic phase with its first crossing near delay and `width` between crossings."""
-    first, second = (low, high) if polarity else (high, low)
-    return f"pulse({first} {second} {delay - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} {width - EDGE:.6e} {PERIOD:.6e})"
+VECTORS = ["v(latch)"] + [f"v(d{k})" for k in range(thresholds.COUNT)]
 
 
-def phases(supply):
-    p1 = pulse(0, supply, FIRST_CYCLE + P1_RISE, P1_FALL - P1_RISE, True)
-    p1b = pulse(0, supply, FIRST_CYCLE + P1_RISE, P1_FALL - P1_RISE, False)
-    # P2D starts high, so the ladder is in reset before the first phase 1
-    p2d = pulse(0, supply, FIRST_CYCLE, P2D_RISE, False)
-    p2db = pulse(0, supply, FIRST_CYCLE, P2D_RISE, True)
-    latch = pulse(0, supply, FIRST_CYCLE + LATCH_RISE, LATCH_FALL - LATCH_RISE, True)
-    return {"p1": p1, "p1b": p1b, "p2d": p2d, "p2db": p2db, "latch": latch}
+def latch_edge(cycle):
+    """Nominal latch edge of a cycle: CLK falling, which P1E follows within a few gate delays."""
+    return FIRST_RISE + cycle * PERIOD + PERIOD / 2
+
+
+def deck(title, differential, supply, extra_vectors=()):
+    """Deck text for one transient of one cycle per differential input."""
+    cycles = len(differential)
+    changes = [0.0] + [latch_edge(k) + SAMPLE for k in range(cycles - 1)]
+    inp = [COMMON_MODE + value / 2 for value in differential]
+    inn = [COMMON_MODE - value / 2 for value in differential]
+    vectors = " ".join(VECTORS + list(extra_vectors))
+    return DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       root=ROOT, vdd=supply, edge=EDGE, period=PERIOD, clock_delay=FIRST_RISE - EDGE / 2,
+                       clock_width=PERIOD / 2 - EDGE, inp=thresholds.pwl(changes, inp, EDGE),
+                       inn=thresholds.pwl(changes, inn, EDGE), stop=latch_edge(cycles - 1) + SAMPLE + 1e-9,
+                       print_step=PRINT_STEP, maximum_step=MAXIMUM_STEP, raw=f"{title}.raw", vectors=vectors)
 
 
 def simulate(run, title, differential, supply):
     """One transient, one cycle per differential input; returns D0..D7 of each cycle."""
-    starts = [FIRST_CYCLE + k * PERIOD for k in range(len(differential))]
-    changes = [0.0] + [start + INPUT_CHANGE for start in starts[:-1]]
-    inp = [COMMON_MODE + value / 2 for value in differential]
-    inn = [COMMON_MODE - value / 2 for value in differential]
-    stop = starts[-1] + SAMPLE + 1e-9
-    raw = f"{title}.raw"
-    text = DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, vdd=supply, inp=thresholds.pwl(changes, inp, EDGE),
-                       inn=thresholds.pwl(changes, inn, EDGE), stop=stop, raw=raw, **phases(supply))
-    deck = run / f"{title}.sp"
-    deck.write_text(text)
-    (run / raw).unlink(missing_ok=True)
+    path = run / f"{title}.sp"
+    path.write_text(deck(title, differential, supply))
+    (run / f"{title}.raw").unlink(missing_ok=True)
     with open(run / f"{title}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     report = (run / f"{title}.log").read_text(errors="replace")
     if result.returncode != 0 or "rror" in report or "too small" in report:
         raise RuntimeError(f"ngspice failed in {title}, see {run / (title + '.log')}")
-    return thresholds.read_decisions(run / raw, [start + SAMPLE for start in starts], supply)
+    edges = [latch_edge(k) for k in range(len(differential))]
+    return thresholds.read_decisions(run / f"{title}.raw", [edge + SAMPLE for edge in edges], supply,
+                                     latch_windows=[(edge, edge + SAMPLE) for edge in edges])
 
 
 def main():
@@ -157,6 +159,8 @@ def main():
         print(f"threshold{k}_pin_mv = {value * 1e3:.3f}")
         print(f"error{k}_mv = {error * 1e3:.3f}")
     print(f"resolution_mv = {search.resolution() / thresholds.KU * 1e3:.3f}")
+    print(f"periods = {periods}")
+    print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_period = {cpu / periods:.3f}")
     print(f"err_max_mv = {thresholds.worst_error(errors) * 1e3:.3f}")
 

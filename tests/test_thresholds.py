@@ -83,6 +83,23 @@ def test_decisions_read_at_sample_times():
     assert rows[2] == [False] * 8
 
 
+def test_one_latch_edge_per_window_passes():
+    rows = thresholds.read_decisions(CASES / "decisions.raw", [10e-9, 30e-9], 1.2,
+                                     latch_windows=[(0.0, 10e-9), (20e-9, 30e-9)])
+    assert rows[0] == [True, True, True, False, False, False, False, False]
+
+
+@pytest.mark.parametrize("window, count", [((40e-9, 50e-9), 2), ((60e-9, 70e-9), 0)])
+def test_missing_or_extra_latch_edge_fails(window, count):
+    with pytest.raises(ValueError, match=f"latch rises {count} times"):
+        thresholds.read_decisions(CASES / "decisions.raw", [10e-9], 1.2, latch_windows=[(0.0, 10e-9), window])
+
+
+def test_missing_latch_vector_fails():
+    with pytest.raises(ValueError, match="v\\(clk\\)"):
+        thresholds.read_decisions(CASES / "decisions.raw", [10e-9], 1.2, latch_windows=[(0.0, 10e-9)], latch="v(clk)")
+
+
 def test_undecided_output_fails():
     with pytest.raises(ValueError, match="v\\(d3\\)"):
         thresholds.read_decisions(CASES / "decisions.raw", [65e-9], 1.2)

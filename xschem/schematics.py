@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Generator of xschem/strongarm.sch and xschem/qladder.sch."""
 
+import math
 import pathlib
 import sys
 
@@ -26,6 +27,37 @@ def nmos(name, d, g, s, w, l, note, b="VSS"):
 
 def pmos(name, d, g, s, w, l, note, b="VDD"):
     return ("pmos", name, {"d": d, "g": g, "s": s, "b": b}, w, l, note)
+
+
+# the kit's model loses current in fingers much wider than 10u (a 48u pmos passes about 1 nA at
+# ss, -40 C where ten 4.8u fingers pass 8 uA), so every device is split into fingers of 5u or less
+MAX_FINGER = 5.0
+DIFFUSION = 0.34
+
+# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge (kit model, typical)
+MIM_AREA = 1.5
+MIM_EDGE = 0.04
+
+
+def junctions(width, fingers):
+    """Source and drain areas (um2) and perimeters (um), one diffusion strip between fingers."""
+    finger = width / fingers
+    strips = fingers + 1
+    drain_strips = strips // 2
+    source_strips = strips - drain_strips
+    area = finger * DIFFUSION
+    perimeter = 2 * (finger + DIFFUSION)
+    return source_strips * area, drain_strips * area, source_strips * perimeter, drain_strips * perimeter
+
+
+def equal_square(unit_side, count):
+    """Side of one square with the capacitance of count unit squares.
+
+    One instance per ratio capacitor draws its own mismatch with the area of all its units, as an
+    array of units would; m=count would give the whole capacitor the error of a single unit.
+    """
+    target = count * (MIM_AREA * unit_side ** 2 + 4 * MIM_EDGE * unit_side)
+    return (-4 * MIM_EDGE + math.sqrt((4 * MIM_EDGE) ** 2 + 4 * MIM_AREA * target)) / (2 * MIM_AREA)
 
 
 def mim(name, plus, minus, side, count, note):
@@ -61,16 +93,17 @@ def write(cell, pins, devices, columns=8):
         y = (index // columns) * ROW
         if kind in MOS_PINS:
             w, l = size, extra
-            area = f"{w * 0.34:.4g}p"
-            perimeter = micron(2 * (w + 0.34))
+            fingers = math.ceil(w / MAX_FINGER - 1e-9)
+            source_area, drain_area, source_perimeter, drain_perimeter = junctions(w, fingers)
             model = f"sg13_lv_{kind}"
-            attributes = (f"name={name} l={micron(l)} w={micron(w)} ng=1 m=1 model={model} spiceprefix=X "
-                          f"as={area} ad={area} ps={perimeter} pd={perimeter} format=\"{MOS_FORMAT}\"")
+            attributes = (f"name={name} l={micron(l)} w={micron(w)} ng={fingers} m=1 model={model} spiceprefix=X "
+                          f"as={source_area:.4g}p ad={drain_area:.4g}p ps={micron(source_perimeter)} "
+                          f"pd={micron(drain_perimeter)} format=\"{MOS_FORMAT}\"")
             lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{{attributes}}}")
             offsets = MOS_PINS[kind]
         elif kind == "mim":
-            side, multiple = size, extra
-            attributes = f"name={name} model=cap_cmim w={micron(side)} l={micron(side)} m={multiple} spiceprefix=X"
+            side = equal_square(size, extra)
+            attributes = f"name={name} model=cap_cmim w={micron(side)} l={micron(side)} m=1 spiceprefix=X"
             lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{{attributes}}}")
             offsets = CAP_PINS
         else:
@@ -192,9 +225,16 @@ def qladder():
             nmos(f"ML{stepping}", stepping, "P1", "VREFN", 1.0, 0.13, "66 fF in 0.3 ns"),
             wire_load(f"CW{stepping}", stepping, 2e-15, "route"),
         ]
+    # the partner chains end in the same switches, held at VREFN, so kickback meets one impedance on both sides
+    for quiet in ("RQP", "RQN"):
+        devices += [
+            pmos(f"MH{quiet}", quiet, "P2DB", "VREFN", 1.0, 0.13, "matches the stepping chain's end"),
+            nmos(f"ML{quiet}", quiet, "P1", "VREFN", 1.0, 0.13, "matches the stepping chain's end"),
+            wire_load(f"CW{quiet}", quiet, 2e-15, "route"),
+        ]
     devices += chain("TPP", "BP", "RTP")
-    devices += chain("TPN", "BN", "VREFN")
-    devices += chain("TNP", "BP", "VREFN")
+    devices += chain("TPN", "BN", "RQP")
+    devices += chain("TNP", "BP", "RQN")
     devices += chain("TNN", "BN", "RTN")
     write("qladder", pins, devices, columns=10)
 

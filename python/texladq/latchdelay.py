@@ -52,3 +52,23 @@ def average_power(times, supply, current, start, stop):
     grid = np.linspace(start, stop, 20001)
     # ngspice reports the current into the source's positive node, negative while it delivers
     return float(-supply * np.mean(np.interp(grid, times, current)))
+
+
+def following_delays(times, starts, signal, supply):
+    """Delay from each start time to the next rising mid-supply crossing of signal.
+
+    Each crossing must come before the next start, so a missing edge raises instead of
+    borrowing a later cycle's.
+    """
+    from .edges import crossings
+
+    rising = crossings(times, signal, supply / 2, rising=True)
+    starts = sorted(starts)
+    delays = []
+    for index, start in enumerate(starts):
+        stop = starts[index + 1] if index + 1 < len(starts) else times[-1]
+        inside = rising[(rising > start) & (rising < stop)]
+        if len(inside) == 0:
+            raise ValueError(f"no rising edge between {start:.4g} s and {stop:.4g} s")
+        delays.append(float(inside[0] - start))
+    return delays

@@ -75,21 +75,30 @@ class Bisection:
         return max(high - low for low, high in zip(self.lower, self.upper))
 
 
-def read_decisions(path, sample_times, supply, names=None):
+def read_decisions(path, sample_times, supply, names=None, latch_windows=None, latch="v(latch)"):
     """Logic levels of D0..D7 at each sample time, as rows of booleans.
 
     A level between 20% and 80% of the supply at a sample time is an undecided output and fails.
+    With latch_windows, the latch must rise through mid-supply exactly once in each (start, stop).
     """
     names = names or [f"v(d{k})" for k in range(COUNT)]
     plot = rawfile.read(path)
     if "time" not in plot:
         raise ValueError(f"{path}: no time vector")
-    missing = [name for name in names if name not in plot]
+    wanted = list(names) + ([latch] if latch_windows is not None else [])
+    missing = [name for name in wanted if name not in plot]
     if missing:
         raise ValueError(f"{path}: vectors missing: {', '.join(missing)}")
     times = plot["time"]
     if not np.all(np.diff(times) > 0):
         raise ValueError(f"{path}: time is not increasing")
+    if latch_windows is not None:
+        level = plot[latch] >= supply / 2
+        rising = times[1:][level[1:] & ~level[:-1]]
+        for start, stop in latch_windows:
+            count = np.count_nonzero((rising > start) & (rising < stop))
+            if count != 1:
+                raise ValueError(f"{path}: latch rises {count} times between {start:.4g} and {stop:.4g} s")
     rows = []
     for when in sample_times:
         if not times[0] <= when <= times[-1]:

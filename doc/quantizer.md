@@ -37,23 +37,36 @@ strongarm has a PMOS input pair (4u/0.5u, 2 um2 for a pair sigma of 2.2 mV from 
 
 ## Figures
 
-All figures are from the schematic netlists (build/xschem), with gear integration and reltol 1e-4.
+All figures are from the schematic netlists (build/xschem), with gear integration and reltol 1e-4. The thresholds bench runs the quantizer with clkgen.
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
 | decision delay at 2 mV, latch edge to D | 0.668 ns | 1.193 ns | 0.496 ns | comparator_delay |
 | comparator power, one comparator | 2.59 uW | 1.74 uW | 3.79 uW | comparator_delay |
-| worst threshold error, input-referred | 1.5 mV | fails, see doc/notes/ss_cold_thresholds.md | 13.8 mV | thresholds |
-| CPU per clock period, whole quantizer | 3.27 s | | 3.50 s | thresholds |
+| worst threshold error, input-referred | 4.4 mV | fails, see doc/notes/ss_cold_thresholds.md | 13.8 mV with bench-driven phases, see doc/notes/ff_hot_inward.md | thresholds |
 
-The thresholds at tt, at the pins in test mode, are ±38.23, ±113.23, ±188.23 and ±263.23 mV (±262.94 mV for D0), read to 0.29 mV, so every threshold lies within 1.5 mV of ideal referred to the input. At ff_hot they are ±36.18, ±108.55, ±181.79 and ±255.62 mV, all inward by 2.6%.
+At tt the thresholds at the pins are ±38.53, ±114.11, ±189.70 and ±264.70 mV, read to 0.29 mV, so every threshold lies outward by 2.1 to 4.4 mV referred to the input.
 
 | cell | transistors |
 |---|---|
+| clkgen | 62 |
 | strongarm | 25 |
 | qladder | 38 |
 | quantizer | 238 |
 
 ## Test mode
 
-With TEST high the input plates take INP and INN, and the thresholds appear at the pins at half their loop value. The thresholds bench bisects each of them in eight rounds of one warm-up cycle and eight cycles, cycle k holding the guess for threshold k, and then checks that no cycle remembers the one before: each threshold is probed 1 mV above and below its estimate, each probe following a cycle at the far opposite input (±0.28 V). The bench stands in for OTA2 with 2 kohm and 210 fF to VCM on QP and QN, drives every phase through 50 ohm with 100 ps edges, and loads each D output with 5 fF.
+With TEST high the input plates take INP and INN, and the thresholds appear at the pins at half their loop value. The thresholds bench bisects each of them in eight rounds of one warm-up cycle and eight cycles, cycle k holding the guess for threshold k, and then checks that no cycle remembers the one before: each threshold is probed 1 mV above and below its estimate, each probe following a cycle at the far opposite input (±0.28 V). Each run is one transient of 9 or 33 clock periods.
+
+clkgen makes every phase from CLK (25.6 MHz, 50 ohm, 100 ps edges), with RSTN and TEST held high, and its outputs carry the clock loads of the rest of the modulator. The decisions are read 10 ns after each falling CLK edge, where LATCH must have risen exactly once, and the input for the next cycle changes at that moment. OTA2 in reset is represented by 2 kohm and 210 fF to VCM on QP and QN, and each D output drives 5 fF.
+
+The transient uses a print step of 1 ns and a maximum step of 2 ns. Below that the decisions of a bisection round do not change, and above it the step count no longer falls, because the time steps are spent at the clock edges and in the comparator decisions (about 130 steps in the 2 ns after each rising CLK edge and 225 in the 6 ns after the latch edge).
+
+| transient settings | time points a period | CPU a period, tt |
+|---|---|---|
+| print 20 ps, maximum 200 ps | 534 | 6.0 s |
+| print 1 ns, maximum 1 ns | 411 | 4.8 s |
+| print 1 ns, maximum 2 ns | 398 | 4.4 s |
+| print 2 ns, maximum 5 ns | 394 | 5.3 s |
+
+The rows are from the last round of the tt run (nine periods), rerun alone with each setting. The last two ran side by side on a shared machine, so their CPU times carry some contention.
