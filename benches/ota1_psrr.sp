@@ -1,7 +1,7 @@
 ota1 supply rejection at 150 kHz, integrator reset in every phase 1
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-9 chgtol=1e-13
 
 * 20 mV tone at 150 kHz on the shared supply
 vramp vddramp 0 pwl(0 0 100n {vdd})

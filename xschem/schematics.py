@@ -225,16 +225,9 @@ def qladder():
             nmos(f"ML{stepping}", stepping, "P1", "VREFN", 1.0, 0.13, "66 fF in 0.3 ns"),
             wire_load(f"CW{stepping}", stepping, 2e-15, "route"),
         ]
-    # the partner chains end in the same switches, held at VREFN, so kickback meets one impedance on both sides
-    for quiet in ("RQP", "RQN"):
-        devices += [
-            pmos(f"MH{quiet}", quiet, "P2DB", "VREFN", 1.0, 0.13, "matches the stepping chain's end"),
-            nmos(f"ML{quiet}", quiet, "P1", "VREFN", 1.0, 0.13, "matches the stepping chain's end"),
-            wire_load(f"CW{quiet}", quiet, 2e-15, "route"),
-        ]
     devices += chain("TPP", "BP", "RTP")
-    devices += chain("TPN", "BN", "RQP")
-    devices += chain("TNP", "BP", "RQN")
+    devices += chain("TPN", "BN", "VREFN")
+    devices += chain("TNP", "BP", "VREFN")
     devices += chain("TNN", "BN", "RTN")
     write("qladder", pins, devices, columns=10)
 

@@ -14,4 +14,4 @@ In the kit's sg13_lv models the drain current of a single finger falls steeply o
 
 xschem/generate.py splits every transistor into fingers of at most 5u and writes the drain and source areas and perimeters for that finger count. The ladder stand-in in benches/loop_pm.py uses 4u fingers.
 
-spice/int1.spice (a copy of the project's level above) still holds single-finger PMOS switches of 24u (XMVCMPP, XMVCMNP) and 32u (XMSUMPP, XMSUMNP). They will need ng = 6 and ng = 8 with matching junction areas, or the summing-node gates will rely on their NMOS halves alone.
+The integrator switches in spice/int1.spice and spice/int2.spice, the DAC unit and the ladder were split the same way afterwards.
