@@ -2,12 +2,17 @@
 
 import numpy as np
 
+from .edges import crossings
+
 
 def _crossings(times, vector, level):
-    above = vector >= level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    share = (level - vector[edges]) / (vector[edges + 1] - vector[edges])
-    return times[edges] + share * (times[edges + 1] - times[edges]), above[edges + 1]
+    """Every crossing of level, in time order, with its direction (True for rising)."""
+    rising = crossings(times, vector, level, rising=True)
+    falling = crossings(times, vector, level, rising=False)
+    order = np.argsort(np.concatenate([rising, falling]), kind="stable")
+    moments = np.concatenate([rising, falling])[order]
+    directions = np.concatenate([np.ones(len(rising), bool), np.zeros(len(falling), bool)])[order]
+    return moments, directions
 
 
 def decision_delays(times, latch, output, supply, edges):
@@ -60,8 +65,6 @@ def following_delays(times, starts, signal, supply):
     Each crossing must come before the next start, so a missing edge raises instead of
     borrowing a later cycle's.
     """
-    from .edges import crossings
-
     rising = crossings(times, signal, supply / 2, rising=True)
     starts = sorted(starts)
     delays = []

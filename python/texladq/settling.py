@@ -2,18 +2,16 @@
 
 import numpy as np
 
+from . import edges
+
 
 def crossing(times, vector, level, rising=True, after=0.0):
     """First time after 'after' at which vector crosses level in the given direction."""
-    times = np.asarray(times, dtype=float)
-    vector = np.asarray(vector, dtype=float)
-    above = vector >= level
-    edges = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (times[1:] > after))
-    if len(edges) == 0:
+    found = edges.crossings(times, vector, level, rising)
+    found = found[found > after]
+    if len(found) == 0:
         raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
-    k = edges[0]
-    share = (level - vector[k]) / (vector[k + 1] - vector[k])
-    return float(times[k] + share * (times[k + 1] - times[k]))
+    return float(found[0])
 
 
 def settle_time(times, vector, start, final_from, final_to, tolerance=1e-3):

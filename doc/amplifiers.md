@@ -28,7 +28,7 @@ The unit current sources are nmos 4u/1u and pmos 20u/1u per 20 uA. Every tail, s
 | NMOS cascodes (VBNC) | 10u/1u | 10u/1u | |
 | sinks (CMC) | 2 units, 40 uA | 2 units, 40 uA | gates driven by the CMFB |
 
-Every transistor is split into fingers of at most 5u (see doc/notes/wide_single_finger.md).
+Every transistor is split into fingers of at most 5u (see doc/notes/amp-wide-single-finger.md).
 
 ## Common-mode feedback
 
@@ -50,7 +50,7 @@ Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh 
 
 ## Loop benches
 
-int1_loop and int2_loop are one command bench, benches/loop_pm.py, run with int1 or int2. It builds both integrators from spice/int1.spice and spice/int2.spice with the bias cell and a ladder stand-in on q (a phase-1 transmission gate and 1.3 pF a side), so each OTA sees its real switches, capacitors and next stage.
+int1_loop and int2_loop are one command bench, benches/loop_pm.py, run with int1 or int2. It builds both integrators from spice/int1.spice and spice/int2.spice with the bias cell and a ladder stand-in on q (a phase-1 transmission gate and 1.3 pF a side, the budgeted load of two chains; the real quantizer is not in this bench yet), so each OTA sees its real switches and capacitors.
 
 A clocked transient of 16 periods (two of them in reset) with bench-driven phases through 50 ohm and 100 ps edges gives the state of every capacitor. Each frozen configuration is then an AC run with static phase levels. The charge of each integrating capacitor (Ci1, Ci2) and each CMFB sense capacitor (Cc) is kept by an inductor of 1e12 H in series with a source equal to that capacitor's voltage in the transient, placed across the capacitor. The DAC bottom plates, which float in the third state of OTA1, are held to their transient voltage by the same inductor to ground. These fixtures resonate with their capacitors below 1 Hz and the sweep starts at 1 kHz. Inductors are used instead of 1 Tohm resistors because a resistor to a fixed voltage leaves the capacitive DM and CM loops open at DC, so the operating point would run to a rail. Across the capacitor, the inductor closes both loops at DC at exactly the transient's state. The bench fails if the AC operating point's output common mode is more than 10 mV from the transient's.
 
@@ -66,47 +66,44 @@ The DM loop is broken at the OTA output pins, between the cell's own output (wit
 
 ## Results
 
-Run with `signoff sim signoff/amp.toml int1_loop --corner CORNER --samples 0` (and int2_loop), method=gear, reltol=1e-4. Frequencies are the loop's unity crossing. Blank cells were not kept from the run. The int1 runs used the first ladder stand-in (see doc/notes/wide_single_finger.md), which reaches OTA1 only through Cf1 into OTA2's virtual ground.
+From `signoff sim signoff/texladq.toml int1_loop --corner CORNER` and the same for int2_loop, on the schematic netlists with the integrator switches split into fingers of 5u or less. Frequencies are the loop's unity crossing, and gbw is the open-loop unity frequency with the configuration's real load.
 
 ### OTA1 in INT1
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | open-loop gain in place | 51.2 dB | 50.0 dB | 52.2 dB |
-| phase1: beta, crossover, DM PM, CM PM | 0.67, 204 MHz, 83.4, 95.2 | 0.68, 406 MHz, 83.7, 98.8 | 0.64, 192 MHz, 78.7, 95.7 |
-| third: beta, crossover, DM PM, CM PM | 0.50, 258 MHz, 74.1, 94.6 | 0.52, 505 MHz, 60.8, 108.7 | 0.38, 240 MHz, 71.9, 94.7 |
-| phase2: beta, crossover, DM PM, CM PM | 0.37, 152 MHz, 87.0, 93.3 | 505 MHz, 61.6, 113.5 | 0.33, 146 MHz, 81.3, 93.0 |
-| gbw with the phase-2 load | 365 MHz | | 358 MHz |
-| pm_dm_deg, pm_cm_deg | 74.07, 93.33 | 60.83, 98.75 | 71.88, 92.96 |
-
-At ss_cold the phase-2 crossover equals the third state's because the summing-node switches of int1.spice barely conduct there (see doc/notes/wide_single_finger.md), so those columns describe the circuit as it is drawn now, not as intended.
+| phase1: beta, crossover, DM PM, CM PM | 0.68, 217 MHz, 82.9, 95.3 | 0.69, 392 MHz, 85.8, 97.7 | 0.65, 203 MHz, 78.0, 95.7 |
+| third: beta, crossover, DM PM, CM PM | 0.52, 276 MHz, 71.8, 94.8 | 0.54, 366 MHz, 81.8, 97.9 | 0.38, 259 MHz, 70.3, 95.1 |
+| phase2: crossover, DM PM, CM PM | 156 MHz, 85.8, 93.3 | 404 MHz, 91.7, 100.5 | 151 MHz, 80.8, 93.0 |
+| pm_dm_deg, pm_cm_deg (worst) | 71.83, 93.28 | 81.82, 97.68 | 70.30, 93.02 |
 
 ### OTA2 in INT2
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | open-loop gain in place | 53.4 dB | 50.9 dB | 55.5 dB |
-| phase1: beta, crossover, DM PM, CM PM | 0.24, 56.5 MHz, 94.3, 100.7 | 0.24, 82.0 MHz, 128.3, 107.2 | 0.22, 54.8 MHz, 89.3, 100.0 |
-| phase2: beta, crossover, DM PM, CM PM | 0.21, 235 MHz, 87.1, 81.2 | 0.22, 548 MHz, 70.4, 87.4 | 0.19, 194 MHz, 79.2, 84.6 |
-| pm_dm_deg, pm_cm_deg | 87.15, 81.17 | 70.39, 87.41 | 79.19, 84.55 |
+| phase1: beta, crossover, DM PM, CM PM | 0.24, 56.6 MHz, 94.4, 100.9 | 0.25, 77.7 MHz, 126.2, 107.3 | 0.22, 55.1 MHz, 89.0, 100.0 |
+| phase2: beta, crossover, DM PM, CM PM | 0.21, 237 MHz, 87.2, 81.3 | 0.22, 546 MHz, 73.3, 86.8 | 0.19, 200 MHz, 79.0, 84.3 |
+| pm_dm_deg, pm_cm_deg (worst) | 87.18, 81.32 | 73.31, 86.78 | 78.98, 84.31 |
 
-The tt and ss_cold columns are from the bench with the corrected ladder stand-in, the ff_hot column from the first one. At ss_cold the stand-in's gate resistance adds a zero to the phase-1 loop (hence 128 degrees), and the 4u/8u gates of Cs2 in int2.spice conduct weakly in phase 2, which lightens the summing node and raises that crossover.
+At ss_cold the crossovers come out higher than at tt. The switches in series with the loads are most resistive there, so the OTAs see less of their load capacitance near crossover, and the margins rise with them. The int1_settle bench, which includes those switches, is slowest at ss_cold (14.1 ns against 7.4 ns at tt).
 
-The phase-1 crossover of 56.5 MHz at tt gives a time constant of 2.8 ns, so q settles to 1% in about 13 ns of the 16 ns allowed, before slewing.
+The phase-1 crossover of OTA2 (56.6 MHz at tt, a 2.8 ns time constant) puts q within 1% in about 13 ns of the 16 ns allowed, before slewing.
 
 ### Idle current
 
-From the transient, averaged over the last four periods (int1 and int2 include their switches, which draw no static current).
+From the loop bench's transient, averaged over its last four periods.
 
 | supply | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| int1 (OTA1) | 239 uA | 210 uA | 267 uA |
-| int2 (OTA2) | 339 uA | 307 uA | 365 uA |
+| int1 (OTA1) | 227 uA | 201 uA | 246 uA |
+| int2 (OTA2) | 339 uA | 306 uA | 364 uA |
 | bias | 87 uA | 79 uA | 92 uA |
 | IBIAS | 20 uA | 20 uA | 20 uA |
 
-At tt, 1.2 V this is 0.29 mW for OTA1, 0.41 mW for OTA2 and 0.13 mW for the bias, 0.82 mW in all against 1.0 mW budgeted for the three.
+At tt, 1.2 V this is 0.27 mW for OTA1, 0.41 mW for OTA2 and 0.13 mW for the bias.
 
 ## Open items
 
-The DC gain is below the 60 dB aim (doc/notes/dc_gain_shortfall.md). Output swing at 1.08 V and the int1_settle and ota1_psrr benches have not been run on these cells.
+The DC gain is below the 60 dB aim (doc/notes/amp-dc-gain-shortfall.md). Output swing at 1.08 V has not been measured.

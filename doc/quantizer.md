@@ -20,7 +20,7 @@ qladder brings out the sixteen ladder nodes as TPP0..3, TPN0..3 (positive pair) 
 
 ## Ladder
 
-The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 60, 51, 82, 113 and 7 + 7 units (C0 = 660 fF). The ratios are solved for a node shunt of 4.5% of C0, which is the load the ladder carries at the decision, when the input pairs of the comparators already decided sit in triode (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
+The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 60, 51, 82, 113 and 7 + 7 units (C0 = 660 fF). The schematic draws each ratio capacitor as one square of the same capacitance, so its mismatch follows the area of all its units (doc/notes/ladder-unit-mismatch.md). The ratios are solved for a node shunt of 4.5% of C0, which is the load the ladder carries at the decision, when the input pairs of the comparators already decided sit in triode (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
 
 | device | size | reason |
 |---|---|---|
@@ -37,19 +37,26 @@ strongarm has a PMOS input pair (4u/0.5u, 2 um2 for a pair sigma of 2.2 mV from 
 
 ## Figures
 
-All figures are from the schematic netlists (build/xschem), with gear integration and reltol 1e-4. The thresholds bench runs the quantizer with clkgen.
+All figures are from the schematic netlists (build/xschem), from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The thresholds and dwa_timing benches run the quantizer's cells behind clkgen.
 
-| figure | tt | ss_cold | ff_hot | run |
+| figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| decision delay at 2 mV, latch edge to D | 0.668 ns | 1.193 ns | 0.496 ns | comparator_delay |
+| worst threshold error, input-referred | 9.67 mV | 26.66 mV | 7.32 mV | thresholds |
+| latch edge (P1E falling) to D at 2 mV, worst of eight | 0.771 ns | 1.335 ns | 0.567 ns | dwa_timing |
+| decision delay at 2 mV, LATCH rising to D | 0.668 ns | 1.193 ns | 0.496 ns | comparator_delay |
 | comparator power, one comparator | 2.59 uW | 1.74 uW | 3.79 uW | comparator_delay |
-| worst threshold error, input-referred | 4.4 mV | fails, see doc/notes/ss_cold_thresholds.md | 13.8 mV with bench-driven phases, see doc/notes/ff_hot_inward.md | thresholds |
 
-At tt the thresholds at the pins are ±38.53, ±114.11, ±189.70 and ±264.70 mV, read to 0.29 mV, so every threshold lies outward by 2.1 to 4.4 mV referred to the input.
+The thresholds at the pins, in mV, are:
+
+| threshold | ideal | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| D0, D7 | -/+262.5 | -/+267.33 | -/+275.83 | -259.13, +258.84 |
+| D1, D6 | -/+187.5 | -/+191.75 | -/+200.83 | -/+184.13 |
+| D2, D5 | -/+112.5 | -/+115.58 | -121.73, +121.44 | -/+110.01 |
+| D3, D4 | -/+37.5 | -39.11, +38.82 | -/+39.40 | -36.77, +36.48 |
 
 | cell | transistors |
 |---|---|
-| clkgen | 62 |
 | strongarm | 25 |
 | qladder | 38 |
 | quantizer | 238 |

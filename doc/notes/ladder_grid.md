@@ -4,7 +4,7 @@ Each chain is C0, C1, C2, C3 and C4 between the input plate and the reference, w
 
 ## Shunt at the decision
 
-The comparators are in reset while the ladder settles in phase 1, but the thresholds are set by the shunt at the moment of decision. At the latch edge the comparators far from their thresholds decide within 0.2 ns, and their 4u/0.5u input devices then sit in deep triode with the tail node at VDD, so their whole gate capacitance loads the floating nodes while the comparator near its threshold is still deciding (doc/notes/decision_shunt.md). The estimate per node is therefore:
+The comparators are in reset while the ladder settles in phase 1, but the thresholds are set by the shunt at the moment of decision. At the latch edge the comparators far from their thresholds decide within 0.2 ns, and their 4u/0.5u input devices then sit in deep triode with the tail node at VDD, so their whole gate capacitance loads the floating nodes while the comparator near its threshold is still deciding (doc/notes/quant-decision-shunt.md). The estimate per node is therefore:
 
 | part | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|

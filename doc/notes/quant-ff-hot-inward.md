@@ -25,4 +25,4 @@ The same diagnostic was rerun at ff_hot with the stepping switches (MLRTP, MLRTN
 
 ## Fix
 
-The two chains of a pair must present the same impedance at their reference ends through the decision. The candidate is a matching 1u nmos on P1 and 1u pmos on P2DB between each quiet chain's C4 half and VREFN, which costs four transistors. Widening the stepping switch alone overshoots. Neither has yet been run through the thresholds bench at the three corners.
+A matching 1u nmos on P1, with a 1u pmos and later a 1u nmos on P2D for the reset, was put between each quiet chain's C4 half and VREFN. Both versions moved every threshold outward by 12 to 14% of its value at tt (err_max_mv 64.2), because the quiet ends then float from the end of phase 1 through the decision and pick up the comparators' common-mode kick as a reference step. The matching switches were removed again. Once the plate switches were split into narrow fingers (quant-ss-cold-thresholds.md), ff_hot read err_max_mv = 7.32 with every threshold within 7.4 mV of ideal and the quiet chains tied straight to VREFN, so no matching is needed at this corner.
