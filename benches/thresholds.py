@@ -21,6 +21,7 @@ FAR_INPUT = 0.28
 COMMON_MODE = 0.6
 PRINT_STEP = "1n"
 MAXIMUM_STEP = "2n"
+FINE_STEPS = ("20p", "200p")
 
 DECK = """quantizer thresholds in test mode, {title}
 .include {header}
@@ -98,7 +99,7 @@ def latch_edge(cycle):
     return FIRST_RISE + cycle * PERIOD + PERIOD / 2
 
 
-def deck(title, differential, supply, extra_vectors=()):
+def deck(title, differential, supply, extra_vectors=(), steps=(PRINT_STEP, MAXIMUM_STEP)):
     """Deck text for one transient of one cycle per differential input."""
     cycles = len(differential)
     changes = [0.0] + [latch_edge(k) + SAMPLE for k in range(cycles - 1)]
@@ -109,19 +110,25 @@ def deck(title, differential, supply, extra_vectors=()):
                        root=ROOT, vdd=supply, edge=EDGE, period=PERIOD, clock_delay=FIRST_RISE - EDGE / 2,
                        clock_width=PERIOD / 2 - EDGE, inp=thresholds.pwl(changes, inp, EDGE),
                        inn=thresholds.pwl(changes, inn, EDGE), stop=latch_edge(cycles - 1) + SAMPLE + 1e-9,
-                       print_step=PRINT_STEP, maximum_step=MAXIMUM_STEP, raw=f"{title}.raw", vectors=vectors)
+                       print_step=steps[0], maximum_step=steps[1], raw=f"{title}.raw", vectors=vectors)
 
 
 def simulate(run, title, differential, supply):
     """One transient, one cycle per differential input; returns D0..D7 of each cycle."""
-    path = run / f"{title}.sp"
-    path.write_text(deck(title, differential, supply))
-    (run / f"{title}.raw").unlink(missing_ok=True)
-    with open(run / f"{title}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    report = (run / f"{title}.log").read_text(errors="replace")
-    if result.returncode != 0 or "rror" in report or "too small" in report:
-        raise RuntimeError(f"ngspice failed in {title}, see {run / (title + '.log')}")
+    # a run that stops on 'timestep too small' is repeated once with the fine steps, which gave the
+    # same decisions as the coarse ones on every round compared at tt
+    for steps in ((PRINT_STEP, MAXIMUM_STEP), FINE_STEPS):
+        path = run / f"{title}.sp"
+        path.write_text(deck(title, differential, supply, steps=steps))
+        (run / f"{title}.raw").unlink(missing_ok=True)
+        with open(run / f"{title}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        report = (run / f"{title}.log").read_text(errors="replace")
+        if result.returncode == 0 and "rror" not in report and "too small" not in report:
+            break
+        if "too small" not in report or steps == FINE_STEPS:
+            raise RuntimeError(f"ngspice failed in {title}, see {run / (title + '.log')}")
+        (run / f"{title}.coarse.log").write_text(report)
     edges = [latch_edge(k) for k in range(len(differential))]
     return thresholds.read_decisions(run / f"{title}.raw", [edge + SAMPLE for edge in edges], supply,
                                      latch_windows=[(edge, edge + SAMPLE) for edge in edges])

@@ -48,7 +48,7 @@ or run that now covers each case, and says where that part is not built yet.
      - degrades INT1 settling and distortion
      - Delayed phase P2D from clkgen enables the references through SEL, at least 0.5 ns after SEL is valid
        and at most 4.5 ns after the latch edge.
-     - int1_settle steps at P2D; dwa_timing; clkgen_timing
+     - int1_settle steps at P2D; dwa_timing prints the P2D margin over the DWA output; clock_phases
    * - 6
      - The ladder reset began with phase 2 while a comparator at 2 mV overdrive could still be deciding.
      - degrades thresholds near each threshold
