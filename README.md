@@ -17,23 +17,24 @@ The loop is a cascade of integrators with input feedforward (CIFF): x1 += u - v,
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads), from the run named in the last column. Nothing is drawn yet, and the real-number model is not built yet.
+Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads). The block figures are from `signoff sim signoff/texladq.toml BENCH --corner C` and were read again, identical, in the first whole CI run (commit b66287a, whose whole-circuit benches stopped on a simulator error, see doc/notes/transient-step-cap.md). Nothing is drawn yet, and the real-number model is not built yet. The whole-circuit figures (power, main_sine) are from a single run of the final decks; main_dc has not been read with them yet, and no whole CI run of the final commit has been made yet.
 
-| row | limit | tt | ss_cold | ff_hot | run |
+| row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | threshold_error (worst of eight, input-referred) | 60 mV | 9.67 mV | 26.66 mV | 7.32 mV | thresholds |
-| threshold_error_mismatch (8 samples at tt) | 60 mV | 70.0 mV, not met (sample 1) | | | thresholds, samples |
+| threshold_error_mismatch (worst of 8 samples at tt) | 60 mV | 70.0 mV, not met | | | thresholds |
 | dwa_valid (latch edge to DWA output at 2 mV) | 4.0 ns | 1.22 ns | 2.02 ns | 0.86 ns | dwa_timing |
 | int1_settling (0.1%, final value from a stretched phase 2) | 15 ns | 7.40 ns | 14.12 ns | 6.37 ns | int1_settle |
 | int1_pm_dm, int1_pm_cm (worst of three configurations) | 55, 45 deg | 71.8, 93.3 | 81.8, 97.7 | 70.3, 93.0 | int1_loop |
 | int2_pm_dm, int2_pm_cm (worst of two configurations) | 55, 45 deg | 87.2, 81.3 | 73.3, 86.8 | 79.0, 84.3 | int2_loop |
-| ota1_psrr (worst of 8 samples) | 55 dB | 71.6 dB on sample 1 alone | | | ota1_psrr |
-| power | 2.0 mW | 0.933 mW | | | modulator_sine |
-| main_sine (sinc3 tracking error) | 0.5 %FS | 0.012 %FS | | | modulator_sine |
-| main_dc (worst 128-cycle average) | 1.0 %FS | | | | dc_transfer |
+| ota1_psrr (worst of 8 samples) | 55 dB | 61.1 dB | 58.4 dB | 62.3 dB | ota1_psrr |
+| ota1_psrr_stretch | 65 dB | 61.1 dB, not met | 58.4 dB, not met | 62.3 dB, not met | ota1_psrr |
+| power | 2.0 mW | 0.930 mW | | | modulator_sine |
+| main_sine (sinc3 tracking error) | 0.5 %FS | 0.0081 %FS | | | modulator_sine |
+| main_dc (worst 128-cycle average) | 1.0 %FS | not read yet | not read yet | not read yet | dc_transfer |
 | sndr, model_agreement | 72 dB, 0.5 %FS | model not built | | | |
 
-The P2D margin over the DWA output is 1.74 ns at tt, 2.00 ns at ss_cold and 1.53 ns at ff_hot (at least 0.5 ns), and P2D rises 2.95, 4.03 and 2.40 ns after the latch edge (at most 4.5 ns). These come from dwa_timing, which simulates clkgen and the eight comparators at 2 mV and adds the DWA's worst path from OpenSTA (sg13g2_stdcell typical library at tt, the slow 1.08 V, 125 C library at ss_cold, the fast 1.32 V, -40 C library at ff_hot, each with a 5% derate). The nominal ota1_psrr run reads 119 dB because the circuit is symmetric without mismatch; the row judges the samples. Empty cells were not run before the CI run recorded below.
+The mismatch samples of the thresholds bench read 70.0, 36.6, 40.7, 32.5, 36.6, 22.6, 50.1 and 24.9 mV (samples 1 to 8). The P2D margin over the DWA output is 1.74 ns at tt, 2.00 ns at ss_cold and 1.53 ns at ff_hot (at least 0.5 ns), and P2D rises 2.95, 4.03 and 2.40 ns after the latch edge (at most 4.5 ns). dwa_timing simulates clkgen and the eight comparators at 2 mV and adds the DWA's worst path from OpenSTA (sg13g2_stdcell typical library at tt, the slow 1.08 V, 125 C library at ss_cold, the fast 1.32 V, -40 C library at ff_hot, each with a 5% derate); its clkgen carries no ladder load yet (signoff/pending). The nominal ota1_psrr run reads 119 dB because the circuit is symmetric without mismatch; the row judges the samples.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -57,21 +58,20 @@ While designing, one bench at one corner: `make all && signoff sim signoff/texla
 
 ## CI time
 
-CPU times per run below were measured on single design runs of each bench (`signoff sim`, one ngspice thread, on this machine while other runs shared it), not yet in a whole CI run.
+The first whole CI run (commit b66287a) ran every block bench and then stopped in the whole-circuit benches on a simulator error, since mended. CPU times below are from that run where it measured them, and from single runs of the final decks otherwise (`signoff sim`, one ngspice thread, on this machine while other runs shared it).
 
-| bench | corners | samples | runs | CPU per run | CPU in all |
-|---|---|---|---|---|---|
-| dc_transfer (696 clocks, whole circuit) | 3 | 0 | 3 | about 55 min (from the 280-clock run) | 165 min |
-| modulator_sine (280 clocks, whole circuit) | tt | 0 | 1 | 21 min | 21 min |
-| startup (50 clocks, whole circuit) | 3 | 0 | 3 | 8.7 min at tt with the earlier tolerances | 26 min |
-| ota1_psrr (187 clocks, INT1, INT2, clkgen) | 3 | 8 | 27 | 7.1 min | 192 min |
-| thresholds (105 clocks in rounds, quantizer and clkgen) | 3 | 8 at tt | 11 | 4 to 5 min | 50 min |
-| int1_loop, int2_loop | 3 | 0 | 6 | 1.5 min | 9 min |
-| int1_settle | 3 | 0 | 3 | 2 min | 6 min |
-| dwa_timing, comparator_delay, clock_phases | 3 | 0 | 9 | 1 to 4 min | 20 min |
+| bench | corners | samples | runs | CPU per run | CPU in all | from |
+|---|---|---|---|---|---|---|
+| ota1_psrr (187 clocks, INT1, INT2, clkgen) | 3 | 8 at each | 27 | 10.4 min | 281 min | CI run |
+| thresholds (105 clocks in rounds, quantizer and clkgen) | 3 | 8 at tt | 11 | 5.4 min | 60 min | CI run |
+| dc_transfer (696 clocks, whole circuit) | 3 | 0 | 3 | about 80 min, scaled from modulator_sine | about 240 min | estimate |
+| modulator_sine (280 clocks, whole circuit) | tt | 0 | 1 | 32 min | 32 min | single run |
+| startup (50 clocks, whole circuit) | 3 | 0 | 3 | ST_CPU | ST_TOTAL | single runs |
+| int1_loop, int2_loop | 3 | 0 | 6 | about 1.5 min | 9 min | design runs |
+| int1_settle | 3 | 0 | 3 | about 2 min | 6 min | design runs |
+| dwa_timing, comparator_delay, clock_phases | 3 | 0 | 9 | 1 to 4 min | 20 min | design runs |
 
-The sum, about 490 CPU minutes, is about 61 minutes on 8 cores, and the longest single run (dc_transfer at ss_cold) sets a floor near an hour, so CI takes about twice its 30-minute aim. The 50-clock whole-circuit run (startup bench) took 519 s of CPU at tt with gear and the default tolerances, before the decks moved to the looser set of doc/notes/transient-step-cap.md, which halved a 24-clock run. The 50-clock run at ss_cold has not been timed yet.
-
+signoff runs eight at a time in the order of the rows, so the whole-circuit benches start only after the block benches (38 minutes in the CI run), and the longest dc_transfer run then sets the end. A whole CI run therefore takes about two hours, estimated, against the 30-minute aim, and about 670 CPU minutes. The mismatch samples of ota1_psrr take almost half of the CPU.
 
 ## Layout of the repository
 

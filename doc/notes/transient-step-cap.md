@@ -6,6 +6,17 @@ Fix: the benches give a print step of 1 ns and a maximum step of 1 ns (100 ps fo
 
 The time points that remained sat at the clock edges, the comparator decisions and P2D, and a quarter of them were rejected by the truncation-error test on charge. A 24-clock whole-circuit run at tt took 248 s with the default absolute tolerances and 117 s with abstol=1e-9, vntol=1e-5 and chgtol=1e-13, with x1 within 0.04 mV and q within 0.12 mV of the default run in every cycle. chgtol=1e-12 moved q by 97 mV and is not used. The whole-circuit decks use the looser set. ota1_psrr uses abstol=1e-9 and chgtol=1e-13 at reltol=1e-4: on mismatch sample 1 at tt it read 71.6 dB where the default tolerances read 73.9 dB (11.1 against 8.6 uV of tone at x1), in 426 s instead of 749 s, so its error lies on the pessimistic side.
 
-With gear integration and the looser set, the first modulator_sine run at tt stopped at 4.50 us (cycle 107, 2.4 ns after the latch edge) with "timestep too small". Trapezoidal integration with the same tolerances ran the whole record (track_err_pct 0.012, power 0.933 mW), and on the 24-clock comparison it stayed within 0.04 mV of the default run on x1 and 0.09 mV on q. The whole-circuit decks use method=trap; the block benches keep gear.
+## Timestep too small in the whole circuit
 
-In the first whole CI run, modulator_sine at tt stopped again with "timestep too small", at 1.34 us (the latch edge of cycle 26), with 1313 Newton iterations on the last time point. The same deck cut to 1.4 us failed at the same point by itself, and passed with either rshunt=1e12 added or with abstol and vntol back at their defaults (trap, reltol=1e-3, chgtol=1e-13), at the same speed. A voltage tolerance of 10 uV lets the Newton loop stop short at the comparators' regeneration, so the decks keep the default abstol and vntol and loosen only chgtol.
+The looser set then proved fragile over whole records. Full modulator_sine runs at tt (280 clocks) stopped with "timestep too small" at a latch edge or a P2D edge in four of six settings, and the first whole CI run lost modulator_sine and two dc_transfer runs the same way:
+
+| method, tolerances beyond reltol=1e-3 | result |
+|---|---|
+| gear, abstol=1e-9 vntol=1e-5 chgtol=1e-13 | stopped at 4.50 us |
+| trap, abstol=1e-9 vntol=1e-5 chgtol=1e-13 | ran through with one ladder netlist (0.012 %FS), stopped at 1.34 us with the final one |
+| trap, the same and rshunt=1e12 | stopped at 5.75 us |
+| trap, chgtol=1e-13 | stopped at 11.02 us |
+| gear, chgtol=1e-13 | ran through: 0.0081 %FS, 0.930 mW, 1937 s |
+| gear, abstol=1e-9 vntol=1e-5 chgtol=1e-13 rshunt=1e12 | ran through: 0.0079 %FS, 0.930 mW, 1833 s |
+
+Every setting with vntol=1e-5 stopped unless rshunt was added to gear, and trapezoidal integration stopped with the default tolerances as well, so the cause was not isolated further. The whole-circuit decks therefore use gear with reltol=1e-3 and chgtol=1e-13 and keep the default abstol and vntol. ota1_psrr, which never stopped in 27 runs, keeps gear with reltol=1e-4, abstol=1e-9 and chgtol=1e-13.
