@@ -35,16 +35,13 @@ rtest testsource test 50
 
 xclocks vdd 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen
 
-* clock loads of the integrators and the ladder, the comparators being in the deck
-xlp1e p1e 0 cparasitic C=42f
-xlp1eb p1eb 0 cparasitic C=70f
-xlp1 p1 0 cparasitic C=50f
-xlp1b p1b 0 cparasitic C=80f
-xlp2 p2 0 cparasitic C=105f
-xlp2b p2b 0 cparasitic C=170f
-xlp2d p2d 0 cparasitic C=100f
-xlps ps 0 cparasitic C=84f
-xlpsb psb 0 cparasitic C=140f
+.include {root}/benches/clock_loads.inc
+
+* the ladder's switch gates, about 1.3 fF per micron of gate width with the route
+xladderp1 p1 0 cparasitic C=35f
+xladderp1b p1b 0 cparasitic C=50f
+xladderp2d p2d 0 cparasitic C=130f
+xladderp2db p2db 0 cparasitic C=130f
 
 * the sign of the overdrive flips in the middle of every phase 1, while the comparators are in reset
 vinp inpsource 0 pwl({input_p})
@@ -76,7 +73,7 @@ def overdrive_steps(sign):
 def simulate(run, supply):
     comparators = "\n".join(f"xcomparator{k} vdd 0 inp inn latch d{k} strongarm\nxroute{k} d{k} 0 cparasitic C=5f"
                             for k in range(8))
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=supply,
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=supply,
                        first_rise=FIRST_RISE, input_p=overdrive_steps(1), input_n=overdrive_steps(-1),
                        comparators=comparators, stop=FIRST_RISE + CYCLES * PERIOD,
                        outputs=" ".join(f"v(d{k})" for k in range(8)))

@@ -45,17 +45,7 @@ rtest testsource test 50
 xclocks vdd 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen
 
 * clock loads of the rest of the modulator, the ladder and comparators being in the deck
-xlp1e p1e 0 cparasitic C=42f
-xlp1eb p1eb 0 cparasitic C=70f
-xlp1 p1 0 cparasitic C=50f
-xlp1b p1b 0 cparasitic C=80f
-xlp2 p2 0 cparasitic C=105f
-xlp2b p2b 0 cparasitic C=170f
-xlp2d p2d 0 cparasitic C=100f
-xlps ps 0 cparasitic C=84f
-xlpsb psb 0 cparasitic C=140f
-xlrst rst 0 cparasitic C=10f
-xlrstb rstb 0 cparasitic C=18f
+.include {root}/benches/clock_loads.inc
 
 * one input per cycle, changed in phase 2 after the decision is sampled
 vinp inpsource 0 {inp}

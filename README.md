@@ -34,7 +34,7 @@ Every figure below comes from the schematic (xschem leaves with junction areas a
 | main_dc (worst 128-cycle average) | 1.0 %FS | not read yet | not read yet | not read yet | dc_transfer |
 | sndr, model_agreement | 72 dB, 0.5 %FS | model not built | | | |
 
-The mismatch samples of the thresholds bench read 70.0, 36.6, 40.7, 32.5, 36.6, 22.6, 50.1 and 24.9 mV (samples 1 to 8). The P2D margin over the DWA output is 1.74 ns at tt, 2.00 ns at ss_cold and 1.53 ns at ff_hot (at least 0.5 ns), and P2D rises 2.95, 4.03 and 2.40 ns after the latch edge (at most 4.5 ns). dwa_timing simulates clkgen and the eight comparators at 2 mV and adds the DWA's worst path from OpenSTA (sg13g2_stdcell typical library at tt, the slow 1.08 V, 125 C library at ss_cold, the fast 1.32 V, -40 C library at ff_hot, each with a 5% derate); its clkgen carries no ladder load yet (signoff/pending). The nominal ota1_psrr run reads 119 dB because the circuit is symmetric without mismatch; the row judges the samples.
+The mismatch samples of the thresholds bench read 70.0, 36.6, 40.7, 32.5, 36.6, 22.6, 50.1 and 24.9 mV (samples 1 to 8). The P2D margin over the DWA output is 1.81 ns at tt, 2.13 ns at ss_cold and 1.59 ns at ff_hot (at least 0.5 ns), and P2D rises 3.03, 4.15 and 2.45 ns after the latch edge (at most 4.5 ns), from design runs of the final dwa_timing deck, which adds the ladder's clock gates as estimated loads (the CI run of b66287a, without them, read 2.95, 4.03 and 2.40 ns). dwa_timing simulates clkgen and the eight comparators at 2 mV and adds the DWA's worst path from OpenSTA (sg13g2_stdcell typical library at tt, the slow 1.08 V, 125 C library at ss_cold, the fast 1.32 V, -40 C library at ff_hot, each with a 5% derate). The startup bench (50 clocks from the supply ramp, u = 0.15 V) reads the input back within 0.0001 %FS over its last 16 clocks at tt and ss_cold, with x1's output common mode 43 mV (tt) and 32 mV (ss_cold) off VCM. The nominal ota1_psrr run reads 119 dB because the circuit is symmetric without mismatch; the row judges the samples.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -64,14 +64,14 @@ The first whole CI run (commit b66287a) ran every block bench and then stopped i
 |---|---|---|---|---|---|---|
 | ota1_psrr (187 clocks, INT1, INT2, clkgen) | 3 | 8 at each | 27 | 10.4 min | 281 min | CI run |
 | thresholds (105 clocks in rounds, quantizer and clkgen) | 3 | 8 at tt | 11 | 5.4 min | 60 min | CI run |
-| dc_transfer (696 clocks, whole circuit) | 3 | 0 | 3 | about 80 min, scaled from modulator_sine | about 240 min | estimate |
+| dc_transfer (696 clocks, whole circuit) | 3 | 0 | 3 | 70 to 80 min, scaled from startup | about 225 min | estimate |
 | modulator_sine (280 clocks, whole circuit) | tt | 0 | 1 | 32 min | 32 min | single run |
-| startup (50 clocks, whole circuit) | 3 | 0 | 3 | ST_CPU | ST_TOTAL | single runs |
+| startup (50 clocks, whole circuit) | 3 | 0 | 3 | 4.9 min at tt, 5.7 min at ss_cold | about 16 min | single runs |
 | int1_loop, int2_loop | 3 | 0 | 6 | about 1.5 min | 9 min | design runs |
 | int1_settle | 3 | 0 | 3 | about 2 min | 6 min | design runs |
 | dwa_timing, comparator_delay, clock_phases | 3 | 0 | 9 | 1 to 4 min | 20 min | design runs |
 
-signoff runs eight at a time in the order of the rows, so the whole-circuit benches start only after the block benches (38 minutes in the CI run), and the longest dc_transfer run then sets the end. A whole CI run therefore takes about two hours, estimated, against the 30-minute aim, and about 670 CPU minutes. The mismatch samples of ota1_psrr take almost half of the CPU.
+signoff runs eight at a time in the order of the rows, so the whole-circuit benches start only after the block benches (38 minutes in the CI run), and the longest dc_transfer run then sets the end. A whole CI run therefore takes about two hours, estimated, against the 30-minute aim, and about 650 CPU minutes. The 50-clock whole-circuit run (startup bench, from the supply ramp) took 292 s of CPU at tt and 342 s at ss_cold. The mismatch samples of ota1_psrr take almost half of the CPU.
 
 ## Layout of the repository
 
