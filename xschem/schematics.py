@@ -6,6 +6,9 @@ import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "tools"))
+
+from schgen import junctions  # noqa: E402
 MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 MOS_PINS = {
     "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
@@ -32,22 +35,10 @@ def pmos(name, d, g, s, w, l, note, b="VDD"):
 # the kit's model loses current in fingers much wider than 10u (a 48u pmos passes about 1 nA at
 # ss, -40 C where ten 4.8u fingers pass 8 uA), so every device is split into fingers of 5u or less
 MAX_FINGER = 5.0
-DIFFUSION = 0.34
 
 # cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge (kit model, typical)
 MIM_AREA = 1.5
 MIM_EDGE = 0.04
-
-
-def junctions(width, fingers):
-    """Source and drain areas (um2) and perimeters (um), one diffusion strip between fingers."""
-    finger = width / fingers
-    strips = fingers + 1
-    drain_strips = strips // 2
-    source_strips = strips - drain_strips
-    area = finger * DIFFUSION
-    perimeter = 2 * (finger + DIFFUSION)
-    return source_strips * area, drain_strips * area, source_strips * perimeter, drain_strips * perimeter
 
 
 def equal_square(unit_side, count):
@@ -94,7 +85,8 @@ def write(cell, pins, devices, columns=8):
         if kind in MOS_PINS:
             w, l = size, extra
             fingers = math.ceil(w / MAX_FINGER - 1e-9)
-            source_area, drain_area, source_perimeter, drain_perimeter = junctions(w, fingers)
+            source_area, drain_area, source_perimeter, drain_perimeter = (
+                value * scale for value, scale in zip(junctions(w * 1e-6, fingers), (1e12, 1e12, 1e6, 1e6)))
             model = f"sg13_lv_{kind}"
             attributes = (f"name={name} l={micron(l)} w={micron(w)} ng={fingers} m=1 model={model} spiceprefix=X "
                           f"as={source_area:.4g}p ad={drain_area:.4g}p ps={micron(source_perimeter)} "
