@@ -58,7 +58,7 @@ While designing, one bench at one corner: `make all && signoff sim signoff/texla
 
 ## CI time
 
-The first whole CI run (commit b66287a) ran every block bench and then stopped in the whole-circuit benches on a simulator error, since mended. CPU times below are from that run where it measured them, and from single runs of the final decks otherwise (`signoff sim`, one ngspice thread, on this machine while other runs shared it).
+The first whole CI run (commit b66287a) ran every block bench and then stopped in the whole-circuit benches on a simulator error. The decks were mended afterwards (doc/notes/transient-step-cap.md), and that mend has not yet been through a whole CI run. CPU times below are from that run where it measured them, and from single runs of the final decks otherwise (`signoff sim`, one ngspice thread, on this machine while other runs shared it).
 
 | bench | corners | samples | runs | CPU per run | CPU in all | from |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The first whole CI run (commit b66287a) ran every block bench and then stopped i
 | int1_settle | 3 | 0 | 3 | about 2 min | 6 min | design runs |
 | dwa_timing, comparator_delay, clock_phases | 3 | 0 | 9 | 1 to 4 min | 20 min | design runs |
 
-signoff runs eight at a time in the order of the rows, so the whole-circuit benches start only after the block benches (38 minutes in the CI run), and the longest dc_transfer run then sets the end. A whole CI run therefore takes about two hours, estimated, against the 30-minute aim, and about 650 CPU minutes. The 50-clock whole-circuit run (startup bench, from the supply ramp) took 292 s of CPU at tt and 342 s at ss_cold. The mismatch samples of ota1_psrr take almost half of the CPU.
+In that run signoff ran eight simulations at a time in the order of the rows, so the whole-circuit benches start only after the block benches (38 minutes in the CI run), and the longest dc_transfer run then sets the end. A whole CI run therefore takes about two hours, estimated, against the 30-minute aim, and about 650 CPU minutes. The 50-clock whole-circuit run (startup bench, from the supply ramp) took 292 s of CPU at tt and 342 s at ss_cold. The mismatch samples of ota1_psrr take almost half of the CPU.
 
 ## Layout of the repository
 

@@ -51,7 +51,7 @@ A transmission gate counts as open once both of its gates are off and as closed 
 | worst 10 to 90% edge, ps | 342 (PS) | 283 (P2B) | 267 (P2B) | about 100 to 200 at ss_cold |
 | clock power, mW | 0.093 | 0.113 | 0.150 | 0.25 at tt |
 
-The figures are from the schematic netlist, run as `signoff sim signoff/clk.toml clock_phases --corner CORNER --samples 0` with the gear method at reltol 1e-4. In test mode PS stays below 30 mV and RST within 2 mV of the supply at every corner, while P1, P2, P2D and LATCH keep running.
+The figures are from the schematic netlist, run as `signoff sim signoff/texladq.toml clock_phases --corner CORNER` with the gear method at reltol 1e-4. In test mode PS stays below 30 mV and RST within 2 mV of the supply at every corner, while P1, P2, P2D and LATCH keep running.
 
 The early lead is set by gate delays, which differ by a factor of about 2.4 between ff_hot and ss_cold, so the 0.3 ns minimum at ff_hot gives 0.83 ns at ss_cold. A longer lead only delays P2 and is paid from the phase-2 window, which still has 1 ns of margin at ss_cold.
 
