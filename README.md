@@ -17,7 +17,7 @@ The loop is a cascade of integrators with input feedforward (CIFF): x1 += u - v,
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads). The block figures are from `signoff sim signoff/texladq.toml BENCH --corner C` and were read again, identical, in the first whole CI run (commit b66287a, whose whole-circuit benches stopped on a simulator error, see doc/notes/transient-step-cap.md). Nothing is drawn yet, and the real-number model is not built yet. The whole-circuit figures (power, main_sine) are from a single run of the final decks; main_dc has not been read with them yet, and no whole CI run of the final commit has been made yet.
+Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads). The block figures are from `signoff sim signoff/texladq.toml BENCH --corner C` and were read again, identical, in the first whole CI run (commit b66287a, whose whole-circuit benches stopped on a simulator error, see doc/notes/transient-step-cap.md). Nothing is drawn yet, and the real-number model is not built yet. The whole-circuit figures (power, main_sine, main_dc) are from single runs of the final decks, and no whole CI run of the final commit has been made yet. 0.0977 %FS is one LSB step in a 128-cycle average (1.17 mV), the resolution of that figure.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below comes from the schematic (xschem leaves with junction areas a
 | ota1_psrr_stretch | 65 dB | 61.1 dB, not met | 58.4 dB, not met | 62.3 dB, not met | ota1_psrr |
 | power | 2.0 mW | 0.930 mW | | | modulator_sine |
 | main_sine (sinc3 tracking error) | 0.5 %FS | 0.0081 %FS | | | modulator_sine |
-| main_dc (worst 128-cycle average) | 1.0 %FS | not read yet | not read yet | not read yet | dc_transfer |
+| main_dc (worst 128-cycle average) | 1.0 %FS | 0.0977 %FS | 0.0977 %FS | 0.0977 %FS | dc_transfer |
 | sndr, model_agreement | 72 dB, 0.5 %FS | model not built | | | |
 
 The mismatch samples of the thresholds bench read 70.0, 36.6, 40.7, 32.5, 36.6, 22.6, 50.1 and 24.9 mV (samples 1 to 8). The P2D margin over the DWA output is 1.81 ns at tt, 2.13 ns at ss_cold and 1.59 ns at ff_hot (at least 0.5 ns), and P2D rises 3.03, 4.15 and 2.45 ns after the latch edge (at most 4.5 ns), from design runs of the final dwa_timing deck, which adds the ladder's clock gates as estimated loads (the CI run of b66287a, without them, read 2.95, 4.03 and 2.40 ns). dwa_timing simulates clkgen and the eight comparators at 2 mV and adds the DWA's worst path from OpenSTA (sg13g2_stdcell typical library at tt, the slow 1.08 V, 125 C library at ss_cold, the fast 1.32 V, -40 C library at ff_hot, each with a 5% derate). The startup bench (50 clocks from the supply ramp, u = 0.15 V) reads the input back within 0.0001 %FS over its last 16 clocks at tt and ss_cold, with x1's output common mode 43 mV (tt) and 32 mV (ss_cold) off VCM. The nominal ota1_psrr run reads 119 dB because the circuit is symmetric without mismatch; the row judges the samples.
