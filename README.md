@@ -17,7 +17,7 @@ The loop is a cascade of integrators with input feedforward (CIFF): x1 += u - v,
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads). The block figures are from `signoff sim signoff/texladq.toml BENCH --corner C` and were read again, identical, in the first whole CI run (commit b66287a, whose whole-circuit benches stopped on a simulator error, see doc/notes/transient-step-cap.md). Nothing is drawn yet, and the real-number model is not built yet. The whole-circuit figures (power, main_sine, main_dc) are from single runs of the final decks, and no whole CI run of the final commit has been made yet. 0.0977 %FS is one LSB step in a 128-cycle average (1.17 mV), the resolution of that figure.
+Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads), read from the whole CI run of commit e61ce5d on a clean clone (`.ci/run`, `signoff run signoff/texladq.toml`, build/signoff/texladq/spec/values.csv), which ended on SIGNOFF OPEN. Nothing is drawn yet, and the real-number model is not built yet. 0.0977 %FS is one LSB step in a 128-cycle average (1.17 mV), the resolution of that figure.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from the schematic (xschem leaves with junction areas a
 | main_dc (worst 128-cycle average) | 1.0 %FS | 0.0977 %FS | 0.0977 %FS | 0.0977 %FS | dc_transfer |
 | sndr, model_agreement | 72 dB, 0.5 %FS | model not built | | | |
 
-The mismatch samples of the thresholds bench read 70.0, 36.6, 40.7, 32.5, 36.6, 22.6, 50.1 and 24.9 mV (samples 1 to 8). The P2D margin over the DWA output is 1.81 ns at tt, 2.13 ns at ss_cold and 1.59 ns at ff_hot (at least 0.5 ns), and P2D rises 3.03, 4.15 and 2.45 ns after the latch edge (at most 4.5 ns), from design runs of the final dwa_timing deck, which adds the ladder's clock gates as estimated loads (the CI run of b66287a, without them, read 2.95, 4.03 and 2.40 ns). dwa_timing simulates clkgen and the eight comparators at 2 mV and adds the DWA's worst path from OpenSTA (sg13g2_stdcell typical library at tt, the slow 1.08 V, 125 C library at ss_cold, the fast 1.32 V, -40 C library at ff_hot, each with a 5% derate). The startup bench (50 clocks from the supply ramp, u = 0.15 V) reads the input back within 0.0001 %FS over its last 16 clocks at tt and ss_cold, with x1's output common mode 43 mV (tt) and 32 mV (ss_cold) off VCM. The nominal ota1_psrr run reads 119 dB because the circuit is symmetric without mismatch; the row judges the samples.
+The mismatch samples of the thresholds bench read 70.0, 36.6, 40.7, 32.5, 36.6, 22.6, 50.1 and 24.9 mV (samples 1 to 8). The P2D margin over the DWA output is 1.81 ns at tt, 2.13 ns at ss_cold and 1.59 ns at ff_hot (at least 0.5 ns), and P2D rises 3.03, 4.15 and 2.45 ns after the latch edge (at most 4.5 ns), in the same CI run; the dwa_timing deck loads clkgen with the ladder's clock gates as estimated loads. dwa_timing simulates clkgen and the eight comparators at 2 mV and adds the DWA's worst path from OpenSTA (sg13g2_stdcell typical library at tt, the slow 1.08 V, 125 C library at ss_cold, the fast 1.32 V, -40 C library at ff_hot, each with a 5% derate). The startup bench, which CI does not run (50 clocks from the supply ramp, u = 0.15 V, single runs of `signoff sim`), reads the input back within 0.0001 %FS over its last 16 clocks at tt and ss_cold, with x1's output common mode 43 mV (tt) and 32 mV (ss_cold) off VCM. A nominal ota1_psrr run without mismatch (a design run, not part of CI) reads 119 dB because the circuit is symmetric without mismatch; the row judges the samples.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -58,20 +58,19 @@ While designing, one bench at one corner: `make all && signoff sim signoff/texla
 
 ## CI time
 
-The first whole CI run (commit b66287a) ran every block bench and then stopped in the whole-circuit benches on a simulator error. The decks were mended afterwards (doc/notes/transient-step-cap.md), and that mend has not yet been through a whole CI run. CPU times below are from that run where it measured them, and from single runs of the final decks otherwise (`signoff sim`, one ngspice thread, on this machine while other runs shared it).
+Measured in the whole CI run of commit e61ce5d on a clean clone with an empty HOME, on this machine's 8 cores with nothing else running. signoff ran up to eight simulations at a time, one ngspice thread each, so the time of each run below (from the first to the last file of its run folder) stands for its CPU time.
 
-| bench | corners | samples | runs | CPU per run | CPU in all | from |
-|---|---|---|---|---|---|---|
-| ota1_psrr (187 clocks, INT1, INT2, clkgen) | 3 | 8 at each | 27 | 10.4 min | 281 min | CI run |
-| thresholds (105 clocks in rounds, quantizer and clkgen) | 3 | 8 at tt | 11 | 5.4 min | 60 min | CI run |
-| dc_transfer (696 clocks, whole circuit) | 3 | 0 | 3 | 70 to 80 min, scaled from startup | about 225 min | estimate |
-| modulator_sine (280 clocks, whole circuit) | tt | 0 | 1 | 32 min | 32 min | single run |
-| startup (50 clocks, whole circuit) | 3 | 0 | 3 | 4.9 min at tt, 5.7 min at ss_cold | about 16 min | single runs |
-| int1_loop, int2_loop | 3 | 0 | 6 | about 1.5 min | 9 min | design runs |
-| int1_settle | 3 | 0 | 3 | about 2 min | 6 min | design runs |
-| dwa_timing, comparator_delay, clock_phases | 3 | 0 | 9 | 1 to 4 min | 20 min | design runs |
+| bench | corners | samples | runs | time per run | time in all |
+|---|---|---|---|---|---|
+| dc_transfer (696 clocks, whole circuit) | 3 | 0 | 3 | 37.7 to 39.6 min | 116 min |
+| ota1_psrr (187 clocks, INT1, INT2, clkgen) | 3 | 8 at each | 24 | 4.3 min (tt) to 5.8 min (ss_cold) | 121 min |
+| thresholds (105 clocks in rounds, quantizer and clkgen) | 3 | 8 at tt | 11 | 2.5 to 2.8 min | 28 min |
+| modulator_sine (280 clocks, whole circuit) | tt | 0 | 1 | 17.5 min | 17.5 min |
+| dwa_timing | 3 | 0 | 3 | 1.0 min | 2.9 min |
+| int1_loop, int2_loop | 3 | 0 | 6 | 0.7 min | 4.2 min |
+| int1_settle | 3 | 0 | 3 | 0.6 min | 1.9 min |
 
-In that run signoff ran eight simulations at a time in the order of the rows, so the whole-circuit benches start only after the block benches (38 minutes in the CI run), and the longest dc_transfer run then sets the end. A whole CI run therefore takes about two hours, estimated, against the 30-minute aim, and about 650 CPU minutes. The 50-clock whole-circuit run (startup bench, from the supply ramp) took 292 s of CPU at tt and 342 s at ss_cold. The mismatch samples of ota1_psrr take almost half of the CPU.
+The whole run took 59.4 minutes of wall time and 291 minutes of user CPU (`time .ci/run`), against the 30-minute aim, which it misses. The block benches end after 19 minutes; the whole-circuit benches start only then, as signoff runs the rows in order, and the longest dc_transfer run (39.6 min) sets the end. dc_transfer and the mismatch samples of ota1_psrr take four fifths of the CPU. The benches clock_phases, startup and comparator_delay are in the configuration but no row uses them, so CI does not run them. The 50-clock whole-circuit run (startup bench, from the supply ramp) took 292 s of CPU at tt and 342 s at ss_cold in single runs (`signoff sim`, while other runs shared the machine).
 
 ## Layout of the repository
 

@@ -11,3 +11,5 @@ The verdict test in .ci/run compared the whole last line of the signoff log with
 ## Fix
 
 The test now takes SIGNOFF PASS or SIGNOFF OPEN followed by a space and the rest of the line (or alone); any other last line, SIGNOFF PARTIAL included, still fails CI, and signoff's own exit code still counts.
+
+A whole `.ci/run` on a clean clone of commit e61ce5d, with an empty HOME, then ended on SIGNOFF OPEN with exit code 0 after 59.4 minutes.
