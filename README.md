@@ -58,7 +58,7 @@ While designing, one bench at one corner: `make all && signoff sim signoff/texla
 
 ## CI time
 
-Measured in the whole CI run of commit e61ce5d on a clean clone with an empty HOME, on this machine's 8 cores with nothing else running. signoff ran up to eight simulations at a time, one ngspice thread each, so the time of each run below (from the first to the last file of its run folder) stands for its CPU time.
+Measured in the whole CI run of commit e61ce5d on a clean clone with an empty HOME, on this machine's 8 cores with nothing else running. signoff ran up to eight simulations at a time, one ngspice thread each, so the wall time of each run below (from the first to the last file of its run folder) stands in for its CPU time, which was not measured run by run.
 
 | bench | corners | samples | runs | time per run | time in all |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Measured in the whole CI run of commit e61ce5d on a clean clone with an empty HO
 | int1_loop, int2_loop | 3 | 0 | 6 | 0.7 min | 4.2 min |
 | int1_settle | 3 | 0 | 3 | 0.6 min | 1.9 min |
 
-The whole run took 59.4 minutes of wall time and 291 minutes of user CPU (`time .ci/run`), against the 30-minute aim, which it misses. The block benches end after 19 minutes; the whole-circuit benches start only then, as signoff runs the rows in order, and the longest dc_transfer run (39.6 min) sets the end. dc_transfer and the mismatch samples of ota1_psrr take four fifths of the CPU. The benches clock_phases, startup and comparator_delay are in the configuration but no row uses them, so CI does not run them. The 50-clock whole-circuit run (startup bench, from the supply ramp) took 292 s of CPU at tt and 342 s at ss_cold in single runs (`signoff sim`, while other runs shared the machine).
+The whole run took 59.4 minutes of wall time and 291 minutes of user CPU (`time .ci/run`), against the 30-minute aim, which it misses. signoff takes the rows in order, so the whole-circuit runs start only once every block-bench run has been started, 19 minutes after the first simulation, and the longest dc_transfer run (39.6 min) sets the end, 59.3 minutes after the first simulation. dc_transfer and the mismatch samples of ota1_psrr take four fifths of the CPU. The benches clock_phases, startup and comparator_delay are in the configuration but no row uses them, so CI does not run them. The 50-clock whole-circuit run (startup bench, from the supply ramp) took 292 s of CPU at tt and 342 s at ss_cold in single runs (`signoff sim`, while other runs shared the machine).
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 ## Failure
 
-A whole `.ci/run` on a clean clone of commit 4b34e47 ended with exit code 1 after 6634 s, although `signoff run` ended with SIGNOFF OPEN and every failed row stood in signoff/pending (main_sine and main_dc passed at every corner they were run).
+The recorded CI run of commit 4b34e47 ended with exit code 1 after 6634 s, although `signoff run` ended with SIGNOFF OPEN and every failed row stood in signoff/pending (main_sine and main_dc passed at every corner they were run).
 
 ## Cause
 
