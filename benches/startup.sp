@@ -19,9 +19,9 @@ rclk clksource clk 50
 vrstnsource rstnsource 0 pwl(0 0 925n 0 925.1n {vdd})
 rrstn rstnsource rstn 50
 
-* u = +32 steps of LSB/32 (0.15 V), held from the ramp
-vinp inpsource 0 pwl(0 0 200n 0.675)
-vinn innsource 0 pwl(0 0 200n 0.525)
+* u = +35 steps of LSB/32 (0.1640625 V), held from the ramp; +32 would sit on an output level
+vinp inpsource 0 pwl(0 0 200n 0.68203125)
+vinn innsource 0 pwl(0 0 200n 0.51796875)
 rinp inpsource inp 50
 rinn innsource inn 50
 

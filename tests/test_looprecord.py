@@ -52,3 +52,14 @@ def test_window_errors_sign_and_worst_in_either_order():
         looprecord.window_errors(output, reference, [5], 2)
     with pytest.raises(ValueError):
         looprecord.worst([])
+
+
+def test_inputs_held_within_tolerance():
+    ideal = np.array([-0.46406250, 0.02343750])
+    looprecord.check_inputs(ideal + 0.0009, ideal, 1e-3)
+    with pytest.raises(ValueError, match="input 1"):
+        looprecord.check_inputs(ideal + [0.0, 0.002], ideal, 1e-3)
+    with pytest.raises(ValueError, match="input 0"):
+        looprecord.check_inputs([np.nan, 0.0234375], ideal, 1e-3)
+    with pytest.raises(ValueError):
+        looprecord.check_inputs(ideal[:1], ideal, 1e-3)

@@ -61,3 +61,15 @@ def test_missing_and_empty_fail(tmp_path):
     empty.write_bytes(b"")
     with pytest.raises(ValueError):
         rawfile.read(empty)
+
+
+def test_nan_value_fails(tmp_path):
+    blob = bytearray((CASES / "rc_tran.raw").read_bytes())
+    start = blob.index(b"Binary:\n") + len(b"Binary:\n")
+    # third variable (v(b)) of the fifth point
+    offset = start + (5 * 3 + 2) * 8
+    blob[offset:offset + 8] = np.array([np.nan], dtype="<f8").tobytes()
+    bad = tmp_path / "nan.raw"
+    bad.write_bytes(bytes(blob))
+    with pytest.raises(ValueError, match="non-finite value of v\\(b\\) at point 5"):
+        rawfile.read(bad)

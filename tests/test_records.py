@@ -19,3 +19,11 @@ def test_undecided_bit_fails():
 def test_instant_outside_record_fails():
     with pytest.raises(ValueError):
         records.sample([0.0, 1.0], [0.0, 1.0], [1.5])
+
+
+def test_nan_bit_fails():
+    times = np.array([0.0, 1.0, 2.0])
+    bits = {f"d{k}": np.array([0.0, 1.2 if k < 5 else 0.0, 1.2]) for k in range(8)}
+    bits["d2"] = np.array([0.0, np.nan, 1.2])
+    with pytest.raises(ValueError, match="non-finite"):
+        records.ones_count(times, bits, [1.0, 2.0], 1.2)

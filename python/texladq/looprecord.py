@@ -46,3 +46,16 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError("no finite value to pick from")
     return float(values[np.argmax(np.abs(values))])
+
+
+def check_inputs(measured, ideal, tolerance):
+    """Fails unless every measured input lies within tolerance of its ideal value."""
+    measured = np.asarray(measured, dtype=float)
+    ideal = np.asarray(ideal, dtype=float)
+    if measured.shape != ideal.shape:
+        raise ValueError(f"{measured.size} inputs measured, {ideal.size} expected")
+    # written so that a NaN fails too
+    held = np.abs(measured - ideal) <= tolerance
+    if not np.all(held):
+        first = int(np.argmin(held))
+        raise ValueError(f"input {first} reads {measured[first]:.6f} V, not {ideal[first]:.6f} V")

@@ -106,6 +106,10 @@ def read_plots(path):
         complex_values = "complex" in fields.get("flags", "").lower()
         reader = _binary if kind == "binary" else _ascii
         values, position = reader(blob, position, count, points, complex_values)
+        finite = np.isfinite(values)
+        if not np.all(finite):
+            variable, point = (int(index[0]) for index in np.nonzero(~finite))
+            raise ValueError(f"{path}: non-finite value of {names[variable]} at point {point}")
         plot = Plot(fields.get("plotname", ""), fields.get("flags", ""))
         for name, vector in zip(names, values):
             plot[name] = vector if complex_values else np.real(vector)

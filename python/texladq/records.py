@@ -10,7 +10,11 @@ def sample(times, vector, instants):
         raise ValueError("no sampling instant")
     if instants[0] < times[0] or instants[-1] > times[-1]:
         raise ValueError("sampling instant outside the record")
-    return np.interp(instants, times, np.asarray(vector, dtype=float))
+    vector = np.asarray(vector, dtype=float)
+    values = np.interp(instants, times, vector)
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("non-finite value in the record")
+    return values
 
 
 def ones_count(times, bits, instants, supply):
