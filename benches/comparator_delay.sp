@@ -5,6 +5,11 @@ comparator decision delay at 2 mV, latch edge to D, both polarities
 vdd vdd 0 pwl(0 0 100n {vdd})
 vcomparator vddcomp vdd 0
 
+* bias: 20 uA into the bias cell, whose pmos line feeds the preamplifier
+vbiassupply biassupply 0 {vdd}
+ibias biassupply ibias 20u
+xbias vdd 0 ibias vbp vbpc vbnc vbn bias
+
 * latch: rises 0.4 ns before the end of each phase 1, high for 4.8 ns
 vlatchsource latchsource 0 pulse(0 {vdd} 119.13n 100p 100p 4.7n 39.06n)
 rlatch latchsource latch 50
@@ -18,7 +23,7 @@ vinn innsource 0 pwl(0 0.301 130n 0.301 130.1n 0.299 169.06n 0.299 169.16n 0.301
 rinp inpsource inp 50
 rinn innsource inn 50
 
-xcomparator vddcomp 0 inp inn latch d strongarm
+xcomparator vddcomp 0 inp inn latch d vbp strongarm
 
 * next stage: logic input and route
 xload d 0 cparasitic C=5f

@@ -32,6 +32,9 @@ vrstn rstnsource 0 {vdd}
 rrstn rstnsource rstn 50
 vtest testsource 0 0
 rtest testsource test 50
+vbiassupply biassupply 0 {vdd}
+ibias biassupply ibias 20u
+xbias vdd 0 ibias vbp vbpc vbnc vbn bias
 
 xclocks vdd 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen
 
@@ -71,7 +74,7 @@ def overdrive_steps(sign):
 
 
 def simulate(run, supply):
-    comparators = "\n".join(f"xcomparator{k} vdd 0 inp inn latch d{k} strongarm\nxroute{k} d{k} 0 cparasitic C=5f"
+    comparators = "\n".join(f"xcomparator{k} vdd 0 inp inn latch d{k} vbp strongarm\nxroute{k} d{k} 0 cparasitic C=5f"
                             for k in range(8))
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=supply,
                        first_rise=FIRST_RISE, input_p=overdrive_steps(1), input_n=overdrive_steps(-1),

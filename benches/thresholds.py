@@ -33,6 +33,9 @@ vdd vdd 0 {vdd}
 vrefp vrefp 0 0.9
 vrefn vrefn 0 0.3
 vcm vcm 0 0.6
+vbiassupply biassupply 0 {vdd}
+ibias biassupply ibias 20u
+xbias vdd 0 ibias vbp vbpc vbnc vbn bias
 
 * clock, reset and test mode through 50 ohm
 vclk clksource 0 pulse(0 {vdd} {clock_delay:.6e} {edge:.1e} {edge:.1e} {clock_width:.6e} {period:.6e})
@@ -60,7 +63,7 @@ rqn qn vcm 2k
 xcqn qn 0 cparasitic C=210f
 
 xquantizer vdd 0 qp qn inp inn vrefp vrefn vcm p1 p1b p2d p2db latch test
-+ d0 d1 d2 d3 d4 d5 d6 d7 quantizer
++ d0 d1 d2 d3 d4 d5 d6 d7 vbp quantizer
 
 * logic inputs of the DWA and their route
 xload0 d0 0 cparasitic C=5f

@@ -15,6 +15,7 @@ MOS_PINS = {
     "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
 }
 CAP_PINS = {"plus": (0, -30), "minus": (0, 30)}
+RES_PINS = {"plus": (0, -30), "minus": (0, 30)}
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 COLUMN = 260
 ROW = 220
@@ -36,24 +37,18 @@ def pmos(name, d, g, s, w, l, note, b="VDD"):
 # ss, -40 C where ten 4.8u fingers pass 8 uA), so every device is split into fingers of 5u or less
 MAX_FINGER = 5.0
 
-# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge (kit model, typical)
-MIM_AREA = 1.5
-MIM_EDGE = 0.04
+def mim(name, plus, minus, side, note):
+    """One cap_cmim square; minus is the bottom plate (Metal5)."""
+    return ("mim", name, {"plus": plus, "minus": minus}, side, None, note)
 
 
-def equal_square(unit_side, count):
-    """Side of one square with the capacitance of count unit squares.
-
-    One instance per ratio capacitor draws its own mismatch with the area of all its units, as an
-    array of units would; m=count would give the whole capacitor the error of a single unit.
-    """
-    target = count * (MIM_AREA * unit_side ** 2 + 4 * MIM_EDGE * unit_side)
-    return (-4 * MIM_EDGE + math.sqrt((4 * MIM_EDGE) ** 2 + 4 * MIM_AREA * target)) / (2 * MIM_AREA)
+def unit_array(name, plus, minus, count, note):
+    """A ratio capacitor as `count` unit instances, each drawing its own mismatch as the drawn array does."""
+    return [mim(f"{name}_{index}", plus, minus, UNIT_SIDE, note if index == 0 else "") for index in range(count)]
 
 
-def mim(name, plus, minus, side, count, note):
-    """cap_cmim of `count` equal squares; minus is the bottom plate (Metal5)."""
-    return ("mim", name, {"plus": plus, "minus": minus}, side, count, note)
+def rppd(name, plus, minus, w, l, note):
+    return ("rppd", name, {"plus": plus, "minus": minus}, w, l, note)
 
 
 def wire_load(name, net, farads, note):
@@ -94,10 +89,14 @@ def write(cell, pins, devices, columns=8):
             lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{{attributes}}}")
             offsets = MOS_PINS[kind]
         elif kind == "mim":
-            side = equal_square(size, extra)
+            side = size
             attributes = f"name={name} model=cap_cmim w={micron(side)} l={micron(side)} m=1 spiceprefix=X"
             lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{{attributes}}}")
             offsets = CAP_PINS
+        elif kind == "rppd":
+            attributes = f"name={name} model=rppd w={micron(size)} l={micron(extra)} m=1 b=0 body=VSS spiceprefix=X"
+            lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{{attributes}}}")
+            offsets = RES_PINS
         else:
             attributes = f"name={name} model=cparasitic C={size * 1e15:.4g}f spiceprefix=X"
             lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{{attributes}}}")
@@ -105,21 +104,30 @@ def write(cell, pins, devices, columns=8):
         for pin, (dx, dy) in offsets.items():
             lines.append(label(x + dx, y + dy, nets[pin], count))
             count += 1
-        lines.append(f"T {{{note}}} {x - 40} {y + 45} 0 0 0.15 0.15 {{}}")
+        if note:
+            lines.append(f"T {{{note}}} {x - 40} {y + 45} 0 0 0.15 0.15 {{}}")
     (HERE / f"{cell}.sch").write_text("\n".join(lines) + "\n")
 
 
 def strongarm():
-    pins = [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("LATCH", "in"), ("D", "out")]
+    pins = [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("LATCH", "in"), ("D", "out"),
+            ("VBP", "in")]
     devices = [
+        # static preamplifier, gain 4.7 at tt (5.7 ss_cold, 4.0 ff_hot)
+        pmos("MPT", "PTAIL", "VBP", "VDD", 5.0, 1.0, "5 uA, a quarter of the 20u/1u bias diode"),
+        pmos("MPINP", "AM", "INP", "PTAIL", 8.0, 0.5, "weak inversion for gm/Id near 20, 4 um2 for offset"),
+        pmos("MPINN", "AP", "INN", "PTAIL", 8.0, 0.5, "weak inversion for gm/Id near 20, 4 um2 for offset"),
+        rppd("RPM", "AM", "VSS", 0.5, 170.0, "88 kohm, low tempco, 85 um2 for matching"),
+        rppd("RPP", "AP", "VSS", 0.5, 170.0, "88 kohm, low tempco, 85 um2 for matching"),
+
         # clock
         pmos("MCKP", "LATCHB", "LATCH", "VDD", 1.0, 0.13, "drives tail and resets"),
         nmos("MCKN", "LATCHB", "LATCH", "VSS", 0.5, 0.13, "drives tail and resets"),
 
-        # preamplifier and regenerative latch
+        # regenerative latch, driven from the preamplifier
         pmos("MTAIL", "TAIL", "LATCHB", "VDD", 4.0, 0.13, "tail, sets integration current"),
-        pmos("MINP", "XM", "INP", "TAIL", 4.0, 0.5, "input pair, 2 um2 for offset"),
-        pmos("MINN", "XP", "INN", "TAIL", 4.0, 0.5, "input pair, 2 um2 for offset"),
+        pmos("MINP", "XM", "AP", "TAIL", 4.0, 0.5, "input pair, 2 um2 for offset"),
+        pmos("MINN", "XP", "AM", "TAIL", 4.0, 0.5, "input pair, 2 um2 for offset"),
         pmos("MXP", "OP", "OM", "XP", 2.0, 0.13, "cross-coupled pmos"),
         pmos("MXM", "OM", "OP", "XM", 2.0, 0.13, "cross-coupled pmos"),
         nmos("MNP", "OP", "OM", "VSS", 1.0, 0.25, "cross-coupled nmos, long for offset"),
@@ -148,6 +156,8 @@ def strongarm():
         nmos("MON", "D", "QB", "VSS", 0.5, 0.13, "drives the logic input and wiring"),
 
         # estimated wire loads
+        wire_load("CWAP", "AP", 1e-15, "local"),
+        wire_load("CWAM", "AM", 1e-15, "local"),
         wire_load("CWOP", "OP", 0.5e-15, "local"),
         wire_load("CWOM", "OM", 0.5e-15, "local"),
         wire_load("CWD", "D", 2e-15, "to the cell edge"),
@@ -168,9 +178,9 @@ def chain(name, plate, reference):
     left = [plate] + nodes
     devices = []
     for j in range(4):
-        devices.append(mim(f"C{j}{name}", nodes[j], left[j], UNIT_SIDE, UNITS[f"C{j}"], f"{UNITS[f'C{j}']} units"))
-    devices.append(mim(f"C4A{name}", nodes[3], reference, UNIT_SIDE, UNITS["C4A"], "half of C4, to the reference"))
-    devices.append(mim(f"C4B{name}", nodes[3], "VCM", UNIT_SIDE, UNITS["C4B"], "half of C4, held at VCM"))
+        devices += unit_array(f"C{j}{name}", nodes[j], left[j], UNITS[f"C{j}"], f"C{j}, {UNITS[f'C{j}']} units")
+    devices += unit_array(f"C4A{name}", nodes[3], reference, UNITS["C4A"], "half of C4, to the reference")
+    devices += unit_array(f"C4B{name}", nodes[3], "VCM", UNITS["C4B"], "half of C4, held at VCM")
     for j, node in enumerate(nodes):
         devices.append(nmos(f"MR{name}{j}", node, "P2D", "VREFN", 3.0, 0.13, "node to 0.3 V, tau 2 ns at ss_cold"))
     for j in range(1, 4):
@@ -217,6 +227,16 @@ def qladder():
             nmos(f"ML{stepping}", stepping, "P1", "VREFN", 1.0, 0.13, "66 fF in 0.3 ns"),
             wire_load(f"CW{stepping}", stepping, 2e-15, "route"),
         ]
+
+        # a keeper holds the stepped end at VREFN after P1 falls, until P2D, while the slow comparators decide;
+        # P2D alone cannot enable it, since it would also step the chain at the end of the node reset
+        devices += [
+            pmos(f"MKP{stepping}", f"K{stepping}", stepping, "VDD", 0.5, 0.5, "low at 0.9 V, long for leakage"),
+            nmos(f"MKN{stepping}", f"K{stepping}", stepping, "VSS", 0.5, 0.13, "high at 0.3 V"),
+            nmos(f"MLK{stepping}", f"H{stepping}", f"K{stepping}", "VREFN", 1.0, 0.13, "holds the stepped level"),
+            nmos(f"MLD{stepping}", stepping, "P2DB", f"H{stepping}", 1.0, 0.13, "released by P2D"),
+        ]
+
     devices += chain("TPP", "BP", "RTP")
     devices += chain("TPN", "BN", "VREFN")
     devices += chain("TNP", "BP", "VREFN")

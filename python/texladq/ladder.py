@@ -12,6 +12,10 @@ KU = 0.5
 REFERENCE = 0.6
 FULL_SCALE = 0.6
 
+# built grid in units (C0..C3, both halves of C4) and the shunt it is solved for, as a fraction of C0
+GRID = (60, 51, 82, 113, 14)
+GRID_SHUNT = 0.045
+
 
 def exact_ratios(levels_per_side=4):
     """C1..Cn over C0 for 2n + 1 levels and no shunt.
@@ -84,3 +88,50 @@ def input_thresholds(capacitors, shunts_positive, shunts_negative=None, referenc
     positive = thresholds(capacitors, shunts_positive, reference) / ku
     negative = thresholds(capacitors, shunts_negative, reference) / ku
     return np.concatenate([-negative[::-1], positive])
+
+
+def solve_ratios(shunts, levels_per_side=4, full_scale=FULL_SCALE, reference=REFERENCE, ku=KU):
+    """C1..Cn over C0 that put every threshold on its ideal value with the given shunts (in units of C0)."""
+    n = levels_per_side
+    target = ideal_input_thresholds(n, full_scale)[n:] * ku
+    ratios = np.array([float(ratio) for ratio in exact_ratios(n)])
+    for _ in range(50):
+        error = thresholds(np.concatenate([[1.0], ratios]), shunts, reference) - target
+        if np.max(np.abs(error)) < 1e-12:
+            return ratios
+        jacobian = np.zeros((n, n))
+        for k in range(n):
+            step = np.zeros(n)
+            step[k] = 1e-7
+            jacobian[:, k] = (thresholds(np.concatenate([[1.0], ratios + step]), shunts, reference) - target - error) / 1e-7
+        ratios = ratios - np.linalg.solve(jacobian, error)
+        if np.any(ratios <= 0):
+            raise ValueError("no positive ratios for these shunts")
+    raise ValueError("ratios did not converge")
+
+
+def worst_error(grid, shunts, scales):
+    """Largest input-referred threshold error of a grid over the shunts scaled by each factor."""
+    grid = np.asarray(grid, dtype=float)
+    ideal = ideal_input_thresholds(len(grid) - 1)
+    worst = 0.0
+    for scale in scales:
+        errors = input_thresholds(grid, np.asarray(shunts) * scale * grid[0]) - ideal
+        worst = max(worst, float(np.max(np.abs(errors))))
+    return worst
+
+
+def best_grid(c0_units, shunts, scales, spread=2):
+    """Integer grid (C0, C1..Cn, with an even Cn) around the solved ratios, least worst error over the scales."""
+    ratios = solve_ratios(shunts)
+    centre = np.rint(ratios * c0_units).astype(int)
+    best = None
+    steps = range(-spread, spread + 1)
+    for offsets in np.array(np.meshgrid(*[steps] * len(centre))).T.reshape(-1, len(centre)):
+        grid = centre + offsets
+        if grid[-1] % 2 or np.any(grid < 2):
+            continue
+        candidate = (worst_error(np.concatenate([[c0_units], grid]), shunts, scales), tuple(int(item) for item in grid))
+        if best is None or candidate < best:
+            best = candidate
+    return (c0_units,) + best[1], best[0]
