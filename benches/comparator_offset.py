@@ -148,7 +148,7 @@ def main():
         print(f"shift_{group.replace(' ', '_').replace('-', '_')}_{kind}_mv = {shift * 1e3:.4f}")
     for group, value in groups.items():
         print(f"sigma_{group.replace(' ', '_').replace('-', '_')}_mv = {value * 1e3:.4f}")
-    alpha, _ = ladder.node_gains(ladder.GRID, ladder.GRID_SHUNT * ladder.GRID[0])
+    alpha, _ = ladder.node_gains(ladder.GRID, [shunt * ladder.GRID[0] for shunt in ladder.GRID_SHUNTS])
     for j, node_gain in enumerate(alpha):
         factor = 1 / (ladder.KU * node_gain)
         print(f"factor{j} = {factor:.3f}")

@@ -1,91 +1,53 @@
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from texladq import edges, latchdelay, rawfile, sta
+import thresholds as bench
+from texladq import edges, ladder, latchdelay, rawfile, sta, thresholds
 
-PERIOD = 39.0625e-9
-FIRST_RISE = 100e-9
-CYCLES = 6
-MEASURED_CYCLES = range(2, 6)
 OVERDRIVE = 0.002
-REST_LEVEL = 0.3
+OVERDRIVE_TOLERANCE = 0.2
+HALF_WIDTH = 0.02
+ROUNDS = 8
+TIMING_STEPS = ("10p", "50p")
 LIBERTY = {
     "tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
     "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
-DECK = """comparators at 2 mV behind clkgen, latch edge to D and to P2D
-.include {header}
-.include {netlist}
-.option method=gear reltol=1e-4
 
-vdd vdd 0 pwl(0 0 50n {vdd})
-vclk clksource 0 pulse(0 {vdd} {first_rise:.6e} 100p 100p 19.43125n 39.0625n)
-rclk clksource clk 50
-vrstn rstnsource 0 {vdd}
-rrstn rstnsource rstn 50
-vtest testsource 0 0
-rtest testsource test 50
-vbiassupply biassupply 0 {vdd}
-ibias biassupply ibias 20u
-xbias vdd 0 ibias vbp vbpc vbnc vbn bias
-
-xclocks vdd 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen
-
-.include {root}/benches/clock_loads.inc
-
-* the ladder's switch gates, about 1.3 fF per micron of gate width with the route
-xladderp1 p1 0 cparasitic C=35f
-xladderp1b p1b 0 cparasitic C=50f
-xladderp2d p2d 0 cparasitic C=130f
-xladderp2db p2db 0 cparasitic C=130f
-
-* the sign of the overdrive flips in the middle of every phase 1, while the comparators are in reset
-vinp inpsource 0 pwl({input_p})
-vinn innsource 0 pwl({input_n})
-rinp inpsource inp 50
-rinn innsource inn 50
-
-{comparators}
-
-.control
-set num_threads=1
-tran 10p {stop:.6e} 0 20p
-write dwa_timing.raw v(p1e) v(p2d) {outputs}
-.endc
-.end
-"""
+def comparator_nodes(k):
+    """Ladder nodes (plus, minus) at the inputs of the comparator that drives Dk."""
+    if k >= 4:
+        return f"v(xquantizer.tpp{k - 4})", f"v(xquantizer.tpn{k - 4})"
+    return f"v(xquantizer.tnp{3 - k})", f"v(xquantizer.tnn{3 - k})"
 
 
-def overdrive_steps(sign):
-    """PWL points of one input, flipping the overdrive at the middle of each phase 1."""
-    points = [(0.0, REST_LEVEL + sign * OVERDRIVE / 2)]
-    for cycle in range(1, CYCLES):
-        flip = FIRST_RISE + cycle * PERIOD + PERIOD / 4
-        level = REST_LEVEL + sign * (-1) ** cycle * OVERDRIVE / 2
-        points += [(flip, points[-1][1]), (flip + 100e-12, level)]
-    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+def pin_overdrives():
+    """Pin overdrive that gives OVERDRIVE across each comparator's inputs, from the ladder's node gains."""
+    alpha, _ = ladder.node_gains(ladder.GRID, [shunt * ladder.GRID[0] for shunt in ladder.GRID_SHUNTS])
+    gains = [alpha[3 - k] if k < 4 else alpha[k - 4] for k in range(thresholds.COUNT)]
+    return [OVERDRIVE / gain for gain in gains]
 
 
-def simulate(run, supply):
-    comparators = "\n".join(f"xcomparator{k} vdd 0 inp inn latch d{k} vbp strongarm\nxroute{k} d{k} 0 cparasitic C=5f"
-                            for k in range(8))
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=supply,
-                       first_rise=FIRST_RISE, input_p=overdrive_steps(1), input_n=overdrive_steps(-1),
-                       comparators=comparators, stop=FIRST_RISE + CYCLES * PERIOD,
-                       outputs=" ".join(f"v(d{k})" for k in range(8)))
-    (run / "dwa_timing.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "dwa_timing.sp"], cwd=run, capture_output=True, text=True)
-    (run / "dwa_timing.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice failed, see {run / 'dwa_timing.log'}")
-    return rawfile.read(run / "dwa_timing.raw")
+def run_timing(run, title, differential, supply, vectors):
+    path = run / f"{title}.sp"
+    path.write_text(bench.deck(title, differential, supply, extra_vectors=vectors, steps=TIMING_STEPS))
+    with open(run / f"{title}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    report = (run / f"{title}.log").read_text(errors="replace")
+    if result.returncode != 0 or "rror" in report or "too small" in report:
+        raise SystemExit(f"ngspice failed in {title}, see {run / (title + '.log')}")
+    return rawfile.read(run / f"{title}.raw")
 
 
 def logic_delay(run, process):
@@ -107,29 +69,63 @@ def logic_delay(run, process):
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    plot = simulate(run, supply)
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # thresholds by bisection in test mode, as the thresholds bench reads them
+    search = thresholds.Bisection(thresholds.ideal_pin_thresholds(), HALF_WIDTH)
+    for number in range(ROUNDS):
+        guesses = search.guesses()
+        rows = bench.simulate(run, f"round{number}", [guesses[0]] * bench.WARM_UP_CYCLES + guesses, supply)
+        search.update([rows[bench.WARM_UP_CYCLES + k][k] for k in range(thresholds.COUNT)])
+    estimates = search.estimates()
+
+    # two cycles a comparator, just above and just below its threshold; Dk is low before the first
+    overdrives = pin_overdrives()
+    differential = [-bench.FAR_INPUT]
+    for value, step in zip(estimates, overdrives):
+        differential += [value + step, value - step]
+    nodes = [name for k in range(thresholds.COUNT) for name in comparator_nodes(k)]
+    plot = run_timing(run, "timing", differential, supply, ["v(p1e)", "v(p2d)"] + nodes)
     times = plot["time"]
 
-    # the latch edge is P1E falling; its complement rises there
+    nominal = [bench.latch_edge(cycle) for cycle in range(len(differential))]
     latch_edges = edges.crossings(times, plot["v(p1e)"], supply / 2, rising=False)
-    measured = [edge for edge in latch_edges
-                if any(abs(edge - (FIRST_RISE + (cycle + 0.5) * PERIOD)) < 3e-9 for cycle in MEASURED_CYCLES)]
-    if len(measured) != len(MEASURED_CYCLES):
-        raise SystemExit(f"found {len(measured)} latch edges in the measured cycles")
-    expected = [(edge - 0.5e-9, cycle % 2 == 0) for edge, cycle in zip(measured, MEASURED_CYCLES)]
+    measured = []
+    for when in nominal:
+        near = latch_edges[np.abs(latch_edges - when) < 3e-9]
+        if len(near) != 1:
+            raise SystemExit(f"found {len(near)} latch edges near {when:.4g} s")
+        measured.append(float(near[0]))
+
     early = supply - plot["v(p1e)"]
-    comparator = max(max(latchdelay.decision_delays(times, early, plot[f"v(d{k})"], supply, expected))
-                     for k in range(8))
-    p2d = latchdelay.following_delays(times, measured, plot["v(p2d)"], supply)
+    delays, node_overdrives = [], []
+    for k in range(thresholds.COUNT):
+        above, below = 1 + 2 * k, 2 + 2 * k
+        expected = [(measured[above] - 0.5e-9, True), (measured[below] - 0.5e-9, False)]
+        delays += latchdelay.decision_delays(times, early, plot[f"v(d{k})"], supply, expected)
+        plus, minus = comparator_nodes(k)
+        across = [float(np.interp(measured[cycle] - 50e-12, times, plot[plus] - plot[minus])) for cycle in (above, below)]
+        node_overdrives.append((across[0] - across[1]) / 2)
+    low, high = min(node_overdrives), max(node_overdrives)
+    if not (np.isfinite(low) and np.isfinite(high)) or low < OVERDRIVE * (1 - OVERDRIVE_TOLERANCE) \
+            or high > OVERDRIVE * (1 + OVERDRIVE_TOLERANCE):
+        raise SystemExit(f"overdrive at the comparators is {low * 1e3:.3f} to {high * 1e3:.3f} mV, "
+                         f"not {OVERDRIVE * 1e3:.1f} mV within {OVERDRIVE_TOLERANCE:.0%}")
+    comparator = max(delays)
+    p2d = latchdelay.following_delays(times, measured[1:], plot["v(p2d)"], supply)
 
     logic = logic_delay(run, os.environ["SIGNOFF_PROCESS"])
     valid = comparator + logic * 1e-9
+    cpu_stop = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"overdrive_min_mv = {low * 1e3:.3f}")
+    print(f"overdrive_max_mv = {high * 1e3:.3f}")
     print(f"comparator_ns = {comparator * 1e9:.4f}")
     print(f"logic_ns = {logic:.4f}")
-    print(f"valid_ns = {valid * 1e9:.4f}")
     print(f"p2d_earliest_ns = {min(p2d) * 1e9:.4f}")
     print(f"p2d_latest_ns = {max(p2d) * 1e9:.4f}")
     print(f"p2d_margin_ns = {(min(p2d) - valid) * 1e9:.4f}")
+    print(f"cpu_s = {(cpu_stop.ru_utime + cpu_stop.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime):.1f}")
+    print(f"valid_ns = {valid * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -165,9 +165,9 @@ def strongarm():
     write("strongarm", pins, devices)
 
 
-# 60-unit grid solved for an effective shunt of 4.5% of C0 at the decision, see doc/notes/ladder_grid.md
+# 60-unit grid solved for the node shunts fitted at the decision with the preamplifier, see doc/notes/ladder_grid.md
 UNIT_SIDE = 2.656
-UNITS = {"C0": 60, "C1": 51, "C2": 82, "C3": 113, "C4A": 7, "C4B": 7}
+UNITS = {"C0": 60, "C1": 53, "C2": 91, "C3": 125, "C4A": 7, "C4B": 7}
 BOTTOM_SHARE = 0.006
 UNIT_FARADS = 11e-15
 

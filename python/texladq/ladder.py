@@ -12,9 +12,10 @@ KU = 0.5
 REFERENCE = 0.6
 FULL_SCALE = 0.6
 
-# built grid in units (C0..C3, both halves of C4) and the shunt it is solved for, as a fraction of C0
-GRID = (60, 51, 82, 113, 14)
-GRID_SHUNT = 0.045
+# built grid in units (C0..C3, both halves of C4) and the node shunts it is solved for, as fractions of C0
+# (fitted to the tt thresholds run with the preamplifier, doc/notes/ladder_grid.md)
+GRID = (60, 53, 91, 125, 14)
+GRID_SHUNTS = (0.0590, 0.0885, 0.0843, 0.0373)
 
 
 def exact_ratios(levels_per_side=4):
@@ -52,7 +53,8 @@ def node_gains(capacitors, shunts):
     capacitors = np.asarray(capacitors, dtype=float)
     nodes = len(capacitors) - 1
     shunts = np.broadcast_to(np.asarray(shunts, dtype=float), (nodes,))
-    if nodes < 1 or np.any(capacitors <= 0) or np.any(shunts < 0):
+    if nodes < 1 or not (np.all(np.isfinite(capacitors)) and np.all(np.isfinite(shunts))) \
+            or np.any(capacitors <= 0) or np.any(shunts < 0):
         raise ValueError("ladder needs positive capacitors and non-negative shunts")
     matrix = np.zeros((nodes, nodes))
     for j in range(nodes):
