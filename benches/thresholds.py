@@ -27,6 +27,7 @@ DECK = """quantizer thresholds in test mode, {title}
 .include {header}
 .include {netlist}
 .include {root}/spice/quantizer.spice
+.include {root}/spice/int2.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -47,7 +48,8 @@ rtest testsource test 50
 
 xclocks vdd 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen
 
-* clock loads of the rest of the modulator, the ladder and comparators being in the deck
+* clock loads of the rest of the modulator, the ladder and comparators being in the deck; INT2's switches
+* are in both, which slows the clock lines a little
 .include {root}/benches/clock_loads.inc
 
 * one input per cycle, changed in phase 2 after the decision is sampled
@@ -56,11 +58,12 @@ rinp inpsource inp 50
 vinn innsource 0 {inn}
 rinn innsource inn 50
 
-* OTA2 held in reset: output resistance and Ci2 on QP and QN
-rqp qp vcm 2k
-xcqp qp 0 cparasitic C=210f
-rqn qn vcm 2k
-xcqn qn 0 cparasitic C=210f
+* INT2 held in reset by test mode drives QP and QN; INT1, also in reset, stands as its output level at VCM
+vx1p x1psource 0 0.6
+rx1p x1psource x1p 50
+vx1n x1nsource 0 0.6
+rx1n x1nsource x1n 50
+xint2 vdd 0 inp inn x1p x1n vcm qp qn p1 p1b p1e p1eb p2 p2b rst rstb vbp vbpc vbnc vbn int2
 
 xquantizer vdd 0 qp qn inp inn vrefp vrefn vcm p1 p1b p2d p2db latch test
 + d0 d1 d2 d3 d4 d5 d6 d7 vbp quantizer

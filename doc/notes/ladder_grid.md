@@ -1,38 +1,31 @@
 # Ladder grid and node shunt
 
-Each chain is C0, C1, C2, C3 and C4 between the input plate and the reference, with C4 split into two equal halves (C4A to the reference, C4B to VCM). With no shunt at the floating nodes the exact ratios C1..C4/C0 are 11/16, 143/144, 65/48 and 5/24 ('A Compact Switched-Capacitor Multi-Bit Quantizer for Low-Power High-Resolution Delta-Sigma ADCs', section III). A shunt Cp at the nodes lowers the node gains and moves the outer thresholds outward, so the ratios used are solved for the shunt that the ladder actually carries when the comparators decide (python/texladq/ladder.py).
+Each chain is C0, C1, C2, C3 and C4 between the input plate and the reference, with C4 split into two equal halves (C4A to the reference, C4B to VCM). With no shunt at the floating nodes the exact ratios C1..C4/C0 are 11/16, 143/144, 65/48 and 5/24 ('A Compact Switched-Capacitor Multi-Bit Quantizer for Low-Power High-Resolution Delta-Sigma ADCs', section III). A shunt Cp at the nodes lowers the node gains and moves the outer thresholds outward, so the ratios used are solved for the shunt that the ladder actually carries when the comparators decide (python/texladq/ladder.py, `solve_ratios` and `best_grid`).
 
 ## Shunt at the decision
 
-The comparators are in reset while the ladder settles in phase 1, but the thresholds are set by the shunt at the moment of decision. At the latch edge the comparators far from their thresholds decide within 0.2 ns, and their 4u/0.5u input devices then sit in deep triode with the tail node at VDD, so their whole gate capacitance loads the floating nodes while the comparator near its threshold is still deciding (doc/notes/quant-decision-shunt.md). The estimate per node is therefore:
+The shunt that sets the thresholds is the one at the moment of decision, not the one in reset (quant-decision-shunt.md). With the preamplifier in each comparator it is the preamplifier pair's gate capacitance, partly to the supply and partly across to the partner node through the common tail, and it changes as the pairs of the comparators far from their thresholds are steered. It is therefore fitted to a thresholds run and not estimated device by device.
 
-| part | tt | ss_cold | ff_hot | source |
+The tt thresholds run with the preamplifier on the previous grid (60, 51, 82, 113, 14) read these pin thresholds (schematic, `signoff sim signoff/texladq.toml thresholds --corner tt --samples 0`):
+
+| threshold | D0, D7 | D1, D6 | D2, D5 | D3, D4 |
 |---|---|---|---|---|
-| comparator input in reset | 5.8 fF | 5.8 fF | 6.2 fF | AC analysis of the strongarm netlist |
-| input pair inversion at the decision | 15.5 fF | 15.5 fF | 15.5 fF | fitted to the first tt thresholds run, held at every corner |
-| reset switch, 3u off | 2.8 fF | 2.8 fF | 2.8 fF | AC analysis (1.9 fF for 2u, scaled) |
-| route | 1.5 fF | 1.65 fF | 1.35 fF | wire load in the schematic, cap corner applied |
-| MIM bottom plate of the next capacitor | 0.6% of C1, C2, C3 on nodes 0, 1, 2 | | | Metal5 plate about 4.5 um over the substrate, with fringe |
+| pin, mV | -278.17, +278.47 | -193.80, +193.80 | -111.18, +111.47 | -35.01, +35.30 |
+| error at the input, mV | -31.3, +31.9 | -12.6, +12.6 | +2.6, -2.1 | +5.0, -4.4 |
 
-Cp/C0 per node (nodes 0 to 3) is then:
-
-| corner | C0 | Cp/C0 | computed errors, ±1/8, ±3/8, ±5/8, ±7/8 | worst |
-|---|---|---|---|---|
-| tt | 660 fF | 4.39, 4.70, 5.01, 3.88% | 0.7, 0.1, 0.4, 1.4 mV | 1.4 mV |
-| ss_cold (cap wcs) | 726 fF | 4.06, 4.37, 4.68, 3.55% | 1.6, 0.9, -0.5, -1.9 mV | 1.9 mV |
-| ff_hot (cap bcs) | 594 fF | 4.86, 5.17, 5.48, 4.35% | -0.5, -0.9, 1.6, 6.1 mV | 6.1 mV |
-
-Errors are input-referred and positive outward. The Cp is estimated from the schematic. Extraction with the layout will replace the route and bottom-plate rows.
+A uniform shunt of 7.7% of C0 reproduces them within 5.2 mV. Shunts of 5.90, 8.85, 8.43 and 3.73% of C0 at nodes 0 to 3 (the same on every chain) reproduce them within 0.3 mV, and the grid is solved for these.
 
 ## Grid
 
-The exact ratios for a uniform shunt of 4.5% of C0 are 0.8386, 1.3567, 1.8846 and 0.2319. C4 must be an even number of units for the split, which forces a fine grid. On C0 = 60 units the best rounding is (60, 51, 82, 113, 14), with a unit of 11 fF (cap_cmim 2.656 um square) and C0 = 660 fF. Over a uniform shunt between 3.8% and 5.2% of C0 it errs at most 7 mV.
+The exact ratios for the fitted shunts are 0.9167, 1.5467, 2.1188 and 0.2383. C4 must be an even number of units for the split, which forces a fine grid. On C0 = 60 units (unit 11 fF, cap_cmim 2.656 um square, C0 = 660 fF) the best rounding is (60, 53, 91, 125, 14).
 
-| grid | shunt/C0 | worst computed error |
+| grid | shunts | worst computed error |
 |---|---|---|
-| (20, 14, 20, 27, 4) | 0.9 to 1.9% | 16 mV |
-| (20, 14, 20, 27, 4) | 4.5% | 30 mV (measured 30.2 mV at tt) |
-| (60, 51, 82, 113, 14) | 3.8 to 5.2% | 7 mV |
-| (60, 51, 82, 113, 14) | 1.4% | 30 mV |
+| (60, 51, 82, 113, 14), the previous grid | fitted | 31.6 mV |
+| (60, 53, 91, 125, 14) | fitted | 2.2 mV |
+| (60, 53, 91, 125, 14) | fitted, scaled by 0.9 to 1.1 | 6.9 mV |
+| (60, 53, 91, 125, 14) | fitted, scaled by 0.85 to 1.15 | 10.4 mV |
 
-A smaller input pair would bring the shunt back near 1.4% of C0, but the pair's area is set by the 2.5 mV offset budget (PMOS delvto 2.2 mV um in the kit, 3.1 mV um for the pair), and a C0 of 70 times the decision shunt (2 pF) would triple OTA2's load.
+A scale of 0.9 to 1.1 covers about ±0.7% of C0 on the mean shunt, which is the spread of the capacitor corners on C0. The same tt run on the new grid read a worst error of 2.64 mV (resolution 0.59 mV). The shunt fit and the grid are to be repeated once the core is extracted.
+
+With the fitted shunts the node gains are 0.762, 0.543, 0.448 and 0.396, so an offset at comparator j is referred to the modulator input by 2.62, 3.68, 4.47 and 5.05 for j = 0 to 3.
