@@ -98,19 +98,17 @@ def main():
         measured.append(float(near[0]))
 
     early = supply - plot["v(p1e)"]
-    delays, node_overdrives = [], []
+    delays, overdrives = [], []
     for k in range(thresholds.COUNT):
-        above, below = 1 + 2 * k, 2 + 2 * k
-        expected = [(measured[above] - 0.5e-9, True), (measured[below] - 0.5e-9, False)]
-        delays += latchdelay.decision_delays(times, early, plot[f"v(d{k})"], supply, expected)
+        above, below = measured[1 + 2 * k], measured[2 + 2 * k]
+        delays += latchdelay.decision_delays(times, early, plot[f"v(d{k})"], supply,
+                                             [(above - 0.5e-9, True), (below - 0.5e-9, False)])
         plus, minus = comparator_nodes(k)
-        across = [float(np.interp(measured[cycle] - 50e-12, times, plot[plus] - plot[minus])) for cycle in (above, below)]
-        node_overdrives.append((across[0] - across[1]) / 2)
-    low, high = min(node_overdrives), max(node_overdrives)
-    if not (np.isfinite(low) and np.isfinite(high)) or low < OVERDRIVE * (1 - OVERDRIVE_TOLERANCE) \
-            or high > OVERDRIVE * (1 + OVERDRIVE_TOLERANCE):
-        raise SystemExit(f"overdrive at the comparators is {low * 1e3:.3f} to {high * 1e3:.3f} mV, "
-                         f"not {OVERDRIVE * 1e3:.1f} mV within {OVERDRIVE_TOLERANCE:.0%}")
+        overdrives.append(latchdelay.overdrive(times, plot[plus] - plot[minus], above, below))
+    try:
+        low, high = latchdelay.check_overdrives(overdrives, OVERDRIVE, OVERDRIVE_TOLERANCE)
+    except ValueError as error:
+        raise SystemExit(f"at the comparators' inputs: {error}")
     comparator = max(delays)
     p2d = latchdelay.following_delays(times, measured[1:], plot["v(p2d)"], supply)
 

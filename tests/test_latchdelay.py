@@ -52,3 +52,31 @@ def test_truncated_record_fails():
     times, latch, output = ramp_record([(5e-9, True), (8e-9, False)], [(5.7e-9, True)])
     with pytest.raises(ValueError):
         latchdelay.decision_delays(times, latch, output[:-10], SUPPLY, [(4.5e-9, True)])
+
+
+def test_overdrive_known_answer():
+    times = np.linspace(0, 10e-9, 1001)
+    # +2.5 mV before the first edge at 3 ns, -1.5 mV before the second at 7 ns
+    difference = np.where(times < 5e-9, 2.5e-3, -1.5e-3)
+    assert latchdelay.overdrive(times, difference, 3e-9, 7e-9) == pytest.approx(2e-3)
+    assert latchdelay.overdrive(times, difference, 7e-9, 3e-9) == pytest.approx(-2e-3)
+
+
+def test_overdrive_outside_or_garbled_fails():
+    times = np.linspace(0, 10e-9, 1001)
+    difference = np.full_like(times, 1e-3)
+    with pytest.raises(ValueError):
+        latchdelay.overdrive(times, difference, 3e-9, 12e-9)
+    difference[300] = np.nan
+    with pytest.raises(ValueError):
+        latchdelay.overdrive(times, difference, 3.05e-9, 7e-9)
+    with pytest.raises(ValueError):
+        latchdelay.overdrive(times[:-1], difference, 3e-9, 7e-9)
+
+
+def test_overdrive_check_in_either_order():
+    assert latchdelay.check_overdrives([1.9e-3, 2.1e-3], 2e-3, 0.2) == pytest.approx((1.9e-3, 2.1e-3))
+    assert latchdelay.check_overdrives([2.1e-3, 1.9e-3], 2e-3, 0.2) == pytest.approx((1.9e-3, 2.1e-3))
+    for values in ([1.9e-3, 2.5e-3], [2.5e-3, 1.9e-3], [1.5e-3, 2e-3], [2e-3, -2e-3], [2e-3, float("nan")], []):
+        with pytest.raises(ValueError):
+            latchdelay.check_overdrives(values, 2e-3, 0.2)

@@ -75,3 +75,34 @@ def following_delays(times, starts, signal, supply):
             raise ValueError(f"no rising edge between {start:.4g} s and {stop:.4g} s")
         delays.append(float(inside[0] - start))
     return delays
+
+
+def overdrive(times, difference, above, below, lead=50e-12):
+    """Half the change of an input difference between a cycle above and a cycle below its threshold.
+
+    The difference is read `lead` before each latch edge, above and below being those edges.
+    """
+    times = np.asarray(times, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if times.ndim != 1 or len(times) < 2 or difference.shape != times.shape:
+        raise ValueError("time and difference vectors must be equal and one-dimensional")
+    for edge in (above, below):
+        if not times[0] <= edge - lead <= times[-1]:
+            raise ValueError(f"latch edge at {edge:.4g} s lies outside the record")
+    high, low = (float(np.interp(edge - lead, times, difference)) for edge in (above, below))
+    value = (high - low) / 2
+    if not np.isfinite(value):
+        raise ValueError("overdrive is not finite")
+    return value
+
+
+def check_overdrives(values, target, tolerance):
+    """Lowest and highest overdrive; fails unless every one lies within tolerance (a fraction) of target."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite overdrives")
+    low, high = float(values.min()), float(values.max())
+    if low < target * (1 - tolerance) or high > target * (1 + tolerance):
+        raise ValueError(f"overdrive {low * 1e3:.3f} to {high * 1e3:.3f} mV, not {target * 1e3:.2f} mV "
+                         f"within {tolerance:.0%}")
+    return low, high

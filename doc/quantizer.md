@@ -1,6 +1,6 @@
 # Quantizer
 
-The quantizer is a capacitive ladder with eight StrongARM comparators. Four chains (positive and negative thresholds, P and N sides) each run from an input plate through C0, C1, C2, C3 to a split C4, and comparator j compares node j of the P chain with node j of the N chain, so all eight share a zero threshold. In phase 1 the input plates follow OTA2's output (QP, QN) and the reference half of C4 on one chain of each pair falls from VREFP to VREFN, which sets the thresholds at ±1/8, ±3/8, ±5/8 and ±7/8 of 0.6 V referred to the modulator input. The comparators fire on the rising edge of LATCH, and P2D resets every node to VREFN (0.3 V) and the input plates to VCM after every comparator has decided.
+The quantizer is a capacitive ladder with eight comparators. Four chains (positive and negative thresholds, P and N sides) each run from an input plate through C0, C1, C2, C3 to a split C4, and comparator j compares node j of the P chain with node j of the N chain, so all eight share a zero threshold. In phase 1 the input plates follow OTA2's output (QP, QN) and the reference half of C4 on one chain of each pair falls from VREFP to VREFN, which sets the thresholds at ±1/8, ±3/8, ±5/8 and ±7/8 of 0.6 V referred to the modulator input. The comparators fire on the rising edge of LATCH, and P2D resets every node to VREFN (0.3 V) and the input plates to VCM after every comparator has decided.
 
 ## Ports
 
@@ -15,12 +15,15 @@ The quantizer is a capacitive ladder with eight StrongARM comparators. Four chai
 | LATCH | input | high evaluates, the rising edge is the latch edge |
 | TEST | input | high selects INP, INN as the ladder input |
 | D0..D7 | output | thermometer code, D0 for the lowest threshold, held by an SR latch until the next latch edge |
+| VBP | input | the bias cell's pmos gate line (pmos 20u/1u per 20 uA), 5 uA into each preamplifier |
 
-qladder brings out the sixteen ladder nodes as TPP0..3, TPN0..3 (positive pair) and TNP0..3, TNN0..3 (negative pair). D(4+j) comes from TPPj against TPNj and D(3-j) from TNPj against TNNj.
+qladder brings out the sixteen ladder nodes as TPP0..3, TPN0..3 (positive pair) and TNP0..3, TNN0..3 (negative pair), and its pins are unchanged. D(4+j) comes from TPPj against TPNj and D(3-j) from TNPj against TNNj. strongarm's pins are VDD, VSS, INP, INN, LATCH, D and VBP, and D is high when INP is above INN.
 
 ## Ladder
 
-The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 60, 51, 82, 113 and 7 + 7 units (C0 = 660 fF). The schematic draws each ratio capacitor as one square of the same capacitance, so its mismatch follows the area of all its units (doc/notes/ladder-unit-mismatch.md). The ratios are solved for a node shunt of 4.5% of C0, which is the load the ladder carries at the decision, when the input pairs of the comparators already decided sit in triode (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
+The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 60, 53, 91, 125 and 7 + 7 units (C0 = 660 fF). Every ratio capacitor is drawn as that many unit instances, each with its own mismatch draw, as in the layout's array (doc/notes/ladder-unit-mismatch.md). The ratios are solved for the node shunts that the ladder carries at the decision, fitted to a tt thresholds run with the preamplifiers in place: 5.90, 8.85, 8.43 and 3.73% of C0 at nodes 0 to 3 (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
+
+The stepped end of each stepping chain is pulled to VREFN on P1 and then held there by a keeper until P2D rises, so it stays driven while the slowest comparator decides (doc/notes/quant-reference-release.md).
 
 | device | size | reason |
 |---|---|---|
@@ -29,51 +32,58 @@ The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 60, 51, 8
 | plate select, 2 TG on P1 | 8u + 16u | 4 kohm at ss_cold |
 | test select, 4 TG | 8u + 16u | static, 4 kohm at ss_cold |
 | reference half of C4, 2 pmos to VREFP and 2 nmos to VREFN | 1u/0.13u | 77 fF in 0.3 ns |
+| keeper inverter, 2 | 0.5u/0.5u pmos, 0.5u/0.13u nmos | reads the stepped end, long pmos for leakage at 0.9 V |
+| keeper path, 2 pairs of nmos in series | 1u/0.13u | holds the stepped end, opened by P2D |
 | TEST inverter | 1u, 0.5u | static |
 
 ## Comparator
 
-strongarm has a PMOS input pair (4u/0.5u, 2 um2 for a pair sigma of 2.2 mV from the kit's mismatch model), cross-coupled PMOS (2u/0.13u) and NMOS (1u/0.25u) latches, output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock. The pins are VDD, VSS, INP, INN, LATCH and D, and D is high when INP is above INN.
+Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The preamplifier's 8u/0.5u input pair runs in weak inversion on a 5 uA tail (5u/1u on VBP) into 88 kohm rppd loads to VSS, so its gain is the load drop (0.24 V) over n kT/q: 4.7 at tt, 5.7 at ss_cold and 4.0 at ff_hot by DC analysis. The latch keeps its earlier sizes: a pmos input pair (4u/0.5u) driven from the preamplifier outputs, cross-coupled pmos (2u/0.13u) and nmos (1u/0.25u), output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock.
+
+| device | size | reason |
+|---|---|---|
+| preamplifier tail | 5u/1u | 5 uA, a quarter of the bias cell's 20u/1u diode |
+| preamplifier pair | 8u/0.5u | weak inversion (gm/Id near 20), 4 um2 for offset |
+| preamplifier loads | rppd 0.5u x 170u | 88 kohm, low temperature coefficient, 85 um2 for matching |
+| latch input pair | 4u/0.5u | 2 um2, its offset is divided by the preamplifier's gain |
+
+### Offset
+
+The comparator_offset bench bisects the offset of the nominal comparator and of copies with one device moved by one sigma of each of the kit's mismatch parameters (threshold, length, width, mobility, and the rppd sheet resistance), and sums the pair shares. At tt on the schematic (`signoff sim signoff/texladq.toml comparator_offset --corner tt`), the offset sigma at the comparator input is:
+
+| device group | sigma at the comparator input |
+|---|---|
+| preamplifier input pair | 1.571 mV |
+| preamplifier loads | 0.083 mV |
+| latch input pair | 0.632 mV |
+| latch cross-coupled pmos | 0.328 mV |
+| latch cross-coupled nmos | 0.594 mV |
+| latch output reset | 0.097 mV |
+| comparator | 1.828 mV |
+
+The latch's groups sum to 0.93 mV at the comparator input, which is 4.4 mV at the latch's own inputs divided by the gain of 4.7. The referral factor of comparator j is 1/(ku alpha_j), with the node gains alpha_j of the built grid at the fitted shunts:
+
+| comparator | outputs | referral factor | input-referred sigma | 3.5 sigma |
+|---|---|---|---|---|
+| 0 | D3, D4 | 2.62 | 4.80 mV | 16.8 mV |
+| 1 | D2, D5 | 3.68 | 6.73 mV | 23.6 mV |
+| 2 | D1, D6 | 4.47 | 8.17 mV | 28.6 mV |
+| 3 | D0, D7 | 5.05 | 9.23 mV | 32.3 mV |
 
 ## Figures
 
-All figures are from the schematic netlists (build/xschem), from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The thresholds and dwa_timing benches run the quantizer's cells behind clkgen.
+All figures are from the schematic netlists (build/xschem), from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The thresholds and dwa_timing benches run the quantizer behind clkgen, with INT2 and the bias cell.
 
-| figure | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|
-| worst threshold error, input-referred | 9.67 mV | 26.66 mV | 7.32 mV | thresholds |
-| latch edge (P1E falling) to D at 2 mV, worst of eight | 0.771 ns | 1.335 ns | 0.567 ns | dwa_timing |
-| decision delay at 2 mV, LATCH rising to D | 0.668 ns | 1.193 ns | 0.496 ns | comparator_delay |
-| comparator power, one comparator | 2.59 uW | 1.74 uW | 3.79 uW | comparator_delay |
-
-The thresholds at the pins, in mV, are:
-
-| threshold | ideal | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| D0, D7 | -/+262.5 | -/+267.33 | -/+275.83 | -259.13, +258.84 |
-| D1, D6 | -/+187.5 | -/+191.75 | -/+200.83 | -/+184.13 |
-| D2, D5 | -/+112.5 | -/+115.58 | -121.73, +121.44 | -/+110.01 |
-| D3, D4 | -/+37.5 | -39.11, +38.82 | -/+39.40 | -36.77, +36.48 |
-
-| cell | transistors |
-|---|---|
-| strongarm | 25 |
-| qladder | 38 |
-| quantizer | 238 |
+FIGURES
 
 ## Test mode
 
 With TEST high the input plates take INP and INN, and the thresholds appear at the pins at half their loop value. The thresholds bench bisects each of them in eight rounds of one warm-up cycle and eight cycles, cycle k holding the guess for threshold k, and then checks that no cycle remembers the one before: each threshold is probed 1 mV above and below its estimate, each probe following a cycle at the far opposite input (±0.28 V). Each run is one transient of 9 or 33 clock periods.
 
-clkgen makes every phase from CLK (25.6 MHz, 50 ohm, 100 ps edges), with RSTN and TEST held high, and its outputs carry the clock loads of the rest of the modulator. The decisions are read 10 ns after each falling CLK edge, where LATCH must have risen exactly once, and the input for the next cycle changes at that moment. OTA2 in reset is represented by 2 kohm and 210 fF to VCM on QP and QN, and each D output drives 5 fF.
+clkgen makes every phase from CLK (25.6 MHz, 50 ohm, 100 ps edges), with RSTN and TEST held high, and its outputs carry the clock loads of the rest of the modulator. INT2, held in reset by test mode, drives QP and QN, and the bias cell takes 20 uA from the bench. INT1 is not in the deck, and its output in reset is stood in for by VCM through 50 ohm on X1P and X1N. The clock loads of benches/clock_loads.inc include INT2's switches, which the deck now also carries. The decisions are read 10 ns after each falling CLK edge, where LATCH must have risen exactly once, and the input for the next cycle changes at that moment. Each D output drives 5 fF.
 
-The transient uses a print step of 1 ns and a maximum step of 2 ns. Below that the decisions of a bisection round do not change, and above it the step count no longer falls, because the time steps are spent at the clock edges and in the comparator decisions (about 130 steps in the 2 ns after each rising CLK edge and 225 in the 6 ns after the latch edge).
+The transient uses a print step of 1 ns and a maximum step of 2 ns. Below that the decisions of a bisection round do not change, and above it the step count no longer falls, because the time steps are spent at the clock edges and in the comparator decisions.
 
-| transient settings | time points a period | CPU a period, tt |
-|---|---|---|
-| print 20 ps, maximum 200 ps | 534 | 6.0 s |
-| print 1 ns, maximum 1 ns | 411 | 4.8 s |
-| print 1 ns, maximum 2 ns | 398 | 4.4 s |
-| print 2 ns, maximum 5 ns | 394 | 5.3 s |
+## Decision timing
 
-The rows are from the last round of the tt run (nine periods), rerun alone with each setting. The last two ran side by side on a shared machine, so their CPU times carry some contention.
+dwa_timing bisects the thresholds as the thresholds bench does (eight rounds, ±20 mV at the pins), then runs two cycles for each comparator, its threshold plus and minus a pin step of 2 mV over the node gain, so the comparator sees 2 mV across its inputs through the ladder's source impedance and with its neighbours' kick. The bench reads the voltage across each comparator's inputs 50 ps before the latch edge and fails unless every overdrive lies within 20% of 2 mV. The decision delay is read from the latch edge (P1E falling) to D crossing mid-supply, and the DWA's worst path from OpenSTA is added to it.
