@@ -27,12 +27,16 @@ DECK = """quantizer thresholds in test mode, {title}
 .include {header}
 .include {netlist}
 .include {root}/spice/quantizer.spice
+.include {root}/spice/int2.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
 vrefp vrefp 0 0.9
 vrefn vrefn 0 0.3
 vcm vcm 0 0.6
+vbiassupply biassupply 0 {vdd}
+ibias biassupply ibias 20u
+xbias vdd 0 ibias vbp vbpc vbnc vbn bias
 
 * clock, reset and test mode through 50 ohm
 vclk clksource 0 pulse(0 {vdd} {clock_delay:.6e} {edge:.1e} {edge:.1e} {clock_width:.6e} {period:.6e})
@@ -44,7 +48,8 @@ rtest testsource test 50
 
 xclocks vdd 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen
 
-* clock loads of the rest of the modulator, the ladder and comparators being in the deck
+* clock loads of the rest of the modulator, the ladder and comparators being in the deck; INT2's switches
+* are in both, which slows the clock lines a little
 .include {root}/benches/clock_loads.inc
 
 * one input per cycle, changed in phase 2 after the decision is sampled
@@ -53,14 +58,15 @@ rinp inpsource inp 50
 vinn innsource 0 {inn}
 rinn innsource inn 50
 
-* OTA2 held in reset: output resistance and Ci2 on QP and QN
-rqp qp vcm 2k
-xcqp qp 0 cparasitic C=210f
-rqn qn vcm 2k
-xcqn qn 0 cparasitic C=210f
+* INT2 held in reset by test mode drives QP and QN; INT1, also in reset, stands as its output level at VCM
+vx1p x1psource 0 0.6
+rx1p x1psource x1p 50
+vx1n x1nsource 0 0.6
+rx1n x1nsource x1n 50
+xint2 vdd 0 inp inn x1p x1n vcm qp qn p1 p1b p1e p1eb p2 p2b rst rstb vbp vbpc vbnc vbn int2
 
 xquantizer vdd 0 qp qn inp inn vrefp vrefn vcm p1 p1b p2d p2db latch test
-+ d0 d1 d2 d3 d4 d5 d6 d7 quantizer
++ d0 d1 d2 d3 d4 d5 d6 d7 vbp quantizer
 
 * logic inputs of the DWA and their route
 xload0 d0 0 cparasitic C=5f
