@@ -11,13 +11,19 @@ snap internal
 units microns
 drc off
 
-# geometry in um
+# routing grid in um
 set track_pitch 0.6
 set track_width 0.3
 set stub_width 0.2
 set column_pitch 0.7
 set device_gap 0.7
 set channel_margin 0.5
+
+# unit capacitor array: 2.66 um is the 5 nm grid's nearest square to the schematic's 2.656 um
+set unit_side 2.66
+set unit_rows 32
+set array_pitch 4.4
+set array_row_pitch 3.4
 
 proc um {value} {return "[format %.3f $value]um"}
 
@@ -30,9 +36,13 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc paint_square {layer x y size} {
+    paint_box $layer [expr {$x - $size / 2.0}] [expr {$y - $size / 2.0}] [expr {$x + $size / 2.0}] [expr {$y + $size / 2.0}]
+}
+
 proc snap5 {value} {return [expr {round($value / 0.005) * 0.005}]}
 
-# transistors and capacitors of a netlist subcircuit
+# devices of one subcircuit of a netlist
 proc read_netlist {path cell} {
     set handle [open $path]
     set text [string map {"\n+" " "} [read $handle]]
@@ -60,124 +70,156 @@ proc read_netlist {path cell} {
             }
         }
         if {$model eq "cparasitic"} {error "$cell: $name is an estimated wire load, which a drawn cell must not carry"}
+        if {$model eq ""} {error "$cell: $name has a model that is not drawn here"}
         dict set devices $name [dict create model $model nets $nets values $values]
     }
     return $devices
 }
 
 proc spice_um {value} {
-    if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} {return $number}
+    if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} {return [expr {double($number)}]}
     if {[regexp {^([0-9.eE+-]+)$} $value -> number]} {return [expr {$number * 1e6}]}
     error "cannot read length $value"
 }
 
-# one generated device definition per size, placed by its own origin
+# unit counts of the ladder, as the schematic generator has them
+proc read_units {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {UNITS = \{([^\}]*)\}} $text -> body]} {error "$path: no UNITS"}
+    set units [dict create]
+    foreach {-> name count} [regexp -all -inline {"(\w+)": (\d+)} $body] {dict set units $name $count}
+    return $units
+}
+
+# one generated definition per size; instances are placed by the definition's origin
 array set generated {}
-proc device_def {model w l nf gate_side} {
+proc generated_def {device args} {
     global generated
-    set key "$model/$w/$l/$nf/$gate_side"
+    set key "$device/$args"
     if {[info exists generated($key)]} {return $generated($key)}
-    set top [expr {$gate_side eq "top"}]
     box 0 0 0 0
-    magic::gencell sg13g2::$model scratch w $w l $l nf $nf topc $top botc [expr {!$top}] viagate 0
+    magic::gencell sg13g2::$device scratch {*}$args
     set def [instance list celldef scratch]
     select cell scratch
     delete
-    set generated($key) $def
-    return $def
+
+    # the toolkit names a definition by a short hash of its parameters, which two sizes can share,
+    # so each definition is renamed before the next one is made
+    set name "${device}_[array size generated]"
+    cellname rename $def $name
+    set generated($key) $name
+    return $name
 }
 
-# channel bookkeeping: terminals(channel) holds {net x y} of every stub end
+proc place {def instance x y} {
+    box 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $instance
+}
+
 proc add_terminal {channel net x y} {
     global terminals
     lappend terminals($channel) [list $net $x $y]
 }
 
-# row of transistors: slots are {instance device fraction}; dummies are {instance DUMMY w l}
-proc place_row {cell devices slots x0 y0 kind row {dry 0}} {
+proc channel_nets {channel} {
+    global terminals
+    set nets {}
+    if {![info exists terminals($channel)]} {return $nets}
+    foreach terminal $terminals($channel) {lappend nets [lindex $terminal 0]}
+    return [lsort -unique $nets]
+}
+
+# a row of single-finger transistors; a slot is {instance device fraction ?x?} or {instance DUMMY {w l}}
+# and a device with ng fingers becomes ng instances; returns {left right bottom top}
+proc place_row {devices slots y0 kind row {dry 0}} {
     global device_gap
-    set gate_side [expr {$kind eq "pmos" ? "top" : "bottom"}]
     set sign [expr {$kind eq "pmos" ? 1 : -1}]
-    set model sg13_lv_$kind
     set rail [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
-    set x $x0
+    set x 0.0
     set extent [list 1e9 -1e9 1e9 -1e9]
     set first 1
     foreach slot $slots {
-        lassign $slot instance device fraction
+        lassign $slot instance device fraction wanted
         if {$device eq "DUMMY"} {
             lassign $fraction w l
-            set nf 1
+            set copies 1
             set drain $rail; set gate $rail; set source $rail
         } else {
             set info [dict get $devices $device]
             set values [dict get $info values]
             lassign [dict get $info nets] drain gate source
             set ng [expr {[dict exists $values ng] ? [dict get $values ng] : 1}]
-            set total [expr {[spice_um [dict get $values w]] * $fraction}]
+            set copies [expr {max(1, int(round($ng * $fraction)))}]
+            set w [snap5 [expr {double([spice_um [dict get $values w]]) * $fraction / $copies}]]
             set l [spice_um [dict get $values l]]
-            set nf [expr {max(1, int(round($ng * $fraction)))}]
-            set w [snap5 [expr {$total / $nf}]]
         }
         set pitch [expr {$l + 0.38}]
-        set half [expr {$nf * $pitch / 2.0 + 0.15}]
-        if {!$first} {set x [expr {$x + $half}]}
-        set x [snap5 $x]
-        if {!$dry} {
-            set def [device_def $model $w $l $nf $gate_side]
-            box 0 0 0 0
-            getcell $def child 0 0 parent [um $x] [um $y0]
-            identify $instance
-        }
-
-        # diffusion centre sits 0.095 um off the origin, away from the gate contacts
-        set centre [expr {$y0 - $sign * 0.095}]
-        set gate_y [expr {$centre + $sign * ($w / 2.0 + 0.22)}]
-        set via_y [expr {$gate_y + $sign * 0.45}]
-        set end_y [expr {$centre - $sign * ($w / 2.0 + 0.15)}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set column [expr {$x + ($k - $nf / 2.0) * $pitch}]
-            set net [expr {$k % 2 == 0 ? $drain : $source}]
-            if {!$dry} {paint_box metal1 [expr {$column - 0.1}] $centre [expr {$column + 0.1}] $end_y}
-            add_terminal "$row.sd" $net $column $centre
-        }
-
-        # the generator's gate via sits too close to the drain via on narrow devices, so the gate
-        # contact is led out in metal1 and its via1 is drawn 0.45 um further out
-        for {set k 0} {$k < $nf} {incr k} {
-            set column [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
+        set half [expr {$pitch / 2.0 + 0.15}]
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            if {!$first} {set x [expr {$x + $half}]}
+            if {$wanted ne "" && $copy == 0} {set x [expr {max($x, $wanted)}]}
+            set x [snap5 $x]
+            set name [expr {$copies > 1 ? "${instance}_$copy" : $instance}]
             if {!$dry} {
-                paint_box metal1 [expr {$column - 0.1}] $gate_y [expr {$column + 0.1}] [expr {$via_y + $sign * 0.15}]
-                paint_box via1 [expr {$column - 0.15}] [expr {$via_y - 0.15}] [expr {$column + 0.15}] [expr {$via_y + 0.15}]
+                set top_contact [expr {$kind eq "pmos"}]
+                place [generated_def sg13_lv_$kind w $w l $l nf 1 topc $top_contact botc [expr {!$top_contact}] viagate 0] $name $x $y0
             }
-            add_terminal "$row.gate" $gate $column $via_y
+
+            # diffusion centre sits 0.095 um off the origin, away from the gate contact
+            set centre [expr {$y0 - $sign * 0.095}]
+            set gate_y [expr {$centre + $sign * ($w / 2.0 + 0.22)}]
+            set via_y [expr {$gate_y + $sign * 0.45}]
+            set end_y [expr {$centre - $sign * ($w / 2.0 + 0.15)}]
+            foreach column [list [expr {$x - $pitch / 2.0}] [expr {$x + $pitch / 2.0}]] net [list $drain $source] {
+                if {!$dry} {paint_box metal1 [expr {$column - 0.1}] $centre [expr {$column + 0.1}] $end_y}
+                add_terminal "$row.sd" $net $column $centre
+            }
+
+            # the generator's gate via sits too close to the drain via on narrow devices, so the gate
+            # contact is led out in metal1 and its via1 is drawn 0.45 um further out
+            if {!$dry} {
+                paint_box metal1 [expr {$x - 0.1}] $gate_y [expr {$x + 0.1}] [expr {$via_y + $sign * 0.15}]
+                paint_square via1 $x $via_y 0.3
+            }
+            add_terminal "$row.gate" $gate $x $via_y
+
+            lset extent 0 [expr {min([lindex $extent 0], $x - $half)}]
+            lset extent 1 [expr {max([lindex $extent 1], $x + $half)}]
+            lset extent 2 [expr {min([lindex $extent 2], $centre - $w / 2.0 - 0.15, $via_y - 0.15)}]
+            lset extent 3 [expr {max([lindex $extent 3], $centre + $w / 2.0 + 0.15, $via_y + 0.15)}]
+            set x [expr {$x + $half + $device_gap}]
+            set first 0
         }
-        set top [expr {max($centre + $w / 2.0 + 0.15, $via_y + 0.15)}]
-        set bottom [expr {min($centre - $w / 2.0 - 0.15, $via_y - 0.15)}]
-        lset extent 0 [expr {min([lindex $extent 0], $x - $half)}]
-        lset extent 1 [expr {max([lindex $extent 1], $x + $half)}]
-        lset extent 2 [expr {min([lindex $extent 2], $bottom)}]
-        lset extent 3 [expr {max([lindex $extent 3], $top)}]
-        set x [expr {$x + $half + $device_gap}]
-        set first 0
     }
     return $extent
 }
 
-# one M3 track per net in a channel, stubs in M2 from each terminal with a via2 on the track
-proc route_channel {channel nets_order y_start direction} {
+# one M3 track per net in a channel, an M2 stub from each terminal with a via2 on the track;
+# SHIELD:NET in the order adds a track of NET across the whole channel
+proc route_channel {channel order y_start direction} {
     global terminals track_pitch track_width stub_width tracks
-    set nets {}
+    set nets [channel_nets $channel]
+    set left 1e9; set right -1e9
     foreach terminal $terminals($channel) {
-        set net [lindex $terminal 0]
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+        set left [expr {min($left, [lindex $terminal 1])}]
+        set right [expr {max($right, [lindex $terminal 1])}]
     }
     set ordered {}
-    foreach net $nets_order {if {[lsearch -exact $nets $net] >= 0} {lappend ordered $net}}
-    foreach net [lsort $nets] {if {[lsearch -exact $ordered $net] < 0} {lappend ordered $net}}
+    foreach net $order {
+        if {[string match SHIELD:* $net] || [lsearch -exact $nets $net] >= 0} {lappend ordered $net}
+    }
+    foreach net $nets {if {[lsearch -exact $ordered $net] < 0} {lappend ordered $net}}
     set index 0
     foreach net $ordered {
         set y [snap5 [expr {$y_start + $direction * ($index * $track_pitch + $track_width / 2.0)}]]
+        incr index
+        if {[regsub {^SHIELD:} $net {} shield]} {
+            lappend tracks($shield) [list $y $left $right]
+            continue
+        }
         set xs {}
         foreach terminal $terminals($channel) {
             lassign $terminal name x y_terminal
@@ -189,27 +231,25 @@ proc route_channel {channel nets_order y_start direction} {
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.5)}]
         lappend tracks($net) [list $y $x1 $x2]
-        incr index
     }
-    return [expr {$y_start + $direction * max(1, [llength $ordered]) * $track_pitch}]
+    return [expr {$y_start + $direction * max(1, $index) * $track_pitch}]
 }
 
-# tap strip in M1, joined to its rail's column by a via stack
-proc tap_strip {kind net x1 y1 x2 y2} {
+proc channel_height {channel order} {
+    global track_pitch
+    set count [llength [channel_nets $channel]]
+    foreach net $order {if {[string match SHIELD:* $net]} {incr count}}
+    return [expr {max(1, $count) * $track_pitch}]
+}
+
+# tap strips are drawn across the cell once its width is known, and join their rail's column
+proc tap_strip {net y} {
     global straps
-    if {$kind eq "ntap"} {
-        paint_box nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-        paint_box ntap $x1 $y1 $x2 $y2
-        paint_box ntapc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    } else {
-        paint_box ptap $x1 $y1 $x2 $y2
-        paint_box ptapc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }
-    lappend straps($net) [list [expr {($y1 + $y2) / 2.0}] $x1 $x2]
+    lappend straps($net) [list $y 0 0]
 }
 
-# vertical M4 column for each net with more than one track or a strap, at the mean of its terminals
-proc route_columns {symmetric_pairs} {
+# an M4 column for each net with more than one track or a strap, at the mean of its spans
+proc route_columns {} {
     global tracks straps column_pitch track_width
     set wanted {}
     foreach net [array names tracks] {
@@ -231,52 +271,46 @@ proc route_columns {symmetric_pairs} {
         lappend placed $x
         dict set columns $net $x
     }
-    dict for {net x} $columns {
-        set spans $tracks($net)
-        set ys {}
-        foreach span $spans {
-            lassign $span y x1 x2
-            lappend ys $y
-            paint_box metal3 [expr {min($x1, $x) - $track_width / 2}] [expr {$y - $track_width / 2}] [expr {max($x2, $x) + $track_width / 2}] [expr {$y + $track_width / 2}]
-            paint_box via3 [expr {$x - $track_width / 2}] [expr {$y - $track_width / 2}] [expr {$x + $track_width / 2}] [expr {$y + $track_width / 2}]
-        }
-        if {[info exists straps($net)]} {
-            foreach strap $straps($net) {
-                lassign $strap y
-                lappend ys $y
-                foreach layer {via1 via2 via3} {
-                    paint_box $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                }
-            }
-        }
-        paint_box metal4 [expr {$x - $track_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - $track_width / 2}] \
-            [expr {$x + $track_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + $track_width / 2}]
-    }
     foreach net [array names tracks] {
-        if {[dict exists $columns $net]} continue
+        set column [expr {[dict exists $columns $net] ? [dict get $columns $net] : ""}]
+        set ys {}
         foreach span $tracks($net) {
             lassign $span y x1 x2
+            if {$column ne ""} {
+                set x1 [expr {min($x1, $column)}]
+                set x2 [expr {max($x2, $column)}]
+                paint_square via3 $column $y $track_width
+            }
             paint_box metal3 [expr {$x1 - $track_width / 2}] [expr {$y - $track_width / 2}] [expr {$x2 + $track_width / 2}] [expr {$y + $track_width / 2}]
+            lappend ys $y
         }
+        if {$column eq ""} continue
+        if {[info exists straps($net)]} {
+            foreach strap $straps($net) {
+                set y [lindex $strap 0]
+                lappend ys $y
+                foreach layer {via1 via2 via3} {paint_square $layer $column $y 0.4}
+            }
+        }
+        paint_box metal4 [expr {$column - $track_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - $track_width / 2}] \
+            [expr {$column + $track_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + $track_width / 2}]
     }
     return $columns
 }
 
 # port labels on the net's column, else on its first track
 proc label_ports {ports columns} {
-    global tracks track_width
+    global tracks
     set number 1
     foreach net $ports {
+        if {![info exists tracks($net)]} {error "port $net has no wire"}
+        lassign [lindex $tracks($net) 0] y x1 x2
         if {[dict exists $columns $net]} {
             set x [dict get $columns $net]
-            set y [lindex $tracks($net) 0 0]
             set layer metal4
-        } elseif {[info exists tracks($net)]} {
-            lassign [lindex $tracks($net) 0] y x1 x2
+        } else {
             set x $x1
             set layer metal3
-        } else {
-            error "port $net has no wire"
         }
         box_um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         label $net c $layer
@@ -285,9 +319,80 @@ proc label_ports {ports columns} {
     }
 }
 
-# transistor cell: pmos row over nmos row, channels above and below each
-proc transistor_cell {cell ports pmos_slots nmos_slots net_order} {
-    global root terminals tracks straps channel_margin track_pitch
+# capacitor array: columns of units on one metal5 plate (bottom net) under one TopMetal1 strip
+# (top net); both nets drop to the channel below the array through via stacks at the column foot
+proc place_array {columns y_foot {dry 0}} {
+    global unit_side array_pitch array_row_pitch
+    set def [generated_def cap_cmim w $unit_side l $unit_side]
+    set plate [expr {$unit_side / 2.0 + 0.6}]
+    set x 0.0
+    set number 0
+    foreach column $columns {
+        lassign $column top bottom count
+        set y_plate [expr {$y_foot + 0.8}]
+        set y_top [expr {$y_plate + 2 * $plate + ($count - 1) * $array_row_pitch}]
+        set x_bottom [expr {$x - $plate + 0.5}]
+        set x_top [expr {$x + 0.65}]
+        if {$dry} {
+            add_terminal array $bottom $x_bottom $y_foot
+            add_terminal array $top $x_top $y_foot
+            set x [expr {$x + $array_pitch}]
+            continue
+        }
+        for {set row 0} {$row < $count} {incr row} {
+            place $def unit_${number}_$row $x [expr {$y_plate + $plate + $row * $array_row_pitch}]
+        }
+        paint_box metal5 [expr {$x - $plate}] $y_plate [expr {$x + $plate}] $y_top
+        paint_box metal6 [expr {$x - 1.3}] [expr {$y_foot - 0.63}] [expr {$x + 1.3}] [expr {$y_top - 0.6}]
+
+        # bottom plate: metal5 tongue to a via4 stack kept 0.81 um from the capacitor (MIM.i)
+        paint_box metal5 [expr {$x - $plate}] [expr {$y_foot - 0.31}] [expr {$x - $plate + 1.0}] $y_plate
+        # top plate: TopVia1 onto a metal5 island 0.49 um below the plate
+        paint_square via5 $x_top $y_foot 0.62
+        foreach {drop net} [list $x_bottom $bottom $x_top $top] {
+            paint_square via4 $drop $y_foot 0.3
+            paint_square via3 $drop $y_foot 0.4
+            paint_square via2 $drop $y_foot 0.3
+            add_terminal array $net $drop $y_foot
+        }
+        set x [expr {$x + $array_pitch}]
+        incr number
+    }
+}
+
+# ladder columns: pair TN on the left, TP mirrored on the right, C4 halves at the centre, and the
+# stepping and quiet chain of a pair alternating column by column within each capacitor
+proc ladder_columns {devices units rows} {
+    set nets [dict create]
+    dict for {name info} $devices {
+        if {[dict get $info model] ne "cap_cmim"} continue
+        if {![regexp {^(C[0-4][AB]?)(T[PN][PN])(_\d+)?$} $name -> capacitor chain]} {error "qladder: cannot read $name"}
+        dict set nets $capacitor$chain [dict get $info nets]
+    }
+    set capacitors {C0 C1 C2 C3 C4A C4B}
+    set halves {}
+    foreach pair {TN TP} chains {{TNN TNP} {TPP TPN}} {
+        set half {}
+        foreach capacitor $capacitors {
+            set count [dict get $units $capacitor]
+            set per_chain [expr {($count + $rows - 1) / $rows}]
+            for {set k 0} {$k < $per_chain} {incr k} {
+                set filled [expr {($count * ($k + 1)) / $per_chain - ($count * $k) / $per_chain}]
+                foreach chain $chains {
+                    lassign [dict get $nets $capacitor$chain] top bottom
+                    lappend half [list $top $bottom $filled]
+                }
+            }
+        }
+        lappend halves $half
+    }
+    return [concat [lindex $halves 0] [lreverse [lindex $halves 1]]]
+}
+
+# a cell of transistor rows, bottom up, each row {kind slots tap}, with channels on both sides of
+# each row and an optional capacitor array on top
+proc draw_cell {cell ports rows order {array {}}} {
+    global root terminals tracks straps channel_margin
     array unset terminals
     array unset tracks
     array unset straps
@@ -297,37 +402,78 @@ proc transistor_cell {cell ports pmos_slots nmos_slots net_order} {
     erase *
 
     set used {}
-    foreach slot [concat $pmos_slots $nmos_slots] {lappend used [lindex $slot 1]}
+    foreach row $rows {foreach slot [lindex $row 1] {lappend used [lindex $slot 1]}}
     dict for {name info} $devices {
-        if {[lsearch -exact $used $name] < 0} {error "$cell: $name is not placed"}
+        if {[dict get $info model] ne "cap_cmim" && [lsearch -exact $used $name] < 0} {error "$cell: $name is not placed"}
     }
 
-    set nmos [place_row $cell $devices $nmos_slots 0 0 nmos n]
-    set nsd_start [expr {[lindex $nmos 3] + $channel_margin}]
-    set nsd_end [route_channel n.sd $net_order $nsd_start 1]
-    set ngate_end [route_channel n.gate $net_order [expr {[lindex $nmos 2] - $channel_margin}] -1]
+    # dry run for the channel heights, then each row in turn from the bottom
+    set cursor 0.0
+    set left 1e9; set right -1e9
+    set index 0
+    foreach row $rows {
+        lassign $row kind slots tap
+        set name r$index
+        set probe [place_row $devices $slots 0 $kind probe 1]
+        set below [expr {$kind eq "pmos" ? "sd" : "gate"}]
+        set above [expr {$kind eq "pmos" ? "gate" : "sd"}]
+        set height [channel_height probe.$below $order]
+        array unset terminals probe.*
+        if {$tap ne "" && $kind eq "nmos"} {
+            tap_strip VSS [expr {$cursor + 0.45}]
+            set cursor [expr {$cursor + 1.0}]
+        }
+        set y0 [snap5 [expr {$cursor + $height + 2 * $channel_margin - [lindex $probe 2]}]]
+        set extent [place_row $devices $slots $y0 $kind $name]
+        route_channel $name.$below $order [expr {[lindex $extent 2] - $channel_margin}] -1
+        set cursor [route_channel $name.$above $order [expr {[lindex $extent 3] + $channel_margin}] 1]
+        if {$kind eq "pmos"} {
+            paint_box nwell [expr {[lindex $extent 0] - 0.6}] [expr {[lindex $extent 2] - 0.5}] [expr {[lindex $extent 1] + 0.6}] [expr {$cursor + 0.5}]
+        }
+        if {$tap ne "" && $kind eq "pmos"} {
+            tap_strip VDD [expr {$cursor + 0.45}]
+            set cursor [expr {$cursor + 1.0}]
+        }
+        set cursor [expr {$cursor + 1.0}]
+        set left [expr {min($left, [lindex $extent 0])}]
+        set right [expr {max($right, [lindex $extent 1])}]
+        incr index
+    }
+    if {$array ne ""} {
+        lassign $array columns array_order
+        set y_foot [expr {$cursor + [channel_height_of_array $columns $array_order] + 2 * $channel_margin + 0.35}]
+        place_array $columns $y_foot
+        route_channel array $array_order [expr {$y_foot - 0.35 - $channel_margin}] -1
+    }
 
-    # pmos origin chosen so that its own channel clears the nmos channel by 1 um
-    set probe [place_row $cell $devices $pmos_slots 0 0 pmos probe 1]
-    set nets {}
-    foreach terminal $terminals(probe.sd) {lappend nets [lindex $terminal 0]}
-    set height [expr {[llength [lsort -unique $nets]] * $track_pitch + 2 * $channel_margin + 1.0}]
-    array unset terminals probe.*
-    set offset [expr {$nsd_end + $height - [lindex $probe 2]}]
-    set pmos [place_row $cell $devices $pmos_slots 0 [snap5 $offset] pmos p]
-    set psd_end [route_channel p.sd $net_order [expr {[lindex $pmos 2] - $channel_margin}] -1]
-    set pgate_end [route_channel p.gate $net_order [expr {[lindex $pmos 3] + $channel_margin}] 1]
+    # tap strips run the full width once it is known
+    foreach net {VDD VSS} {
+        if {![info exists straps($net)]} continue
+        set spans {}
+        foreach strap $straps($net) {
+            set y [lindex $strap 0]
+            lappend spans [list $y $left $right]
+            paint_box [expr {$net eq "VDD" ? "ntap" : "ptap"}] $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+            paint_box [expr {$net eq "VDD" ? "ntapc" : "ptapc"}] [expr {$left + 0.1}] [expr {$y - 0.15}] [expr {$right - 0.1}] [expr {$y + 0.15}]
+            if {$net eq "VDD"} {paint_box nwell [expr {$left - 0.4}] [expr {$y - 0.65}] [expr {$right + 0.4}] [expr {$y + 0.65}]}
+        }
+        set straps($net) $spans
+    }
 
-    set left [expr {min([lindex $nmos 0], [lindex $pmos 0])}]
-    set right [expr {max([lindex $nmos 1], [lindex $pmos 1])}]
-    paint_box nwell [expr {$left - 0.6}] [expr {[lindex $pmos 2] - 0.5}] [expr {$right + 0.6}] [expr {$pgate_end + 0.6}]
-    tap_strip ntap VDD $left [expr {$pgate_end + 0.2}] $right [expr {$pgate_end + 0.7}]
-    tap_strip ptap VSS $left [expr {$ngate_end - 0.7}] $right [expr {$ngate_end - 0.2}]
-
-    set columns [route_columns {}]
+    set columns [route_columns]
     label_ports $ports $columns
     select top cell
     gds write $cell.gds
+    return $columns
+}
+
+proc channel_height_of_array {columns order} {
+    global track_pitch
+    set nets {}
+    foreach column $columns {lappend nets [lindex $column 0] [lindex $column 1]}
+    set count [llength [lsort -unique $nets]]
+    foreach net $order {if {[string match SHIELD:* $net]} {incr count}}
+    return [expr {$count * $track_pitch}]
 }
 
 # strongarm: input and cross-coupled pairs split for a common centroid, the two halves mirrored
@@ -344,6 +490,50 @@ set strongarm_nmos {
     {mrm MRM 1} {mrbn MRBN 1} {mqbnb MQBNB 1} {mqbna MQBNA 1} {dn3 DUMMY {0.5 0.13}} {mon MON 1}
 }
 set strongarm_order {VDD VSS TAIL XP XM OP OM LATCHB SB RB QS QBS Q QB D INP INN LATCH}
+draw_cell strongarm {VDD VSS INP INN LATCH D} [list [list nmos $strongarm_nmos ptap] [list pmos $strongarm_pmos ntap]] $strongarm_order
 
-transistor_cell strongarm {VDD VSS INP INN LATCH D} $strongarm_pmos $strongarm_nmos $strongarm_order
+# qladder: test and input switches mirrored, P side on the left; node reset switches in their own
+# row under the array, each under its node's columns, with P2D kept two channels from the nodes
+set ladder [read_netlist [file join $root build xschem qladder.spice] qladder]
+set units [read_units [file join $root xschem schematics.py]]
+set columns [ladder_columns $ladder $units $unit_rows]
+
+array unset terminals
+place_array $columns 0 1
+set node_x [dict create]
+foreach terminal $terminals(array) {
+    lassign $terminal net x
+    if {[regexp {^T[PN][PN][0-3]$} $net]} {dict lappend node_x $net $x}
+}
+array unset terminals
+
+set reset_slots {}
+foreach node [lsort [dict keys $node_x]] {
+    set xs [dict get $node_x $node]
+    set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    lappend reset_slots [list mr$node MR$node 1 $mean]
+}
+set reset_slots [lsort -real -index 3 $reset_slots]
+
+set ladder_pmos {
+    {mqpp MQPP 1} {mipp MIPP 1} {mspp MSPP 1} {mvpp MVPP 1} {mhrtp MHRTP 1} {mtestp MTESTP 1}
+    {mhrtn MHRTN 1} {mvnp MVNP 1} {msnp MSNP 1} {minp MINP 1} {mqnp MQNP 1}
+}
+set ladder_nmos {
+    {mqpn MQPN 1} {mipn MIPN 1} {mspn MSPN 1} {mvpn MVPN 1} {mlrtp MLRTP 1} {mtestn MTESTN 1}
+    {mlrtn MLRTN 1} {mvnn MVNN 1} {msnn MSNN 1} {minn MINN 1} {mqnn MQNN 1}
+}
+set ladder_order {VDD VSS VREFN TPP0 TPN0 TPP1 TPN1 TPP2 TPN2 TPP3 TPN3 TNP0 TNN0 TNP1 TNN1 TNP2 TNN2 TNP3 TNN3}
+set array_order {
+    VREFN SHIELD:VREFN TPP0 SHIELD:VREFN TPN0 SHIELD:VREFN TPP1 SHIELD:VREFN TPN1 SHIELD:VREFN
+    TPP2 SHIELD:VREFN TPN2 SHIELD:VREFN TPP3 SHIELD:VREFN TPN3 SHIELD:VREFN
+    TNP0 SHIELD:VREFN TNN0 SHIELD:VREFN TNP1 SHIELD:VREFN TNN1 SHIELD:VREFN
+    TNP2 SHIELD:VREFN TNN2 SHIELD:VREFN TNP3 SHIELD:VREFN TNN3 SHIELD:VREFN
+    BP BN VCM RTP RTN VREFP
+}
+set ladder_ports {VDD VSS QP QN INP INN VREFP VREFN VCM P1 P1B P2D P2DB TEST
+    TPP0 TPN0 TPP1 TPN1 TPP2 TPN2 TPP3 TPN3 TNP0 TNN0 TNP1 TNN1 TNP2 TNN2 TNP3 TNN3}
+draw_cell qladder $ladder_ports [list [list nmos $ladder_nmos ptap] [list pmos $ladder_pmos ntap] [list nmos $reset_slots ptap]] \
+    $ladder_order [list $columns $array_order]
+
 quit -noprompt

@@ -20,7 +20,7 @@ COLUMN = 260
 ROW = 220
 
 # cells with a layout in layout/quantizer_core.tcl: their extracted netlist carries the wiring
-DRAWN = {"strongarm"}
+DRAWN = {"strongarm", "qladder"}
 
 
 def micron(value):
@@ -39,24 +39,14 @@ def pmos(name, d, g, s, w, l, note, b="VDD"):
 # ss, -40 C where ten 4.8u fingers pass 8 uA), so every device is split into fingers of 5u or less
 MAX_FINGER = 5.0
 
-# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge (kit model, typical)
-MIM_AREA = 1.5
-MIM_EDGE = 0.04
+def mim(name, plus, minus, side, note):
+    """One cap_cmim square; minus is the bottom plate (Metal5)."""
+    return ("mim", name, {"plus": plus, "minus": minus}, side, None, note)
 
 
-def equal_square(unit_side, count):
-    """Side of one square with the capacitance of count unit squares.
-
-    One instance per ratio capacitor draws its own mismatch with the area of all its units, as an
-    array of units would; m=count would give the whole capacitor the error of a single unit.
-    """
-    target = count * (MIM_AREA * unit_side ** 2 + 4 * MIM_EDGE * unit_side)
-    return (-4 * MIM_EDGE + math.sqrt((4 * MIM_EDGE) ** 2 + 4 * MIM_AREA * target)) / (2 * MIM_AREA)
-
-
-def mim(name, plus, minus, side, count, note):
-    """cap_cmim of `count` equal squares; minus is the bottom plate (Metal5)."""
-    return ("mim", name, {"plus": plus, "minus": minus}, side, count, note)
+def unit_array(name, plus, minus, count, note):
+    """A ratio capacitor as `count` unit instances, each drawing its own mismatch as the drawn array does."""
+    return [mim(f"{name}_{index}", plus, minus, UNIT_SIDE, note if index == 0 else "") for index in range(count)]
 
 
 def wire_load(name, net, farads, note):
@@ -99,7 +89,7 @@ def write(cell, pins, devices, columns=8):
             lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{{attributes}}}")
             offsets = MOS_PINS[kind]
         elif kind == "mim":
-            side = equal_square(size, extra)
+            side = size
             attributes = f"name={name} model=cap_cmim w={micron(side)} l={micron(side)} m=1 spiceprefix=X"
             lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{{attributes}}}")
             offsets = CAP_PINS
@@ -110,7 +100,8 @@ def write(cell, pins, devices, columns=8):
         for pin, (dx, dy) in offsets.items():
             lines.append(label(x + dx, y + dy, nets[pin], count))
             count += 1
-        lines.append(f"T {{{note}}} {x - 40} {y + 45} 0 0 0.15 0.15 {{}}")
+        if note:
+            lines.append(f"T {{{note}}} {x - 40} {y + 45} 0 0 0.15 0.15 {{}}")
     (HERE / f"{cell}.sch").write_text("\n".join(lines) + "\n")
 
 
@@ -173,9 +164,9 @@ def chain(name, plate, reference):
     left = [plate] + nodes
     devices = []
     for j in range(4):
-        devices.append(mim(f"C{j}{name}", nodes[j], left[j], UNIT_SIDE, UNITS[f"C{j}"], f"{UNITS[f'C{j}']} units"))
-    devices.append(mim(f"C4A{name}", nodes[3], reference, UNIT_SIDE, UNITS["C4A"], "half of C4, to the reference"))
-    devices.append(mim(f"C4B{name}", nodes[3], "VCM", UNIT_SIDE, UNITS["C4B"], "half of C4, held at VCM"))
+        devices += unit_array(f"C{j}{name}", nodes[j], left[j], UNITS[f"C{j}"], f"C{j}, {UNITS[f'C{j}']} units")
+    devices += unit_array(f"C4A{name}", nodes[3], reference, UNITS["C4A"], "half of C4, to the reference")
+    devices += unit_array(f"C4B{name}", nodes[3], "VCM", UNITS["C4B"], "half of C4, held at VCM")
     for j, node in enumerate(nodes):
         devices.append(nmos(f"MR{name}{j}", node, "P2D", "VREFN", 3.0, 0.13, "node to 0.3 V, tau 2 ns at ss_cold"))
     for j in range(1, 4):
