@@ -18,6 +18,7 @@ set stub_width 0.2
 set column_pitch 0.7
 set device_gap 0.7
 set channel_margin 0.5
+set resistor_pitch 1.2
 
 # unit capacitor array: 2.66 um is the 5 nm grid's nearest square to the schematic's 2.656 um
 set unit_side 2.66
@@ -63,7 +64,7 @@ proc read_netlist {path cell} {
         foreach word [lrange $words 1 end] {
             if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
                 dict set values [string tolower $key] $value
-            } elseif {$model eq "" && [regexp {^(sg13_lv_[np]mos|cap_cmim|cparasitic)$} $word]} {
+            } elseif {$model eq "" && [regexp {^(sg13_lv_[np]mos|cap_cmim|rppd|cparasitic)$} $word]} {
                 set model $word
             } elseif {$model eq ""} {
                 lappend nets $word
@@ -193,6 +194,54 @@ proc place_row {devices slots y0 kind row {dry 0}} {
             set x [expr {$x + $half + $device_gap}]
             set first 0
         }
+    }
+    return $extent
+}
+
+# a row of rppd segments, each resistor cut into equal segments joined in series by the channels
+# above and below; order lists a device or DUMMY for each position, left to right
+proc place_resistor_row {devices order segments y0 kind row {dry 0}} {
+    global resistor_pitch
+    set counts [dict create]
+    set x 0.0
+    set extent [list 1e9 -1e9 1e9 -1e9]
+    foreach device $order {
+        if {$device eq "DUMMY"} {
+            set bottom VSS; set top VSS
+            dict for {name info} $devices {if {[dict get $info model] eq "rppd"} break}
+        } else {
+            set info [dict get $devices $device]
+            dict incr counts $device
+            set k [dict get $counts $device]
+            lassign [dict get $info nets] plus minus
+            set nodes [list $plus]
+            for {set i 1} {$i < $segments} {incr i} {lappend nodes ${device}_$i}
+            lappend nodes $minus
+            set lower [lindex $nodes [expr {$k - 1}]]
+            set upper [lindex $nodes $k]
+            if {$k % 2} {set bottom $lower; set top $upper} else {set bottom $upper; set top $lower}
+        }
+        set values [dict get $info values]
+        set w [spice_um [dict get $values w]]
+        set l [snap5 [expr {[spice_um [dict get $values l]] / $segments}]]
+        set height [expr {$l + 0.86}]
+        if {!$dry} {
+            set def [generated_def rppd w $w l $l nx 1 guard 0 bar 0]
+            box 0 0 0 0
+            getcell $def child ll parent [um $x] [um $y0]
+            identify ${row}_[incr counts_all]
+        }
+        set centre [expr {$x + $w / 2.0}]
+        add_terminal "$row.bottom" $bottom $centre [expr {$y0 + 0.19}]
+        add_terminal "$row.top" $top $centre [expr {$y0 + $height - 0.19}]
+        lset extent 0 [expr {min([lindex $extent 0], $x - 0.2)}]
+        lset extent 1 [expr {max([lindex $extent 1], $x + $w + 0.2)}]
+        lset extent 2 [expr {min([lindex $extent 2], $y0)}]
+        lset extent 3 [expr {max([lindex $extent 3], $y0 + $height)}]
+        set x [expr {$x + $resistor_pitch}]
+    }
+    dict for {device count} $counts {
+        if {$count != $segments} {error "$device has $count segments, not $segments"}
     }
     return $extent
 }
@@ -402,7 +451,9 @@ proc draw_cell {cell ports rows order {array {}}} {
     erase *
 
     set used {}
-    foreach row $rows {foreach slot [lindex $row 1] {lappend used [lindex $slot 1]}}
+    foreach row $rows {
+        foreach slot [lindex $row 1] {lappend used [expr {[lindex $row 0] eq "rppd" ? $slot : [lindex $slot 1]}]}
+    }
     dict for {name info} $devices {
         if {[dict get $info model] ne "cap_cmim" && [lsearch -exact $used $name] < 0} {error "$cell: $name is not placed"}
     }
@@ -414,9 +465,17 @@ proc draw_cell {cell ports rows order {array {}}} {
     foreach row $rows {
         lassign $row kind slots tap
         set name r$index
-        set probe [place_row $devices $slots 0 $kind probe 1]
-        set below [expr {$kind eq "pmos" ? "sd" : "gate"}]
-        set above [expr {$kind eq "pmos" ? "gate" : "sd"}]
+        if {$kind eq "rppd"} {
+            set placer [list place_resistor_row $devices $slots $tap]
+            set below bottom
+            set above top
+            set tap ""
+        } else {
+            set placer [list place_row $devices $slots]
+            set below [expr {$kind eq "pmos" ? "sd" : "gate"}]
+            set above [expr {$kind eq "pmos" ? "gate" : "sd"}]
+        }
+        set probe [{*}$placer 0 $kind probe 1]
         set height [channel_height probe.$below $order]
         array unset terminals probe.*
         if {$tap ne "" && $kind eq "nmos"} {
@@ -424,7 +483,7 @@ proc draw_cell {cell ports rows order {array {}}} {
             set cursor [expr {$cursor + 1.0}]
         }
         set y0 [snap5 [expr {$cursor + $height + 2 * $channel_margin - [lindex $probe 2]}]]
-        set extent [place_row $devices $slots $y0 $kind $name]
+        set extent [{*}$placer $y0 $kind $name]
         route_channel $name.$below $order [expr {[lindex $extent 2] - $channel_margin}] -1
         set cursor [route_channel $name.$above $order [expr {[lindex $extent 3] + $channel_margin}] 1]
         if {$kind eq "pmos"} {
@@ -476,21 +535,27 @@ proc channel_height_of_array {columns order} {
     return [expr {$count * $track_pitch}]
 }
 
-# strongarm: input and cross-coupled pairs split for a common centroid, the two halves mirrored
+# strongarm: preamplifier and latch pairs split for a common centroid with dummies, the two halves
+# mirrored; the load resistors are interleaved segment by segment under the transistors
 set strongarm_pmos {
     {mckp MCKP 1} {dp0 DUMMY {1 0.13}} {mqpa MQPA 1} {mqpb MQPB 1} {msp MSP 1} {dp1 DUMMY {1 0.13}}
     {mxp_a MXP 0.5} {mxm_a MXM 0.5} {dp2 DUMMY {2 0.5}} {minp_a MINP 0.5} {minn_a MINN 0.5}
-    {mtail_a MTAIL 0.5} {mtail_b MTAIL 0.5}
-    {minn_b MINN 0.5} {minp_b MINP 0.5} {dp3 DUMMY {2 0.5}} {mxm_b MXM 0.5} {mxp_b MXP 0.5}
-    {dp4 DUMMY {1 0.13}} {mrbp MRBP 1} {mqbpb MQBPB 1} {mqbpa MQBPA 1} {dp5 DUMMY {1 0.13}} {mop MOP 1}
+    {mtail_a MTAIL 0.5} {dp3 DUMMY {4 0.5}} {mpinp_a MPINP 0.5} {mpinn_a MPINN 0.5} {mpt_a MPT 0.5}
+    {mpt_b MPT 0.5} {mpinn_b MPINN 0.5} {mpinp_b MPINP 0.5} {dp4 DUMMY {4 0.5}} {mtail_b MTAIL 0.5}
+    {minn_b MINN 0.5} {minp_b MINP 0.5} {dp5 DUMMY {2 0.5}} {mxm_b MXM 0.5} {mxp_b MXP 0.5}
+    {dp6 DUMMY {1 0.13}} {mrbp MRBP 1} {mqbpb MQBPB 1} {mqbpa MQBPA 1} {dp7 DUMMY {1 0.13}} {mop MOP 1}
 }
 set strongarm_nmos {
     {mckn MCKN 1} {dn0 DUMMY {0.5 0.13}} {mqna MQNA 1} {mqnb MQNB 1} {msn MSN 1} {mrp MRP 1}
     {dn1 DUMMY {0.5 0.25}} {mnp_a MNP 0.5} {mnm_a MNM 0.5} {mnm_b MNM 0.5} {mnp_b MNP 0.5} {dn2 DUMMY {0.5 0.25}}
     {mrm MRM 1} {mrbn MRBN 1} {mqbnb MQBNB 1} {mqbna MQBNA 1} {dn3 DUMMY {0.5 0.13}} {mon MON 1}
 }
-set strongarm_order {VDD VSS TAIL XP XM OP OM LATCHB SB RB QS QBS Q QB D INP INN LATCH}
-draw_cell strongarm {VDD VSS INP INN LATCH D} [list [list nmos $strongarm_nmos ptap] [list pmos $strongarm_pmos ntap]] $strongarm_order
+set strongarm_resistors [list DUMMY]
+for {set k 0} {$k < 5} {incr k} {lappend strongarm_resistors RPM RPP RPP RPM}
+lappend strongarm_resistors DUMMY
+set strongarm_order {VDD VSS PTAIL AM AP TAIL XP XM OP OM LATCHB SB RB QS QBS Q QB D INP INN VBP LATCH}
+draw_cell strongarm {VDD VSS INP INN LATCH D VBP} \
+    [list [list rppd $strongarm_resistors 10] [list nmos $strongarm_nmos ptap] [list pmos $strongarm_pmos ntap]] $strongarm_order
 
 # qladder: test and input switches mirrored, P side on the left; node reset switches in their own
 # row under the array, each under its node's columns, with P2D kept two channels from the nodes
@@ -516,12 +581,13 @@ foreach node [lsort [dict keys $node_x]] {
 set reset_slots [lsort -real -index 3 $reset_slots]
 
 set ladder_pmos {
-    {mqpp MQPP 1} {mipp MIPP 1} {mspp MSPP 1} {mvpp MVPP 1} {mhrtp MHRTP 1} {mtestp MTESTP 1}
-    {mhrtn MHRTN 1} {mvnp MVNP 1} {msnp MSNP 1} {minp MINP 1} {mqnp MQNP 1}
+    {mqpp MQPP 1} {mipp MIPP 1} {mspp MSPP 1} {mvpp MVPP 1} {mkprtp MKPRTP 1} {mhrtp MHRTP 1} {mtestp MTESTP 1}
+    {mhrtn MHRTN 1} {mkprtn MKPRTN 1} {mvnp MVNP 1} {msnp MSNP 1} {minp MINP 1} {mqnp MQNP 1}
 }
 set ladder_nmos {
-    {mqpn MQPN 1} {mipn MIPN 1} {mspn MSPN 1} {mvpn MVPN 1} {mlrtp MLRTP 1} {mtestn MTESTN 1}
-    {mlrtn MLRTN 1} {mvnn MVNN 1} {msnn MSNN 1} {minn MINN 1} {mqnn MQNN 1}
+    {mqpn MQPN 1} {mipn MIPN 1} {mspn MSPN 1} {mvpn MVPN 1} {mknrtp MKNRTP 1} {mlkrtp MLKRTP 1} {mldrtp MLDRTP 1}
+    {mlrtp MLRTP 1} {mtestn MTESTN 1} {mlrtn MLRTN 1}
+    {mldrtn MLDRTN 1} {mlkrtn MLKRTN 1} {mknrtn MKNRTN 1} {mvnn MVNN 1} {msnn MSNN 1} {minn MINN 1} {mqnn MQNN 1}
 }
 set ladder_order {VDD VSS VREFN TPP0 TPN0 TPP1 TPN1 TPP2 TPN2 TPP3 TPN3 TNP0 TNN0 TNP1 TNN1 TNP2 TNN2 TNP3 TNN3}
 set array_order {

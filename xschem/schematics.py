@@ -15,6 +15,7 @@ MOS_PINS = {
     "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
 }
 CAP_PINS = {"plus": (0, -30), "minus": (0, 30)}
+RES_PINS = {"plus": (0, -30), "minus": (0, 30)}
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 COLUMN = 260
 ROW = 220
@@ -47,6 +48,10 @@ def mim(name, plus, minus, side, note):
 def unit_array(name, plus, minus, count, note):
     """A ratio capacitor as `count` unit instances, each drawing its own mismatch as the drawn array does."""
     return [mim(f"{name}_{index}", plus, minus, UNIT_SIDE, note if index == 0 else "") for index in range(count)]
+
+
+def rppd(name, plus, minus, w, l, note):
+    return ("rppd", name, {"plus": plus, "minus": minus}, w, l, note)
 
 
 def wire_load(name, net, farads, note):
@@ -93,6 +98,10 @@ def write(cell, pins, devices, columns=8):
             attributes = f"name={name} model=cap_cmim w={micron(side)} l={micron(side)} m=1 spiceprefix=X"
             lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{{attributes}}}")
             offsets = CAP_PINS
+        elif kind == "rppd":
+            attributes = f"name={name} model=rppd w={micron(size)} l={micron(extra)} m=1 b=0 body=VSS spiceprefix=X"
+            lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{{attributes}}}")
+            offsets = RES_PINS
         else:
             attributes = f"name={name} model=cparasitic C={size * 1e15:.4g}f spiceprefix=X"
             lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{{attributes}}}")
@@ -106,16 +115,24 @@ def write(cell, pins, devices, columns=8):
 
 
 def strongarm():
-    pins = [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("LATCH", "in"), ("D", "out")]
+    pins = [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("LATCH", "in"), ("D", "out"),
+            ("VBP", "in")]
     devices = [
+        # static preamplifier, gain 4.7 at tt (5.7 ss_cold, 4.0 ff_hot)
+        pmos("MPT", "PTAIL", "VBP", "VDD", 5.0, 1.0, "5 uA, a quarter of the 20u/1u bias diode"),
+        pmos("MPINP", "AM", "INP", "PTAIL", 8.0, 0.5, "weak inversion for gm/Id near 20, 4 um2 for offset"),
+        pmos("MPINN", "AP", "INN", "PTAIL", 8.0, 0.5, "weak inversion for gm/Id near 20, 4 um2 for offset"),
+        rppd("RPM", "AM", "VSS", 0.5, 170.0, "88 kohm, low tempco, 85 um2 for matching"),
+        rppd("RPP", "AP", "VSS", 0.5, 170.0, "88 kohm, low tempco, 85 um2 for matching"),
+
         # clock
         pmos("MCKP", "LATCHB", "LATCH", "VDD", 1.0, 0.13, "drives tail and resets"),
         nmos("MCKN", "LATCHB", "LATCH", "VSS", 0.5, 0.13, "drives tail and resets"),
 
-        # preamplifier and regenerative latch
+        # regenerative latch, driven from the preamplifier
         pmos("MTAIL", "TAIL", "LATCHB", "VDD", 4.0, 0.13, "tail, sets integration current"),
-        pmos("MINP", "XM", "INP", "TAIL", 4.0, 0.5, "input pair, 2 um2 for offset"),
-        pmos("MINN", "XP", "INN", "TAIL", 4.0, 0.5, "input pair, 2 um2 for offset"),
+        pmos("MINP", "XM", "AP", "TAIL", 4.0, 0.5, "input pair, 2 um2 for offset"),
+        pmos("MINN", "XP", "AM", "TAIL", 4.0, 0.5, "input pair, 2 um2 for offset"),
         pmos("MXP", "OP", "OM", "XP", 2.0, 0.13, "cross-coupled pmos"),
         pmos("MXM", "OM", "OP", "XM", 2.0, 0.13, "cross-coupled pmos"),
         nmos("MNP", "OP", "OM", "VSS", 1.0, 0.25, "cross-coupled nmos, long for offset"),
@@ -144,6 +161,8 @@ def strongarm():
         nmos("MON", "D", "QB", "VSS", 0.5, 0.13, "drives the logic input and wiring"),
 
         # estimated wire loads
+        wire_load("CWAP", "AP", 1e-15, "local"),
+        wire_load("CWAM", "AM", 1e-15, "local"),
         wire_load("CWOP", "OP", 0.5e-15, "local"),
         wire_load("CWOM", "OM", 0.5e-15, "local"),
         wire_load("CWD", "D", 2e-15, "to the cell edge"),
@@ -213,6 +232,16 @@ def qladder():
             nmos(f"ML{stepping}", stepping, "P1", "VREFN", 1.0, 0.13, "66 fF in 0.3 ns"),
             wire_load(f"CW{stepping}", stepping, 2e-15, "route"),
         ]
+
+        # a keeper holds the stepped end at VREFN after P1 falls, until P2D, while the slow comparators decide;
+        # P2D alone cannot enable it, since it would also step the chain at the end of the node reset
+        devices += [
+            pmos(f"MKP{stepping}", f"K{stepping}", stepping, "VDD", 0.5, 0.5, "low at 0.9 V, long for leakage"),
+            nmos(f"MKN{stepping}", f"K{stepping}", stepping, "VSS", 0.5, 0.13, "high at 0.3 V"),
+            nmos(f"MLK{stepping}", f"H{stepping}", f"K{stepping}", "VREFN", 1.0, 0.13, "holds the stepped level"),
+            nmos(f"MLD{stepping}", stepping, "P2DB", f"H{stepping}", 1.0, 0.13, "released by P2D"),
+        ]
+
     devices += chain("TPP", "BP", "RTP")
     devices += chain("TPN", "BN", "VREFN")
     devices += chain("TNP", "BP", "VREFN")

@@ -1,0 +1,49 @@
+import pytest
+
+from conftest import CASES
+from texladq import parasitics
+
+TEXT = (CASES / "extracted_small.spice").read_text()
+
+
+def test_known_totals():
+    pairs = parasitics.couplings(TEXT, "ladderpart")
+    total, shares = parasitics.node_capacitance(pairs, "N0")
+    assert total == pytest.approx(2.05e-15)
+    assert shares["VREFN"] == pytest.approx(0.35e-15)
+    total, shares = parasitics.node_capacitance(pairs, "N1")
+    assert total == pytest.approx(4.2e-15)
+
+
+def test_pair_order_does_not_matter():
+    forward = parasitics.couplings(".subckt a X Y\nC1 X Y 1f\nC2 Y X 3f\n.ends\n", "a")
+    assert forward == {("X", "Y"): pytest.approx(4e-15)}
+
+
+def test_mim_is_not_wiring():
+    pairs = parasitics.couplings(TEXT, "ladderpart")
+    assert parasitics.node_capacitance(pairs, "VREFN")[0] == pytest.approx(0.35e-15)
+
+
+def test_truncated_netlist_fails():
+    with pytest.raises(ValueError):
+        parasitics.couplings(TEXT.replace(".ends", ""), "ladderpart")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        parasitics.couplings(TEXT.replace("1.5e-15", "1.5q"), "ladderpart")
+    with pytest.raises(ValueError):
+        parasitics.couplings(TEXT.replace("Cw0 N0 VSS 1.5e-15", "Cw0 N0 VSS"), "ladderpart")
+
+
+def test_missing_file_and_cell_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        parasitics.main(tmp_path / "none.spice", "ladderpart", ["N0"])
+    with pytest.raises(ValueError):
+        parasitics.couplings(TEXT, "othercell")
+
+
+def test_net_without_wiring_fails(capsys):
+    with pytest.raises(ValueError):
+        parasitics.main(CASES / "extracted_small.spice", "ladderpart", ["N7"])
