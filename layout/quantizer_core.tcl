@@ -23,7 +23,7 @@ set resistor_pitch 1.2
 # unit capacitor array: 2.66 um is the 5 nm grid's nearest square to the schematic's 2.656 um
 set unit_side 2.66
 set unit_rows 32
-set array_pitch 4.4
+set array_pitch 5.0
 set array_row_pitch 3.4
 
 proc um {value} {return "[format %.3f $value]um"}
@@ -409,8 +409,9 @@ proc place_array {columns y_foot {dry 0}} {
     }
 }
 
-# ladder columns: pair TN on the left, TP mirrored on the right, C4 halves at the centre, and the
-# stepping and quiet chain of a pair alternating column by column within each capacitor
+# ladder columns: pair TN on the left, TP mirrored on the right, C4 halves at the centre; within each
+# capacitor the quiet chain's columns sit between two halves of the stepping chain's, so the pair
+# shares a centroid and meets at two edges only
 proc ladder_columns {devices units rows} {
     set nets [dict create]
     dict for {name info} $devices {
@@ -425,13 +426,18 @@ proc ladder_columns {devices units rows} {
         foreach capacitor $capacitors {
             set count [dict get $units $capacitor]
             set per_chain [expr {($count + $rows - 1) / $rows}]
-            for {set k 0} {$k < $per_chain} {incr k} {
-                set filled [expr {($count * ($k + 1)) / $per_chain - ($count * $k) / $per_chain}]
-                foreach chain $chains {
-                    lassign [dict get $nets $capacitor$chain] top bottom
-                    lappend half [list $top $bottom $filled]
+            set group [dict create]
+            foreach chain $chains {
+                lassign [dict get $nets $capacitor$chain] top bottom
+                for {set k 0} {$k < $per_chain} {incr k} {
+                    set filled [expr {($count * ($k + 1)) / $per_chain - ($count * $k) / $per_chain}]
+                    dict lappend group $chain [list $top $bottom $filled]
                 }
             }
+            lassign $chains stepping quiet
+            set outer [dict get $group $stepping]
+            set split [expr {($per_chain + 1) / 2}]
+            set half [concat $half [lrange $outer 0 [expr {$split - 1}]] [dict get $group $quiet] [lrange $outer $split end]]
         }
         lappend halves $half
     }
@@ -590,16 +596,34 @@ set ladder_nmos {
     {mldrtn MLDRTN 1} {mlkrtn MLKRTN 1} {mknrtn MKNRTN 1} {mvnn MVNN 1} {msnn MSNN 1} {minn MINN 1} {mqnn MQNN 1}
 }
 set ladder_order {VDD VSS VREFN TPP0 TPN0 TPP1 TPN1 TPP2 TPN2 TPP3 TPN3 TNP0 TNN0 TNP1 TNN1 TNP2 TNN2 TNP3 TNN3}
+# node tracks in compared pairs, which may couple freely, with a VREFN shield between pairs
 set array_order {
-    VREFN SHIELD:VREFN TPP0 SHIELD:VREFN TPN0 SHIELD:VREFN TPP1 SHIELD:VREFN TPN1 SHIELD:VREFN
-    TPP2 SHIELD:VREFN TPN2 SHIELD:VREFN TPP3 SHIELD:VREFN TPN3 SHIELD:VREFN
-    TNP0 SHIELD:VREFN TNN0 SHIELD:VREFN TNP1 SHIELD:VREFN TNN1 SHIELD:VREFN
-    TNP2 SHIELD:VREFN TNN2 SHIELD:VREFN TNP3 SHIELD:VREFN TNN3 SHIELD:VREFN
+    VREFN SHIELD:VREFN TPP0 TPN0 SHIELD:VREFN TPP1 TPN1 SHIELD:VREFN TPP2 TPN2 SHIELD:VREFN TPP3 TPN3
+    SHIELD:VREFN TNP0 TNN0 SHIELD:VREFN TNP1 TNN1 SHIELD:VREFN TNP2 TNN2 SHIELD:VREFN TNP3 TNN3 SHIELD:VREFN
     BP BN VCM RTP RTN VREFP
 }
 set ladder_ports {VDD VSS QP QN INP INN VREFP VREFN VCM P1 P1B P2D P2DB TEST
     TPP0 TPN0 TPP1 TPN1 TPP2 TPN2 TPP3 TPN3 TNP0 TNN0 TNP1 TNN1 TNP2 TNN2 TNP3 TNN3}
 draw_cell qladder $ladder_ports [list [list nmos $ladder_nmos ptap] [list pmos $ladder_pmos ntap] [list nmos $reset_slots ptap]] \
     $ladder_order [list $columns $array_order]
+
+# core floorplan: the ladder with the eight comparators in a row under its switch rows, D0 to D7
+# from the left; the wiring between the cells is not drawn yet
+load quantizer_core -force
+select top cell
+erase *
+box 0 0 0 0
+getcell qladder child ll parent 0 0
+identify ladder
+set x 0.0
+for {set k 0} {$k < 8} {incr k} {
+    box 0 0 0 0
+    getcell strongarm child ul parent [um $x] -10um
+    identify comparator$k
+    lassign [box values] left bottom right top
+    set x [expr {$x + $right - $left + 4.0}]
+}
+select top cell
+gds write quantizer_core.gds
 
 quit -noprompt

@@ -9,7 +9,7 @@ layout: build/layout/strongarm.gds
 build/layout/strongarm.gds: layout/quantizer_core.tcl $(LAYOUT_CELLS:%=build/xschem/%.spice)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@! grep -i "error\|problems occurred" build/layout.log || { echo "magic reported problems, see build/layout.log"; exit 1; }
-	$(PYTHON_EXE) tools/gds_extblock.py $(LAYOUT_CELLS:%=build/layout/%.gds)
+	$(PYTHON_EXE) tools/gds_extblock.py $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/quantizer_core.gds
 
 # layout picture for the documentation, kept in doc/
 layout-png: build/layout/strongarm.gds
