@@ -410,8 +410,9 @@ proc place_array {columns y_foot {dry 0}} {
 }
 
 # ladder columns: pair TN on the left, TP mirrored on the right, C4 halves at the centre; within each
-# capacitor the quiet chain's columns sit between two halves of the stepping chain's, so the pair
-# shares a centroid and meets at two edges only
+# capacitor one chain's columns sit between two halves of the other's, so the pair shares a centroid
+# and meets at two edges only, and the outer chain alternates from one capacitor to the next so that
+# both chains border the neighbouring capacitors equally
 proc ladder_columns {devices units rows} {
     set nets [dict create]
     dict for {name info} $devices {
@@ -423,6 +424,7 @@ proc ladder_columns {devices units rows} {
     set halves {}
     foreach pair {TN TP} chains {{TNN TNP} {TPP TPN}} {
         set half {}
+        set outer_index 0
         foreach capacitor $capacitors {
             set count [dict get $units $capacitor]
             set per_chain [expr {($count + $rows - 1) / $rows}]
@@ -434,10 +436,11 @@ proc ladder_columns {devices units rows} {
                     dict lappend group $chain [list $top $bottom $filled]
                 }
             }
-            lassign $chains stepping quiet
-            set outer [dict get $group $stepping]
+            set outer [dict get $group [lindex $chains $outer_index]]
+            set inner [dict get $group [lindex $chains [expr {1 - $outer_index}]]]
             set split [expr {($per_chain + 1) / 2}]
-            set half [concat $half [lrange $outer 0 [expr {$split - 1}]] [dict get $group $quiet] [lrange $outer $split end]]
+            set half [concat $half [lrange $outer 0 [expr {$split - 1}]] $inner [lrange $outer $split end]]
+            set outer_index [expr {1 - $outer_index}]
         }
         lappend halves $half
     }
@@ -559,7 +562,8 @@ set strongarm_nmos {
 set strongarm_resistors [list DUMMY]
 for {set k 0} {$k < 5} {incr k} {lappend strongarm_resistors RPM RPP RPP RPM}
 lappend strongarm_resistors DUMMY
-set strongarm_order {VDD VSS PTAIL AM AP TAIL XP XM OP OM LATCHB SB RB QS QBS Q QB D INP INN VBP LATCH}
+# mirrored nets get mirrored neighbours in every channel: Q SB AP XP OP | OM XM AM RB QB
+set strongarm_order {VDD VSS PTAIL TAIL Q SB AP XP OP OM XM AM RB QB QS QBS D LATCHB INP INN VBP LATCH}
 draw_cell strongarm {VDD VSS INP INN LATCH D VBP} \
     [list [list rppd $strongarm_resistors 10] [list nmos $strongarm_nmos ptap] [list pmos $strongarm_pmos ntap]] $strongarm_order
 
