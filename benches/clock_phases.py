@@ -93,6 +93,8 @@ def main():
         print(f"{name} = {max(cycle[name] for cycle in cycles) * 1e9:.3f}")
     gaps = [cycle[name] for cycle in cycles for name in ("gap_p1_p2_ns", "gap_p2_p1_ns", "gap_p2_p1e_ns")]
     print(f"gap_max_ns = {max(gaps) * 1e9:.3f}")
+    closing = ["gap_p1_p2_ns", "gap_p2_p1_ns", "gap_p2_p1e_ns", "gap_ps_p2_ns", "gap_p2d_ps_ns", "gap_p2d_p1_ns"]
+    print(f"gap_min_ns = {min(cycle[name] for cycle in cycles for name in closing) * 1e9:.3f}")
     print(f"early_lead_max_ns = {max(cycle['early_lead_ns'] for cycle in cycles) * 1e9:.3f}")
 
     # 10 to 90% transition times, worst of each output over the steady periods

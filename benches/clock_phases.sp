@@ -20,18 +20,18 @@ rtest testsource test 50
 xclocks vddclk 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen
 
 * next stage: switch gates at 1.3 fF/um, ladder and comparator inputs
-* P1E 32u nmos (int1 top plates 24u, int2 8u)
-xlp1e p1e 0 cparasitic C=42f
-* P1EB 64u pmos
-xlp1eb p1eb 0 cparasitic C=70f
-* P1 32u nmos in int2, ladder input switches 150 fF, OTA CMFB switches 10 fF
-xlp1 p1 0 cparasitic C=200f
-* P1B 64u pmos in int2, ladder 150 fF, OTA CMFB 10 fF
-xlp1b p1b 0 cparasitic C=230f
-* P2 72u nmos (int1 summing 32u, int2 40u), OTA CMFB 10 fF
-xlp2 p2 0 cparasitic C=105f
-* P2B 144u pmos, OTA CMFB 10 fF
-xlp2b p2b 0 cparasitic C=170f
+* P1E 88u nmos (int1 top plates 64u, int2 24u)
+xlp1e p1e 0 cparasitic C=115f
+* P1EB 176u pmos
+xlp1eb p1eb 0 cparasitic C=230f
+* P1 48u nmos in int2, ladder input switches 150 fF, OTA CMFB switches 10 fF
+xlp1 p1 0 cparasitic C=222f
+* P1B 96u pmos in int2, ladder 150 fF, OTA CMFB 10 fF
+xlp1b p1b 0 cparasitic C=285f
+* P2 104u nmos (int1 summing 32u, int2 72u), OTA CMFB 10 fF
+xlp2 p2 0 cparasitic C=145f
+* P2B 336u pmos (int1 summing 192u, int2 144u), OTA CMFB 10 fF
+xlp2b p2b 0 cparasitic C=447f
 * P2D eight dac units (8.5u nmos, 1u pmos each), ladder reset 150 fF
 xlp2d p2d 0 cparasitic C=250f
 * P2DB ladder reset 150 fF

@@ -13,19 +13,19 @@ PORTS = [
 # aoi21 is not(a and b or c)
 # widths are per device; series devices of a nand or nor carry the stack width
 GATES = [
-    ("inv", "CLKB", ["CLK"], 3, 6, 0.13, 0.13, "drives the P2B, P2DB and latch gates"),
+    ("inv", "CLKB", ["CLK"], 6, 12, 0.13, 0.13, "drives the P2B, P2DB and latch gates"),
 
     # phase 1
-    ("nand", "P1EB", ["CLK", "P2OFF"], 14, 12, 0.13, 0.13, "about 150 fF with the gates that follow"),
-    ("inv", "P1E", ["P1EB"], 4, 8, 0.13, 0.13, "32u of nmos switch gates"),
-    ("inv", "P1EDLY", ["P1E"], 1, 1, 0.13, 0.13, "holds P1 on after P1E falls"),
-    ("nand", "P1", ["P1EB", "P1EDLY"], 24, 20, 0.13, 0.13, "rises with P1E, falls after P1EDLY"),
-    ("inv", "P1B", ["P1"], 8, 16, 0.13, 0.13, "64u of pmos and the ladder, about 0.26 pF"),
-    ("inv", "P1OFF", ["P1"], 0.5, 1, 0.13, 0.3, "slow on purpose, sets the gap before phase 2"),
+    ("nand", "P1EB", ["CLK", "P2OFF"], 28, 24, 0.13, 0.13, "about 300 fF with the gates that follow"),
+    ("inv", "P1E", ["P1EB"], 10, 20, 0.13, 0.13, "88u of nmos switch gates"),
+    ("inv", "P1EDLY", ["P1E"], 1, 1.2, 0.13, 0.13, "holds P1 on after P1E falls"),
+    ("nand", "P1", ["P1EB", "P1EDLY"], 24, 32, 0.13, 0.13, "rises with P1E, falls after P1EDLY"),
+    ("inv", "P1B", ["P1"], 10, 20, 0.13, 0.13, "96u of pmos and the ladder, about 0.3 pF"),
+    ("inv", "P1OFF", ["P1"], 1.1, 2.2, 0.13, 0.3, "slow on purpose, sets the gap before phase 2"),
 
     # phase 2
-    ("nand", "P2B", ["CLKB", "P1OFF"], 14, 24, 0.13, 0.13, "144u of pmos switch gates"),
-    ("inv", "P2", ["P2B"], 5, 10, 0.13, 0.13, "72u of nmos switch gates"),
+    ("nand", "P2B", ["CLKB", "P1OFF"], 30, 56, 0.13, 0.13, "336u of pmos switch gates, about 0.45 pF"),
+    ("inv", "P2", ["P2B"], 7, 14, 0.13, 0.13, "104u of nmos switch gates"),
 
     # delayed phase 2 from the latch edge
     ("inv", "LATCHDLY", ["P1E"], 1, 0.5, 0.13, 1.6, "long pmos charges the delay capacitor, tracking slow devices"),
@@ -33,7 +33,7 @@ GATES = [
     ("inv", "LATCHDONE", ["LATCHDLYB"], 2, 4, 0.13, 0.13, ""),
     ("nand", "P2DB", ["CLKB", "LATCHDONE"], 14, 10, 0.13, 0.13, "CLKB ends P2D together with P2"),
     ("inv", "P2D", ["P2DB"], 7, 16, 0.13, 0.13, "eight dac units and the ladder reset, about 0.28 pF"),
-    ("inv", "P2OFF", ["P2D"], 0.5, 0.8, 0.13, 0.13, "slow on purpose, sets the gap before phase 1"),
+    ("inv", "P2OFF", ["P2D"], 0.8, 1.2, 0.13, 0.13, "slow on purpose, sets the gap before phase 1"),
 
     # comparator clock
     ("nand", "LATCHB", ["CLKB", "P1EB", "P2OFF"], 3, 1.5, 0.13, 0.13, "CLKB holds LATCH low from the end of phase 2"),
@@ -50,7 +50,7 @@ GATES = [
 ]
 
 # delay capacitor on LATCHDLY: cap_cmim side in um
-DELAY_CAP_SIDE = 4.1
+DELAY_CAP_SIDE = 3.6
 
 # estimated clock wiring inside and out of the cell, fF
 WIRES = {
