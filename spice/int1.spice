@@ -13,18 +13,19 @@ xunit6 VDD VSS INP INN VREFP VREFN TOPP TOPN PS PSB P2D SEL6 dac_unit
 xunit7 VDD VSS INP INN VREFP VREFN TOPP TOPN PS PSB P2D SEL7 dac_unit
 
 * top plates to VCM on the early phase
-* 0.5 pF array: 12u/24u keeps the sampling time constant near 1 ns at ss, -40 C, where the gate sees VCM with 0.48 V overdrive
-XMVCMPN TOPP P1E VCM VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XMVCMPP TOPP P1EB VCM VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=4.896p ad=4.896p ps=30.84u pd=30.84u
-XMVCMNN TOPN P1E VCM VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XMVCMNP TOPN P1EB VCM VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=4.896p ad=4.896p ps=30.84u pd=30.84u
+* 32u/64u: the gate carries all eight units, so 0.5 pF x about 0.9 kohm at VCM, ss, -40 C stays near 0.45 ns
+XMVCMPN TOPP P1E VCM VSS sg13_lv_nmos w=32u l=0.13u ng=7 m=1 as=8.137p ad=8.137p ps=40.13u pd=40.13u
+XMVCMPP TOPP P1EB VCM VDD sg13_lv_pmos w=64u l=0.13u ng=13 m=1 as=15.85p ad=15.85p ps=75.36u pd=75.36u
+XMVCMNN TOPN P1E VCM VSS sg13_lv_nmos w=32u l=0.13u ng=7 m=1 as=8.137p ad=8.137p ps=40.13u pd=40.13u
+XMVCMNP TOPN P1EB VCM VDD sg13_lv_pmos w=64u l=0.13u ng=13 m=1 as=15.85p ad=15.85p ps=75.36u pd=75.36u
 
 * top plates to the summing nodes in phase 2
-* in series with the integrating path: Ron x 0.5 pF stays under a fifth of the settling time constant at ss
-XMSUMPN TOPP P2 SUMP VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-XMSUMPP TOPP P2B SUMP VDD sg13_lv_pmos w=32u l=0.13u ng=7 m=1 as=6.217p ad=6.217p ps=39.29u pd=39.29u
-XMSUMNN TOPN P2 SUMN VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-XMSUMNP TOPN P2B SUMN VDD sg13_lv_pmos w=32u l=0.13u ng=7 m=1 as=6.217p ad=6.217p ps=39.29u pd=39.29u
+* the nmos is off at VCM at ss, -40 C, so the pmos alone is sized: 32u read 1.9 kohm at 0.60 V there,
+* and 96u keeps Ron x 0.5 pF near 0.3 ns, under a fifth of the 1.9 ns settling time constant
+XMSUMPN TOPP P2 SUMP VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=4.64p ad=3.84p ps=26.32u pd=17.92u
+XMSUMPP SUMP P2B TOPP VDD sg13_lv_pmos w=96u l=0.13u ng=20 m=1 as=24p ad=23.04p ps=115.6u pd=105.6u
+XMSUMNN TOPN P2 SUMN VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=4.64p ad=3.84p ps=26.32u pd=17.92u
+XMSUMNP SUMN P2B TOPN VDD sg13_lv_pmos w=96u l=0.13u ng=20 m=1 as=24p ad=23.04p ps=115.6u pd=105.6u
 
 * integrating capacitors, 500 fF (b1 = 1)
 XCIP X1P SUMP cap_cmim w=18.2u l=18.2u m=1

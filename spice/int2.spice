@@ -4,24 +4,24 @@
 * Cs2 = 100 fF samples x1 in phase 1, bottom plate on x1
 XCS2P BOTSP TOPSP cap_cmim w=8.11u l=8.11u m=1
 XCS2N BOTSN TOPSN cap_cmim w=8.11u l=8.11u m=1
-* 4u/8u: Ron x 100 fF under 1 ns at ss, -40 C
-XMS2IPN BOTSP P1 X1P VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS2IPP BOTSP P1B X1P VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMS2INN BOTSN P1 X1N VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS2INP BOTSN P1B X1N VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMS2RPN BOTSP P2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS2RPP BOTSP P2B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMS2RNN BOTSN P2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS2RNP BOTSN P2B VCM VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* 12u/24u: both gates are weak near VCM at ss, -40 C, where 4u/8u gave 1.7 to 2.8 ns with 100 fF
+XMS2IPN BOTSP P1 X1P VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=3.28p ad=3.28p ps=17.64u pd=17.64u
+XMS2IPP BOTSP P1B X1P VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=6.24p ad=6.24p ps=31.4u pd=31.4u
+XMS2INN BOTSN P1 X1N VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=3.28p ad=3.28p ps=17.64u pd=17.64u
+XMS2INP BOTSN P1B X1N VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=6.24p ad=6.24p ps=31.4u pd=31.4u
+XMS2RPN BOTSP P2 VCM VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=3.28p ad=3.28p ps=17.64u pd=17.64u
+XMS2RPP BOTSP P2B VCM VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=6.24p ad=6.24p ps=31.4u pd=31.4u
+XMS2RNN BOTSN P2 VCM VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=3.28p ad=3.28p ps=17.64u pd=17.64u
+XMS2RNP BOTSN P2B VCM VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=6.24p ad=6.24p ps=31.4u pd=31.4u
 * top plate to VCM on the early phase, to the summing node in phase 2
-XMS2VPN TOPSP P1E VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS2VPP TOPSP P1EB VCM VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMS2VNN TOPSN P1E VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS2VNP TOPSN P1EB VCM VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMS2SPN TOPSP P2 SUMP VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS2SPP TOPSP P2B SUMP VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMS2SNN TOPSN P2 SUMN VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS2SNP TOPSN P2B SUMN VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMS2VPN TOPSP P1E VCM VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=3.28p ad=3.28p ps=17.64u pd=17.64u
+XMS2VPP TOPSP P1EB VCM VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=6.24p ad=6.24p ps=31.4u pd=31.4u
+XMS2VNN TOPSN P1E VCM VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=3.28p ad=3.28p ps=17.64u pd=17.64u
+XMS2VNP TOPSN P1EB VCM VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=6.24p ad=6.24p ps=31.4u pd=31.4u
+XMS2SPN TOPSP P2 SUMP VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=3.28p ad=3.28p ps=17.64u pd=17.64u
+XMS2SPP TOPSP P2B SUMP VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=6.24p ad=6.24p ps=31.4u pd=31.4u
+XMS2SNN TOPSN P2 SUMN VSS sg13_lv_nmos w=12u l=0.13u ng=3 m=1 as=3.28p ad=3.28p ps=17.64u pd=17.64u
+XMS2SNP TOPSN P2B SUMN VDD sg13_lv_pmos w=24u l=0.13u ng=5 m=1 as=6.24p ad=6.24p ps=31.4u pd=31.4u
 
 * feedforward caps stay on the summing node, their inputs move between the signal and VCM
 * the P caps take the N signal: a step on a plate of the summing node drives QP the other way
