@@ -49,3 +49,33 @@ def test_crossing_and_bad_windows():
     flat = np.ones(11)
     with pytest.raises(ValueError):
         settling.settle_time(times, flat, 1, 8, 10)
+
+
+def test_error_at_reads_the_fraction_left():
+    times, vector = first_order()
+    left = settling.error_at(times, vector, 10e-9, 10e-9 + 3 * TAU, 90e-9, 100e-9)
+    assert left == pytest.approx(-np.exp(-3), rel=1e-3)
+
+
+def test_error_at_keeps_its_sign_for_a_falling_step():
+    times, vector = first_order(step=-0.27)
+    left = settling.error_at(times, vector, 10e-9, 10e-9 + 3 * TAU, 90e-9, 100e-9)
+    assert left == pytest.approx(-np.exp(-3), rel=1e-3)
+    overshoot = vector.copy()
+    overshoot[(times > 29e-9) & (times < 31e-9)] = -0.27 * 1.002
+    assert settling.error_at(times, overshoot, 10e-9, 30e-9, 90e-9, 100e-9) == pytest.approx(0.002, rel=1e-6)
+
+
+def test_error_at_rejects_a_garbled_or_short_record():
+    times, vector = first_order()
+    garbled = vector.copy()
+    garbled[15000] = np.nan
+    with pytest.raises(ValueError):
+        settling.error_at(times, garbled, 10e-9, 20e-9, 90e-9, 100e-9)
+    with pytest.raises(ValueError):
+        settling.settle_time(times, garbled, 10e-9, 90e-9, 100e-9)
+    short = times < 50e-9
+    with pytest.raises(ValueError):
+        settling.error_at(times[short], vector[short], 10e-9, 20e-9, 90e-9, 100e-9)
+    with pytest.raises(ValueError):
+        settling.error_at(times, vector, 10e-9, 95e-9 + 10e-9, 90e-9, 100e-9)
