@@ -169,8 +169,8 @@ def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, ref
     return core + cmfb + loads
 
 
-# ota1: tail 6 units (120 uA), branch 2 units (40 uA); cmfb refreshed in phase 1, the holding phase
-OTA1 = ota((6, 2), input_width=30, input_length=0.5, cc_side=5.0, cs_side=5.0,
+# ota1: tail 8 units (160 uA), branch 2 units (40 uA); cmfb refreshed in phase 1, the holding phase
+OTA1 = ota((8, 2), input_width=36, input_length=0.5, cc_side=5.0, cs_side=5.0,
            refresh="P1", sample="P2", refresh_b="P1B", sample_b="P2B", switch_width=1)
 
 # ota2: tail 12 units (240 uA), branch 2 units (40 uA); cmfb refreshed in phase 2, away from the ladder
