@@ -12,21 +12,22 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from texladq import loopgain, rawfile  # noqa: E402
+from texladq import loopgain, rawfile, settling  # noqa: E402
 
 PERIOD = 39.0625e-9
 CYCLES = 16
 RESET_CYCLES = 2
 HOLD_HENRY = "1e12"
 
-# phase edges inside one period, ns: rise, fall
-EDGES = {"p1": (0.5, 19.0), "p1e": (0.5, 18.6), "ps": (0.5, 19.0), "p2": (19.5, 38.5), "p2d": (22.5, 38.5)}
+PHASES = ("p1", "p1e", "ps", "p2", "p2d")
 
-# frozen configurations: phase levels and the sampling instant in the last period, ns
+# frozen configurations: phase levels and the sampling instant in the last period, ns; the instant
+# between P2 and P2D is read from clkgen's own edges in the transient
 CONFIGURATIONS = {
-    "int1": {"phase1": ({"p1", "p1e", "ps"}, 18.4), "third": ({"p2"}, 22.3), "phase2": ({"p2", "p2d"}, 38.3)},
+    "int1": {"phase1": ({"p1", "p1e", "ps"}, 18.4), "third": ({"p2"}, None), "phase2": ({"p2", "p2d"}, 38.3)},
     "int2": {"phase1": ({"p1", "p1e", "ps"}, 18.4), "phase2": ({"p2", "p2d"}, 38.3)},
 }
+LADDER_TAPS = [f"t{polarity}{side}{index}" for polarity in "pn" for index in range(4) for side in "pn"]
 OTA = {"int1": ("xint1", "xota1", "x1p", "x1n"), "int2": ("xint2", "xota2", "qp", "qn")}
 CM_TOLERANCE = 10e-3
 
@@ -65,24 +66,19 @@ def probed_cells(netlist):
     return "\n".join(result) + "\n"
 
 
-def phase_source(name, vdd, high, edges=None):
-    """A phase and its complement, through 50 ohm; static when edges is None."""
+def phase_source(name, vdd, high):
+    """A frozen phase and its complement, through 50 ohm."""
     lines = []
     for suffix, invert in (("", False), ("b", True)):
         node = name + suffix
-        if edges is None:
-            level = vdd if high != invert else 0.0
-            lines.append(f"v{node} {node}src 0 {level}")
-        else:
-            rise, fall = edges
-            low, top = (vdd, 0.0) if invert else (0.0, vdd)
-            lines.append(f"v{node} {node}src 0 pulse({low} {top} {rise}n 0.1n 0.1n {fall - rise - 0.1:.3f}n {PERIOD * 1e9}n)")
+        level = vdd if high != invert else 0.0
+        lines.append(f"v{node} {node}src 0 {level}")
         lines.append(f"r{node} {node}src {node} 50")
     return lines
 
 
 def circuit(vdd, phases):
-    """Bench around both integrators: supplies, references, inputs, ladder stand-in and phases."""
+    """Bench around both integrators: supplies, references, inputs, the ladder and the phases."""
     lines = [
         f"vddint1 vddint1 0 {vdd}",
         f"vddint2 vddint2 0 {vdd}",
@@ -95,6 +91,7 @@ def circuit(vdd, phases):
         "ibias biassupply ibias 20u",
         "rinp vcm inp 50",
         "rinn vcm inn 50",
+        "vtest test 0 0",
         f"vselhigh selhigh 0 {vdd}",
         "vsellow sellow 0 0",
     ]
@@ -106,14 +103,8 @@ def circuit(vdd, phases):
         "xint1 vddint1 0 inp inn vrefp vrefn vcm x1p x1n ps psb p1e p1eb p2 p2b p2d p1 p1b rst rstb",
         "+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbp vbpc vbnc vbn int1",
         "xint2 vddint2 0 inp inn x1p x1n vcm qp qn p1 p1b p1e p1eb p2 p2b rst rstb vbp vbpc vbnc vbn int2",
-        # ladder stand-in: both chains of one side seen from q as 1.3 pF behind the phase-1 input gate,
-        # 4u fingers because single fingers this wide barely conduct in the kit's model
-        "xmladpn qp p1 ladp 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=4.64p ad=3.84p ps=26.32u pd=17.92u",
-        "xmladpp qp p1b ladp vddint2 sg13_lv_pmos w=32u l=0.13u ng=8 m=1 as=8.48p ad=7.68p ps=44.24u pd=35.84u",
-        "xmladnn qn p1 ladn 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1 as=4.64p ad=3.84p ps=26.32u pd=17.92u",
-        "xmladnp qn p1b ladn vddint2 sg13_lv_pmos w=32u l=0.13u ng=8 m=1 as=8.48p ad=7.68p ps=44.24u pd=35.84u",
-        "xcladp ladp vrefn cap_cmim w=29.4u l=29.4u m=1",
-        "xcladn ladn vrefn cap_cmim w=29.4u l=29.4u m=1",
+        # the ladder loads OTA2 in phase 1; the comparators' inputs are left out
+        "xladder vddint2 0 qp qn inp inn vrefp vrefn vcm p1 p1b p2d p2db test " + " ".join(LADDER_TAPS) + " qladder",
     ]
     return lines
 
@@ -150,8 +141,9 @@ def held_pairs():
 
 
 def floating_plates():
-    """Dac bottom plates, which float between the end of phase 1 and P2D."""
-    return [f"xint1.xunit{index}.{plate}" for index in range(8) for plate in ("botp", "botn")]
+    """Dac bottom plates, which float between the end of phase 1 and P2D, and the ladder taps,
+    which float once the ladder reset opens."""
+    return [f"xint1.xunit{index}.{plate}" for index in range(8) for plate in ("botp", "botn")] + LADDER_TAPS
 
 
 def run(folder, name, text):
@@ -175,13 +167,12 @@ def deck(title, header, cells, body, control):
 
 
 def transient(work, header, cells, vdd):
-    phases = []
-    for name, (rise, fall) in EDGES.items():
-        phases += phase_source(name, vdd, True, (rise, fall))
-    reset_end = RESET_CYCLES * PERIOD * 1e9
-    phases += [f"vrst rstsrc 0 pwl(0 {vdd} {reset_end}n {vdd} {reset_end + 0.1}n 0)", "rrst rstsrc rst 50",
-               f"vrstb rstbsrc 0 pwl(0 0 {reset_end}n 0 {reset_end + 0.1}n {vdd})", "rrstb rstbsrc rstb 50"]
-    nodes = sorted({node for _, a, b in held_pairs() for node in (a, b)} | set(floating_plates()))
+    half = PERIOD * 1e9 / 2
+    reset_end = RESET_CYCLES * PERIOD * 1e9 + 5
+    phases = [f"vclk clksrc 0 pulse(0 {vdd} 0 0.1n 0.1n {half - 0.1:.4f}n {PERIOD * 1e9}n)", "rclk clksrc clk 50",
+              f"vrstn rstnsrc 0 pwl(0 0 {reset_end}n 0 {reset_end + 0.1}n {vdd})", "rrstn rstnsrc rstn 50",
+              "xclocks vddphase 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen"]
+    nodes = sorted({node for _, a, b in held_pairs() for node in (a, b)} | set(floating_plates()) | {"p2", "p2d"})
     body = circuit(vdd, phases) + probes(None)
     saved = " ".join(f"v({node})" for node in nodes)
     supplies = "i(vddint1) i(vddint2) i(vddbias) i(vbiassupply)"
@@ -200,7 +191,7 @@ def sample(plot, nodes, instant):
 
 def frozen(work, header, cells, vdd, block, configuration, levels, state):
     phases = []
-    for name in EDGES:
+    for name in PHASES:
         phases += phase_source(name, vdd, name in levels)
     phases += phase_source("rst", vdd, False)
     body = circuit(vdd, phases) + probes(block)
@@ -276,10 +267,19 @@ def main():
         print(f"idle_{name}_ua = {-np.mean(plot[f'i({source})'][tail]) * 1e6:.2f}")
     print(f"idle_ibias_ua = {-np.mean(plot['i(vbiassupply)'][tail]) * 1e6:.2f}")
 
+    # between P2 and P2D of the last period, from clkgen's edges
+    times = plot["time"]
+    p2_rise = settling.crossing(times, plot["v(p2)"], vdd / 2, rising=True, after=last)
+    p2d_rise = settling.crossing(times, plot["v(p2d)"], vdd / 2, rising=True, after=last)
+    if not p2_rise < p2d_rise < last + PERIOD:
+        raise RuntimeError("P2 and P2D out of order in the last period")
+    print(f"p2_to_p2d_ns = {(p2d_rise - p2_rise) * 1e9:.3f}")
+
     top, ota, outp, outn = OTA[block]
     results = {}
     for configuration, (levels, instant_ns) in CONFIGURATIONS[block].items():
-        state = sample(plot, nodes, last + instant_ns * 1e-9)
+        instant = (p2_rise + p2d_rise) / 2 if instant_ns is None else last + instant_ns * 1e-9
+        state = sample(plot, nodes, instant)
         operating, plots = frozen(work, header, cells, vdd, block, configuration, levels, state)
         cm_tran = (state[outp] + state[outn]) / 2
         cm_ac = float((operating[f"v({outp})"][0] + operating[f"v({outn})"][0]) / 2)
