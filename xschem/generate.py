@@ -105,12 +105,15 @@ BIAS_PORTS = ["VDD", "VSS", "IBIAS", "VBP", "VBPC", "VBNC", "VBN"]
 BIAS = [
     nmos("MN0", "IBIAS", "IBIAS", "VSS", *NMOS_UNIT, "input diode, one unit"),
     nmos("MN1", "VBP", "IBIAS", "VSS", *NMOS_UNIT, "unit into the pmos diode"),
-    pmos("MP1", "VBP", "VBP", "VDD", *PMOS_UNIT, "pmos unit diode, VBP"),
+    pmos("MP1A", "XP1", "VBP", "VDD", *PMOS_UNIT, "pmos unit, VBP, held at the sources' own Vsd by MP1B"),
+    pmos("MP1B", "VBP", "VBPC", "XP1", 10, PCASCODE_L, "cascode at the OTA cascodes' density"),
     nmos("MN2", "VBPC", "IBIAS", "VSS", *NMOS_UNIT, "unit into the pmos cascode stack"),
     pmos("MP2A", "XPC", "VBPC", "VDD", 3, 1.0, "sets about 0.25 V across the pmos sources"),
     pmos("MP2B", "VBPC", "VBPC", "XPC", 10, PCASCODE_L, "density of the pmos cascodes"),
-    pmos("MP3", "VBN", "VBP", "VDD", *PMOS_UNIT, "unit into the nmos diode"),
-    nmos("MN3", "VBN", "VBN", "VSS", *NMOS_UNIT, "nmos unit diode, VBN"),
+    pmos("MP3A", "XP3", "VBP", "VDD", *PMOS_UNIT, "unit into the nmos reference, at the sources' own Vsd"),
+    pmos("MP3B", "VBN", "VBPC", "XP3", 10, PCASCODE_L, "cascode at the OTA cascodes' density"),
+    nmos("MN3A", "XN3", "VBN", "VSS", *NMOS_UNIT, "nmos unit, VBN, held at the sinks' own Vds by MN3B"),
+    nmos("MN3B", "VBN", "VBNC", "XN3", 5, NCASCODE_L, "cascode at the OTA cascodes' density; the CMFB refers to VBN"),
     pmos("MP4", "VBNC", "VBP", "VDD", *PMOS_UNIT, "unit into the nmos cascode stack"),
     nmos("MN4A", "XNC", "VBNC", "VSS", 1.6, 1.0, "sets about 0.25 V across the sinks"),
     nmos("MN4B", "VBNC", "VBNC", "XNC", 5, NCASCODE_L, "density of the nmos cascodes"),
@@ -169,8 +172,8 @@ def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, ref
     return core + cmfb + loads
 
 
-# ota1: tail 6 units (120 uA), branch 2 units (40 uA); cmfb refreshed in phase 1, the holding phase
-OTA1 = ota((6, 2), input_width=30, input_length=0.5, cc_side=5.0, cs_side=5.0,
+# ota1: tail 8 units (160 uA), branch 2 units (40 uA); cmfb refreshed in phase 1, the holding phase
+OTA1 = ota((8, 2), input_width=36, input_length=0.5, cc_side=5.0, cs_side=5.0,
            refresh="P1", sample="P2", refresh_b="P1B", sample_b="P2B", switch_width=1)
 
 # ota2: tail 12 units (240 uA), branch 2 units (40 uA); cmfb refreshed in phase 2, away from the ladder
