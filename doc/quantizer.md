@@ -74,7 +74,32 @@ The latch's groups sum to 0.93 mV at the comparator input, which is 4.4 mV at th
 
 All figures are from the schematic netlists (build/xschem), from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The thresholds and dwa_timing benches run the quantizer behind clkgen, with INT2 and the bias cell.
 
-FIGURES
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| worst threshold error, input-referred | 2.64 mV | 9.67 mV | 4.98 mV | thresholds |
+| latch edge (P1E falling) to D at 2 mV through the ladder, worst of eight | 0.813 ns | 1.360 ns | 0.590 ns | dwa_timing |
+| overdrive read across the comparators' inputs | 1.97 to 2.00 mV | 1.87 to 2.16 mV | 1.94 to 1.97 mV | dwa_timing |
+| decision delay at 2 mV from 50 ohm, LATCH rising to D | 0.721 ns | 1.204 ns | 0.540 ns | comparator_delay |
+| comparator power with its preamplifier, one comparator | 9.05 uW | 7.00 uW | 11.41 uW | comparator_delay |
+
+dwa_timing's valid_ns (comparator plus the DWA's path by STA) reads 1.258, 2.046 and 0.885 ns, and P2D rises 3.01, 4.11 and 2.44 ns after the latch edge, 1.75, 2.07 and 1.55 ns after the DWA output is valid (tt, ss_cold, ff_hot). The tt dwa_timing run still had the 2 kohm stand-in on QP and QN in place of INT2, and the ss_cold and ff_hot runs carry INT2. Eight comparators draw 72 uW at tt. At the crossings comparator_delay reads 1.227 ns (7.35 uW) at ss, 85 C, 1.08 V with wcs passives (`--corner ss_cold --at temp=85`) and 0.463 ns (11.11 uW) at ff, -40 C, 1.32 V with bcs passives (`--corner ff_hot --at temp=-40`).
+
+The thresholds at the pins, in mV, are:
+
+| threshold | ideal | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| D0, D7 | -/+262.5 | -/+263.82 | -/+261.77 | -/+264.99 |
+| D1, D6 | -/+187.5 | -187.94, +188.23 | -187.65, +187.94 | -/+187.94 |
+| D2, D5 | -/+112.5 | -112.35, +112.65 | -110.01, +110.30 | -/+111.47 |
+| D3, D4 | -/+37.5 | -36.18, +36.48 | -/+32.67 | -/+35.60 |
+
+The eight fixed-seed mismatch samples at tt (`--corner tt --samples 8`) read worst errors of 18.46, 20.80, 20.22, 10.25, 13.18, 12.01, 16.11 and 26.66 mV (samples 1 to 8), so the worst is 26.66 mV. The resolution of every threshold run is 0.59 mV at the input.
+
+| cell | transistors |
+|---|---|
+| strongarm | 28 |
+| qladder | 46 |
+| quantizer | 270 |
 
 ## Test mode
 
