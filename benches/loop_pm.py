@@ -21,10 +21,15 @@ HOLD_HENRY = "1e12"
 
 PHASES = ("p1", "p1e", "ps", "p2", "p2d")
 
-# frozen configurations: phase levels and the sampling instant in the last period, ns; the instant
-# between P2 and P2D is read from clkgen's own edges in the transient
+# bench-driven phase edges inside one period, ns (rise, fall), for the third configuration only:
+# clkgen's P2 to P2D interval (1.1 to 1.7 ns) ends before OTA1's output common mode settles, and the
+# frozen state then misses the transient's by more than the 10 mV check, so P2D is held off for 6 ns
+PULSED_EDGES = {"p1": (0.5, 19.0), "p1e": (0.5, 18.6), "ps": (0.5, 19.0), "p2": (19.5, 38.5), "p2d": (25.5, 38.5)}
+PULSED_THIRD_NS = 25.3
+
+# frozen configurations: phase levels and the sampling instant in the last period, ns
 CONFIGURATIONS = {
-    "int1": {"phase1": ({"p1", "p1e", "ps"}, 18.4), "third": ({"p2"}, None), "phase2": ({"p2", "p2d"}, 38.3)},
+    "int1": {"phase1": ({"p1", "p1e", "ps"}, 18.4), "third": ({"p2"}, PULSED_THIRD_NS), "phase2": ({"p2", "p2d"}, 38.3)},
     "int2": {"phase1": ({"p1", "p1e", "ps"}, 18.4), "phase2": ({"p2", "p2d"}, 38.3)},
 }
 LADDER_TAPS = [f"t{polarity}{side}{index}" for polarity in "pn" for index in range(4) for side in "pn"]
@@ -66,13 +71,18 @@ def probed_cells(netlist):
     return "\n".join(result) + "\n"
 
 
-def phase_source(name, vdd, high):
-    """A frozen phase and its complement, through 50 ohm."""
+def phase_source(name, vdd, high, edges=None):
+    """A phase and its complement, through 50 ohm; static when edges is None."""
     lines = []
     for suffix, invert in (("", False), ("b", True)):
         node = name + suffix
-        level = vdd if high != invert else 0.0
-        lines.append(f"v{node} {node}src 0 {level}")
+        if edges is None:
+            level = vdd if high != invert else 0.0
+            lines.append(f"v{node} {node}src 0 {level}")
+        else:
+            rise, fall = edges
+            low, top = (vdd, 0.0) if invert else (0.0, vdd)
+            lines.append(f"v{node} {node}src 0 pulse({low} {top} {rise}n 0.1n 0.1n {fall - rise - 0.1:.3f}n {PERIOD * 1e9}n)")
         lines.append(f"r{node} {node}src {node} 50")
     return lines
 
@@ -166,19 +176,28 @@ def deck(title, header, cells, body, control):
                      + [".endc", ".end", ""])
 
 
-def transient(work, header, cells, vdd):
+def transient(work, header, cells, vdd, pulsed=False):
     half = PERIOD * 1e9 / 2
     reset_end = RESET_CYCLES * PERIOD * 1e9 + 5
-    phases = [f"vclk clksrc 0 pulse(0 {vdd} 0 0.1n 0.1n {half - 0.1:.4f}n {PERIOD * 1e9}n)", "rclk clksrc clk 50",
-              f"vrstn rstnsrc 0 pwl(0 0 {reset_end}n 0 {reset_end + 0.1}n {vdd})", "rrstn rstnsrc rstn 50",
-              "xclocks vddphase 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen"]
+    if pulsed:
+        phases = []
+        for name, (rise, fall) in PULSED_EDGES.items():
+            phases += phase_source(name, vdd, True, (rise, fall))
+        reset_end = RESET_CYCLES * PERIOD * 1e9
+        phases += [f"vrst rstsrc 0 pwl(0 {vdd} {reset_end}n {vdd} {reset_end + 0.1}n 0)", "rrst rstsrc rst 50",
+                   f"vrstb rstbsrc 0 pwl(0 0 {reset_end}n 0 {reset_end + 0.1}n {vdd})", "rrstb rstbsrc rstb 50"]
+    else:
+        phases = [f"vclk clksrc 0 pulse(0 {vdd} 0 0.1n 0.1n {half - 0.1:.4f}n {PERIOD * 1e9}n)", "rclk clksrc clk 50",
+                  f"vrstn rstnsrc 0 pwl(0 0 {reset_end}n 0 {reset_end + 0.1}n {vdd})", "rrstn rstnsrc rstn 50",
+                  "xclocks vddphase 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen"]
     nodes = sorted({node for _, a, b in held_pairs() for node in (a, b)} | set(floating_plates()) | {"p2", "p2d"})
     body = circuit(vdd, phases) + probes(None)
     saved = " ".join(f"v({node})" for node in nodes)
     supplies = "i(vddint1) i(vddint2) i(vddbias) i(vbiassupply)"
     control = [f"save {saved} {supplies}", f"tran 20p {CYCLES * PERIOD * 1e9:.4f}n 0 50p", "rusage totiter cputime",
                f"write transient.raw {saved} {supplies}"]
-    raw = run(work / "transient", "transient", deck("loop bench: clocked start-up", header, cells, body, control))
+    folder = "transient_pulsed" if pulsed else "transient"
+    raw = run(work / folder, "transient", deck("loop bench: clocked start-up", header, cells, body, control))
     return rawfile.read(raw), nodes
 
 
@@ -267,19 +286,19 @@ def main():
         print(f"idle_{name}_ua = {-np.mean(plot[f'i({source})'][tail]) * 1e6:.2f}")
     print(f"idle_ibias_ua = {-np.mean(plot['i(vbiassupply)'][tail]) * 1e6:.2f}")
 
-    # between P2 and P2D of the last period, from clkgen's edges
     times = plot["time"]
     p2_rise = settling.crossing(times, plot["v(p2)"], vdd / 2, rising=True, after=last)
     p2d_rise = settling.crossing(times, plot["v(p2d)"], vdd / 2, rising=True, after=last)
     if not p2_rise < p2d_rise < last + PERIOD:
         raise RuntimeError("P2 and P2D out of order in the last period")
     print(f"p2_to_p2d_ns = {(p2d_rise - p2_rise) * 1e9:.3f}")
+    pulsed = transient(work, header, cells, vdd, pulsed=True)[0] if "third" in CONFIGURATIONS[block] else None
 
     top, ota, outp, outn = OTA[block]
     results = {}
     for configuration, (levels, instant_ns) in CONFIGURATIONS[block].items():
-        instant = (p2_rise + p2d_rise) / 2 if instant_ns is None else last + instant_ns * 1e-9
-        state = sample(plot, nodes, instant)
+        source = pulsed if configuration == "third" else plot
+        state = sample(source, nodes, last + instant_ns * 1e-9)
         operating, plots = frozen(work, header, cells, vdd, block, configuration, levels, state)
         cm_tran = (state[outp] + state[outn]) / 2
         cm_ac = float((operating[f"v({outp})"][0] + operating[f"v({outn})"][0]) / 2)

@@ -13,7 +13,9 @@ OUTP - OUTN = A (INP - INN). The output common mode is set to VCM.
 
 ## Bias
 
-IBIAS sinks into a diode NMOS unit. Two NMOS mirrors feed the PMOS diode (VBP) and the PMOS cascode stack (VBPC), and two PMOS mirrors feed the NMOS diode (VBN) and the NMOS cascode stack (VBNC). Each stack is a cascode-density diode over a narrow long device in triode, which leaves about 0.25 V across the OTA's current sources. There is no self-biased loop, so no start-up circuit is needed. The cell draws five branches of 20 uA, the bench current included.
+IBIAS sinks into a diode NMOS unit. Two NMOS mirrors feed the PMOS reference (VBP) and the PMOS cascode stack (VBPC), and two PMOS mirrors feed the NMOS reference (VBN) and the NMOS cascode stack (VBNC). Each stack is a cascode-density diode over a narrow long device in triode, which leaves about 0.2 V across the OTA's current sources and 0.15 V across its sinks at ss, 1.08 V. There is no self-biased loop, so no start-up circuit is needed. The cell draws five branches of 20 uA, the bench current included.
+
+The VBP and VBN references are not plain diodes. Each is a unit whose gate is taken from the drain of a cascode biased by VBPC or VBNC at the OTA cascodes' current density, so the reference unit runs at the same drain voltage as the OTA's sources or sinks. The PMOS mirror that feeds the VBN reference is cascoded the same way. Without this the sinks ran at 0.14 V while their diode reference ran at 0.47 V, and the low Early voltage of the kit's devices turned that into a common-mode error of the CMFB (doc/notes/amp-cm-reference.md).
 
 The unit current sources are nmos 4u/1u and pmos 20u/1u per 20 uA. Every tail, source and sink in the OTAs is an integer number of these units.
 
@@ -21,9 +23,9 @@ The unit current sources are nmos 4u/1u and pmos 20u/1u per 20 uA. Every tail, s
 
 | device | OTA1 | OTA2 | note |
 |---|---|---|---|
-| tail (VBN) | 6 units, 120 uA | 12 units, 240 uA | |
-| input pair | 30u/0.5u | 48u/0.3u | weak inversion; OTA2 short to keep the summing node light |
-| PMOS sources (VBP) | 5 units, 100 uA | 8 units, 160 uA | tail/2 plus the branch |
+| tail (VBN) | 8 units, 160 uA | 12 units, 240 uA | |
+| input pair | 36u/0.5u | 48u/0.3u | weak inversion; OTA2 short to keep the summing node light |
+| PMOS sources (VBP) | 6 units, 120 uA | 8 units, 160 uA | tail/2 plus the branch |
 | PMOS cascodes (VBPC) | 20u/0.3u | 20u/0.3u | |
 | NMOS cascodes (VBNC) | 10u/1u | 10u/1u | |
 | sinks (CMC) | 2 units, 40 uA | 2 units, 40 uA | gates driven by the CMFB |
@@ -32,7 +34,7 @@ Every transistor is split into fingers of at most 5u (see doc/notes/amp-wide-sin
 
 ## Common-mode feedback
 
-Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh capacitors Cs sample VCM - VBN in one phase and sit across Cc in the other, so in steady state the output common mode equals VCM when the sinks carry their nominal current at VBN. OTA1 refreshes in phase 1, so the refresh capacitors never load its integrating phase. OTA2 refreshes in phase 2, away from the ladder load of phase 1. The output-side gates are transmission gates and the CMC-side gates NMOS alone, since those nodes sit near 0.4 V.
+Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh capacitors Cs sample VCM - VBN in one phase and sit across Cc in the other, so in steady state the output common mode equals VCM when the sinks carry their nominal current at VBN. Because VBN comes from a unit at the sinks' own drain voltage, that holds at DC to the extent that the sources and the tail match their references. OTA1 refreshes in phase 1, so the refresh capacitors never load its integrating phase. OTA2 refreshes in phase 2, away from the ladder load of phase 1. The output-side gates are transmission gates and the CMC-side gates NMOS alone, since those nodes sit near 0.4 V.
 
 | item | OTA1 | OTA2 |
 |---|---|---|
@@ -44,22 +46,22 @@ Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh 
 
 | cell | transistors | cap_cmim | wire loads |
 |---|---|---|---|
-| bias | 11 | 0 | 0 |
+| bias | 14 | 0 | 0 |
 | ota1 | 23 (11 core, 12 CMFB gates) | 4 | 5 |
 | ota2 | 23 (11 core, 12 CMFB gates) | 4 | 5 |
 
 ## Loop benches
 
-int1_loop and int2_loop are one command bench, benches/loop_pm.py, run with int1 or int2. It builds both integrators from spice/int1.spice and spice/int2.spice with the bias cell and a ladder stand-in on q (a phase-1 transmission gate and 1.3 pF a side, the budgeted load of two chains; the real quantizer is not in this bench yet), so each OTA sees its real switches and capacitors.
+int1_loop and int2_loop are one command bench, benches/loop_pm.py, run with int1 or int2. It builds both integrators from spice/int1.spice and spice/int2.spice with the bias cell and the ladder cell qladder on q (held in its phase-1 state in the frozen configurations, its sixteen taps held like the DAC plates, the comparators left out), so each OTA sees its real switches and capacitors.
 
-A clocked transient of 16 periods (two of them in reset) with bench-driven phases through 50 ohm and 100 ps edges gives the state of every capacitor. Each frozen configuration is then an AC run with static phase levels. The charge of each integrating capacitor (Ci1, Ci2) and each CMFB sense capacitor (Cc) is kept by an inductor of 1e12 H in series with a source equal to that capacitor's voltage in the transient, placed across the capacitor. The DAC bottom plates, which float in the third state of OTA1, are held to their transient voltage by the same inductor to ground. These fixtures resonate with their capacitors below 1 Hz and the sweep starts at 1 kHz. Inductors are used instead of 1 Tohm resistors because a resistor to a fixed voltage leaves the capacitive DM and CM loops open at DC, so the operating point would run to a rail. Across the capacitor, the inductor closes both loops at DC at exactly the transient's state. The bench fails if the AC operating point's output common mode is more than 10 mV from the transient's.
+A clocked transient of 16 periods (two of them in reset), with clkgen driven by CLK and RSTN through 50 ohm, gives the state of every capacitor. INT1's third configuration takes its state from a second transient with bench-driven phases through 50 ohm, in which P2D comes 6 ns after P2, because clkgen's P2 to P2D interval (1.1 to 1.7 ns) ends before OTA1's output common mode settles (doc/notes/loop-third-state-cm.md). Each frozen configuration is then an AC run with static phase levels. The charge of each integrating capacitor (Ci1, Ci2) and each CMFB sense capacitor (Cc) is kept by an inductor of 1e12 H in series with a source equal to that capacitor's voltage in the transient, placed across the capacitor. The DAC bottom plates, which float in the third state of OTA1, are held to their transient voltage by the same inductor to ground. These fixtures resonate with their capacitors below 1 Hz and the sweep starts at 1 kHz. Inductors are used instead of 1 Tohm resistors because a resistor to a fixed voltage leaves the capacitive DM and CM loops open at DC, so the operating point would run to a rail. Across the capacitor, the inductor closes both loops at DC at exactly the transient's state. The bench fails if the AC operating point's output common mode is more than 10 mV from the transient's.
 
 The DM loop is broken at the OTA output pins, between the cell's own output (with Cc and the CMFB gates) and the external load. The CM loop is broken between CMC and the sink gates. For the break the bench rewrites its copy of the cell netlist so the outputs become OUTPD/OUTND and the sink gates CMG inside the cell, and reconnects them through Tian probes at top level. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage- and a current-injection run (python/texladq/loopgain.py). The phase margin is the worst over every unity crossing, and the figure printed is the worst over the configurations. The open-loop gain in place is T divided by the feedback factor measured from the loaded output to the OTA inputs, and gbw is its unity frequency with the real load.
 
 | configuration | phases high | sampled |
 |---|---|---|
 | int1 phase1 | P1, P1E, PS | 0.1 ns before P1E falls |
-| int1 third | P2 | 0.2 ns before P2D rises |
+| int1 third | P2 | 0.2 ns before the bench's P2D rises |
 | int1 phase2 | P2, P2D | 0.2 ns before P2 falls |
 | int2 phase1 | P1, P1E, PS | as int1 |
 | int2 phase2 | P2, P2D | as int1 |
