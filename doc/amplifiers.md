@@ -74,22 +74,26 @@ From `signoff sim signoff/texladq.toml int1_loop --corner CORNER` and the same f
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| open-loop gain in place | 51.2 dB | 50.0 dB | 52.2 dB |
-| phase1: beta, crossover, DM PM, CM PM | 0.68, 217 MHz, 82.9, 95.3 | 0.69, 392 MHz, 85.8, 97.7 | 0.65, 203 MHz, 78.0, 95.7 |
-| third: beta, crossover, DM PM, CM PM | 0.52, 276 MHz, 71.8, 94.8 | 0.54, 366 MHz, 81.8, 97.9 | 0.38, 259 MHz, 70.3, 95.1 |
-| phase2: crossover, DM PM, CM PM | 156 MHz, 85.8, 93.3 | 404 MHz, 91.7, 100.5 | 151 MHz, 80.8, 93.0 |
-| pm_dm_deg, pm_cm_deg (worst) | 71.83, 93.28 | 81.82, 97.68 | 70.30, 93.02 |
+| open-loop gain in place (phase 1) | 53.8 dB | 53.0 dB | 54.5 dB |
+| phase1: beta, crossover, DM PM, CM PM | 0.59, 213 MHz, 80.4, 101.2 | 0.59, 412 MHz, 80.2, 102.3 | 0.53, 196 MHz, 77.8, 104.0 |
+| third: beta, crossover, DM PM, CM PM | 0.41, 244 MHz, 72.0, 99.7 | 0.44, 348 MHz, 82.7, 108.2 | 0.25, 223 MHz, 71.3, 98.4 |
+| phase2: crossover, DM PM, CM PM | 163 MHz, 82.1, 98.2 | 351 MHz, 94.0, 104.8 | 153 MHz, 79.0, 98.4 |
+| output common mode in the transient, phase 1 | 0.599 V | 0.591 V | 0.598 V |
+| pm_dm_deg, pm_cm_deg (worst) | 72.02, 98.24 | 80.20, 102.32 | 71.30, 98.39 |
 
 ### OTA2 in INT2
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| open-loop gain in place | 53.4 dB | 50.9 dB | 55.5 dB |
-| phase1: beta, crossover, DM PM, CM PM | 0.24, 56.6 MHz, 94.4, 100.9 | 0.25, 77.7 MHz, 126.2, 107.3 | 0.22, 55.1 MHz, 89.0, 100.0 |
-| phase2: beta, crossover, DM PM, CM PM | 0.21, 237 MHz, 87.2, 81.3 | 0.22, 546 MHz, 73.3, 86.8 | 0.19, 200 MHz, 79.0, 84.3 |
-| pm_dm_deg, pm_cm_deg (worst) | 87.18, 81.32 | 73.31, 86.78 | 78.98, 84.31 |
+| open-loop gain in place (phase 1) | 56.1 dB | 54.3 dB | 57.3 dB |
+| phase1: beta, crossover, DM PM, CM PM | 0.23, 160 MHz, 90.8, 102.6 | 0.23, 557 MHz, 70.7, 122.9 | 0.21, 146 MHz, 83.2, 100.7 |
+| phase2: beta, crossover, DM PM, CM PM | 0.19, 186 MHz, 85.4, 81.3 | 0.20, 420 MHz, 86.8, 87.4 | 0.16, 162 MHz, 79.3, 83.2 |
+| output common mode in the transient, phase 1 | 0.562 V | 0.587 V | 0.548 V |
+| pm_dm_deg, pm_cm_deg (worst) | 85.36, 81.35 | 70.75, 87.40 | 79.30, 83.23 |
 
-At ss_cold the crossovers come out higher than at tt. The switches in series with the loads are most resistive there, so the OTAs see less of their load capacitance near crossover, and the margins rise with them. The int1_settle bench, which includes those switches, is slowest at ss_cold (14.1 ns against 7.4 ns at tt).
+These are from the runs with the ladder cell on q, clkgen in the transient and the bias references of doc/notes/amp-cm-reference.md.
+
+At ss_cold the crossovers come out higher than at tt. The switches in series with the loads are most resistive there, so the OTAs see less of their load capacitance near crossover, and the margins rise with them. The int1_settle bench, which includes those switches, is slowest at ss_cold (13.6 ns against 6.2 ns at tt, doc/integrators.md).
 
 The phase-1 crossover of OTA2 (56.6 MHz at tt, a 2.8 ns time constant) puts q within 1% in about 13 ns of the 16 ns allowed, before slewing.
 
@@ -99,13 +103,27 @@ From the loop bench's transient, averaged over its last four periods.
 
 | supply | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| int1 (OTA1) | 227 uA | 201 uA | 246 uA |
-| int2 (OTA2) | 339 uA | 306 uA | 364 uA |
-| bias | 87 uA | 79 uA | 92 uA |
+| int1 (OTA1) | 270 uA | 248 uA | 287 uA |
+| int2 (OTA2) | 352 uA | 326 uA | 372 uA |
+| bias | 87 uA | 81 uA | 92 uA |
 | IBIAS | 20 uA | 20 uA | 20 uA |
 
-At tt, 1.2 V this is 0.27 mW for OTA1, 0.41 mW for OTA2 and 0.13 mW for the bias.
+At tt, 1.2 V this is 0.32 mW for OTA1, 0.42 mW for OTA2 (over its 0.40 mW budget) and 0.13 mW for the bias.
+
+## Gain against swing
+
+benches/ota_swing.py first runs the loop bench's clocked transient and reads each OTA's output and input common mode at the end of phase 2. Each OTA is then run alone with the bias cell at DC, its outputs forced through a bench fixture to that common mode plus a differential level (-0.8 to 0.8 V in 10 mV steps) and its CMFB gate CMC swept. At every level the gate where the output common-mode current vanishes is the one the CMFB would hold. There the differential output current at zero input and at a 0.1 mV input gives the output conductance and the transconductance, and the gain is their ratio (python/texladq/swing.py). The bench prints the gain at zero swing, the worse gain at the swing each OTA must hold (±0.15 V a side for OTA1, ±0.21 V for OTA2), the drop between them, and the levels a side where the gain first falls 6 dB.
+
+| figure, ss, -40 C, 1.08 V | OTA1 | OTA2 |
+|---|---|---|
+| loop output common mode | 0.6167 V | 0.5822 V |
+| gain at zero swing | 52.08 dB | 54.39 dB |
+| gain at the swing end | 45.68 dB | 42.38 dB |
+| drop | 6.40 dB | 12.01 dB |
+| 6 dB limits a side | +0.147, -0.147 V | +0.170, -0.170 V |
+
+Both drops are over the 6 dB of the rows ota1_gain_drop and ota2_gain_drop, and the loop common modes are outside VCM ± 10 mV. The other corners and 85 C were not run.
 
 ## Open items
 
-The DC gain is below the 60 dB aim (doc/notes/amp-dc-gain-shortfall.md). Output swing at 1.08 V has not been measured.
+The DC gain is below the 60 dB aim (doc/notes/amp-dc-gain-shortfall.md). At ss, 1.08 V the gain falls more than 6 dB within the budgeted swing, and the loop's output common mode is up to 53 mV from VCM (OTA2 at ff_hot).
