@@ -7,3 +7,9 @@ Each block's shortest bench runs once, outside CI, where the supply, temperature
 | ss, 85 C, 1.08 V, wcs | clock_phases | P2D 4.298 ns after the latch edge, window 15.30 ns, gaps 0.803 to 0.970 ns | p2d_delay_slow_hot, int1_window_slow_hot, phase_gap_max |
 | ss, 85 C, 1.08 V, wcs | int1_settle | 9.125 ns, 0.0035% left at the end of phase 2 | int1_settling_slow_hot, int1_end_error_slow_hot |
 | ff, -40 C, 1.32 V, bcs | clock_phases | gaps 0.321 to 0.430 ns, P2D 1.694 ns, early lead 0.330 ns | phase_gap_min |
+| ss, -40 C, 1.08 V, bcs (ss_bcs) | int1_settle | 12.562 ns, 0.0111% left | |
+| ss, -40 C, 1.08 V, bcs (ss_bcs) | clock_phases | P2D 3.220 ns, window 16.37 ns, gaps 0.755 to 0.905 ns, early lead 0.790 ns | |
+| ff, 85 C, 1.32 V, wcs (ff_wcs) | int1_settle | 6.618 ns, 0.0004% left | |
+| ff, 85 C, 1.32 V, wcs (ff_wcs) | clock_phases | P2D 2.412 ns, window 17.16 ns, gaps 0.358 to 0.514 ns, early lead 0.361 ns | |
+
+Every case run so far holds its limits, apart from the early lead above 0.5 ns at the slow corners, which is pending at every corner. Not yet run: ff at 85 C and 1.08 V and ss at -40 C and 1.32 V for all three benches, ff at -40 C and 1.32 V for int1_settle, and int2_loop at every crossing.
