@@ -1,0 +1,44 @@
+# Quantizer core layout
+
+The quantizer core is drawn by one Magic script, layout/quantizer_core.tcl, from the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd in $PDK_ROOT/ihp-sg13g2/libs.tech/magic). `make layout` runs it on the xschem netlists in build/xschem and writes build/layout/strongarm.gds, qladder.gds and quantizer_core.gds. The script reads every transistor, capacitor and resistor with its nets and sizes from the netlist, and the ladder's unit counts from UNITS in xschem/schematics.py, so a size or a count changed there is drawn again by the next `make layout`. The placement of each device is written in the script. The wiring uses no router: every net has one Metal3 track in each channel it touches, each terminal reaches its track by a straight Metal2 stub, and a net that spans more than one channel gets one Metal4 column at the mean of its tracks. Magic leaves EXTBlock (111/0) out of the rppd bodies it writes, so tools/gds_extblock.py adds it to the GDS.
+
+![quantizer core floorplan](quantizer_core_layout.png)
+
+The picture is made by `make layout-png` (tools/layout_png.py, KLayout in batch). It shows the ladder above and the eight comparators below it. The wiring between the ladder and the comparators is not drawn yet, so quantizer_core is a floorplan and only the two leaf cells are signed off.
+
+## Comparator
+
+strongarm has three rows, from the bottom: the preamplifier's load resistors, the nmos row and the pmos row. Each row is mirror-symmetric about the cell's centre, with the OP side on the left and the OM side on the right, so OP and OM have mirrored stubs and tracks of equal length in adjacent positions. The preamplifier input pair (MPINP, MPINN), the latch input pair (MINP, MINN) and the cross-coupled pairs (MXP, MXM and MNP, MNM) are each split in two halves placed A B B A about the centre, with a dummy of the same length outside each group. The two 170 um rppd loads are cut into ten 17 um segments each and interleaved A B B A, with a dummy segment at both ends. Tap strips run the full width above the pmos row and below the nmos row.
+
+| row | devices, left to right |
+|---|---|
+| pmos | MCKP, SR latch and set driver (MQPA, MQPB, MSP), MXP/MXM, MINP/MINN, MTAIL, MPINP/MPINN, MPT, then the mirror image, MOP |
+| nmos | MCKN, SR latch and set driver (MQNA, MQNB, MSN), MRP, MNP/MNM, then the mirror image, MON |
+| rppd | dummy, RPM RPP RPP RPM five times, dummy |
+
+## Ladder
+
+Each ratio capacitor is drawn as columns of unit cap_cmim squares, at most 32 units high, on one Metal5 bottom plate under one TopMetal1 strip. Both plates drop at the foot of the column, the bottom plate through a Metal5 tongue and a via stack kept 0.81 um from the capacitor (MIM.i) and the top plate through TopVia1 onto a Metal5 island. The negative-threshold pair fills the left half of the array and the positive pair the mirror image on the right, so C4 of both pairs sits at the centre. Within each capacitor, one chain's columns are placed between two halves of the other chain's, which gives the two chains a common centroid and only two shared edges, and the outer chain alternates from one capacitor to the next.
+
+| item | value |
+|---|---|
+| unit | 2.66 um square, the nearest to the schematic's 2.656 um on the 5 nm grid |
+| column pitch, row pitch | 5.0 um, 3.4 um |
+| columns a chain | C0 2, C1 2, C2 3, C3 4, C4A 1, C4B 1 |
+
+Under the array, the node tracks run in compared pairs (TPPj beside TPNj, TNPj beside TNNj), since the charge that two compared nodes share does not move their threshold. A VREFN track separates one pair from the next. The sixteen node reset switches have a row of their own under this channel, each below its node's columns, and their gate line P2D runs in the channel beneath them, two channels from the node tracks. The plate, test and reference switches are in a pmos and an nmos row at the bottom, mirrored with the P side on the left.
+
+## Sign-off
+
+signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_core.limits.toml and lists the leaf cells. qladder and strongarm are drawn, and bias and clkgen are given by their schematics. The layout keys of qladder and strongarm are set in signoff/texladq.toml too, so the modulator's benches simulate the extracted cells.
+
+| cell | DRC (KLayout deck) | LVS (Magic and netgen) | area |
+|---|---|---|---|
+| strongarm | no violation | 30 devices and 7 ports match | 4114 um2 |
+| qladder | no violation | 1326 devices and 30 ports match | 48989 um2 |
+
+The figures above are from `signoff run signoff/quantizer_core.toml --only drc,lvs` on the current layout. The planted fault missing_topvia (tests/faults/missing_topvia.patch) leaves out the TopVia1 of the first capacitor column, and LVS of qladder catches it.
+
+## Extracted ladder
+
+The floating nodes carry 77 to 127 fF of wiring capacitance in the extracted ladder, of which 22 to 28 fF is to the partner node of the same comparator. The table for each node, and its effect on the thresholds, is in doc/notes/ladder-extracted-node-capacitance.md. The ladder grid of this layout (60, 51, 82, 113, 7 + 7) was solved for a shunt of 30 fF, and the thresholds bench on the extracted core at tt (`signoff sim signoff/quantizer_core.toml thresholds --corner tt`, 20.4 CPU-min) ends with the outer thresholds beyond ±300 mV at the pins, so the threshold row is not met until the grid is solved for these node loads.
