@@ -8,7 +8,7 @@ The picture is made by `make layout-png` (tools/layout_png.py, KLayout in batch)
 
 ## Comparator
 
-strongarm has three rows, from the bottom: the preamplifier's load resistors, the nmos row and the pmos row. Each row is mirror-symmetric about the cell's centre, with the OP side on the left and the OM side on the right, so OP and OM have mirrored stubs and tracks of equal length in adjacent positions. The preamplifier input pair (MPINP, MPINN), the latch input pair (MINP, MINN) and the cross-coupled pairs (MXP, MXM and MNP, MNM) are each split in two halves placed A B B A about the centre, with a dummy of the same length outside each group. The two 170 um rppd loads are cut into ten 17 um segments each and interleaved A B B A, with a dummy segment at both ends. Tap strips run the full width above the pmos row and below the nmos row.
+strongarm has three rows, from the bottom: the preamplifier's load resistors, the nmos row and the pmos row. Each row is mirror-symmetric about its own centre, with the OP side on the left and the OM side on the right, and OP and OM run on adjacent tracks whose neighbours are mirror images. The rows start at one left edge and are not yet centred on one axis, so the Metal4 columns are not exact mirror images (extracted wiring OP 37.8 fF, OM 36.1 fF). The preamplifier input pair (MPINP, MPINN), the latch input pair (MINP, MINN) and the cross-coupled pairs (MXP, MXM and MNP, MNM) are each split in two halves placed A B B A about the centre, with a dummy of the same length outside each group. The two 170 um rppd loads are cut into ten 17 um segments each and interleaved A B B A, with a dummy segment at both ends. Tap strips run the full width above the pmos row and below the nmos row.
 
 | row | devices, left to right |
 |---|---|
