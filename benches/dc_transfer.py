@@ -26,7 +26,7 @@ DECK = """texladq DC transfer at u = {steps} LSB/32, whole circuit on transistor
 .include {root}/spice/quantizer.spice
 .include {root}/spice/texladq_core.spice
 {logic}
-.option method=gear reltol=1e-3 chgtol=1e-13
+.option method=gear reltol=1e-3 chgtol=1e-13 klu
 
 * every bench supply ramps up together from zero, nothing is preset
 vdd vdd 0 pwl(0 0 200n {vdd})

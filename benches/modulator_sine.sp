@@ -4,7 +4,7 @@ texladq tracking a slow sine, whole circuit on transistors
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/texladq_core.spice
 .include $ROOT/benches/dwa_loop.inc
-.option method=gear reltol=1e-3 chgtol=1e-13
+.option method=gear reltol=1e-3 chgtol=1e-13 klu
 
 * every bench supply ramps up together from zero, nothing is preset
 vdd vdd 0 pwl(0 0 200n {vdd})

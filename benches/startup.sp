@@ -4,7 +4,7 @@ texladq start-up, whole circuit for 50 clock periods from a supply ramp
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/texladq_core.spice
 .include $ROOT/benches/dwa_loop.inc
-.option method=gear reltol=1e-3 chgtol=1e-13
+.option method=gear reltol=1e-3 chgtol=1e-13 klu
 
 vdd vdd 0 pwl(0 0 200n {vdd})
 vrefp vrefp 0 pwl(0 0 200n 0.9)

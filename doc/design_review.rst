@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit work against the requirements alone. Each finding below came
 with a failing case worked by hand or with a small behavioural model, and the plan was changed where a fix
-is given. A second review of the plan added the four cases at the end of the table (R1 to R4). Nothing was simulated at transistor level for either review; the last column names the bench
+is given. A second review of the plan added R1 to R4. A review of the first circuit (C1 to C12, with short single-thread simulations of the reviewers' own) and of the plan changed after it (P1 to P5) added the last rows. Nothing was simulated at transistor level for either review; the last column names the bench
 or run that now covers each case, and says where that part is not built yet.
 
 .. list-table::
@@ -128,3 +128,88 @@ or run that now covers each case, and says where that part is not built yet.
      - false pass of int1_pm_dm and int1_pm_cm
      - int1_loop adds that interval as a third configuration, for the DM and CM loops, and judges the worst.
      - int1_loop
+   * - C1
+     - int1_settle stepped in the first phase 2 after reset, while the summing nodes still held the reset level. After six balanced cycles the same step settled in 17.46 ns at ss_cold, with 0.27 % left at the end of phase 2, where the summing switch conducts through its PMOS alone.
+     - false pass of int1_settling at ss_cold
+     - The bench steps after nine balanced cycles and also prints the error left at the real end of phase 2. The summing PMOS is 96u (Ron x Cs1 near 0.3 ns) and OTA1's tail is 160 uA.
+     - int1_settle with the rows int1_settling, int1_end_error and their ss, 85 C cases; doc/notes/int1-summing-switch.md
+   * - C2
+     - At ss, 1.08 V the fold nodes and the PMOS cascode leave little headroom, OTA1's gain falls from 50.0 to 34.2 dB at ±0.15 V a side at 85 C, and the output common mode sits 32 to 52 mV above VCM in the loop.
+     - degrades SNDR margin
+     - Bias references held at the sources' and sinks' own drain voltages and a CMFB reference that tracks the sinks. A gain-against-swing bench at 1.08 V at both temperature ends, centred on the loop's output common mode. The gain drop and the common mode still miss their limits.
+     - ota_swing with the rows ota1_gain_drop, ota2_gain_drop, ota1_loop_cm, ota2_loop_cm (pending); doc/notes/amp-cm-reference.md
+   * - C3
+     - The DAC units' input gate (4u/8u) and the shared top-plate gate gave a sampling time constant near 1.9 ns at mid-rail and 2.6 ns at 0.56 V at ss_cold, with a residue depending on the input and the previous code.
+     - degrades the sndr row
+     - Input gates 8u/16u, top-plate gates 32u/64u, Cs2 switches 12u/24u. int1_linearity fits the charge transferred with Ci1 reset in every cycle and prints HD2, HD3 and the residue.
+     - int1_linearity with the row int1_hd3 (-80 dBc); tests/test_linearity.py
+   * - C4
+     - P2D rose about 4.95 ns after the latch edge at ss, 85 C, 1.08 V, and the INT1 window fell to 14.43 ns.
+     - degrades the INT1 window at a crossing
+     - Smaller delay capacitor (3.6 um square): 4.30 ns and a 15.30 ns window there.
+     - clock_phases with the rows p2d_delay, int1_window and their ss, 85 C cases
+   * - C5
+     - One dc_transfer input (-96 steps of LSB/32) and the startup input (+32) lay on output levels, where no DAC or threshold error can show.
+     - false pass of one of the five points
+     - Inputs -99, -45, +5, +51, +99 and +35 steps.
+     - dc_transfer, startup; doc/notes/dc-input-on-level.md
+   * - C6
+     - A NaN in a record bit read as a low bit, and the pin guard of dc_transfer passed NaN.
+     - false pass on a garbled record
+     - The raw reader and the sampler refuse non-finite values, and the pin check passes only where every error is within tolerance.
+     - tests/test_rawfile.py, test_records.py, test_looprecord.py; doc/notes/nan-in-record.md
+   * - C7
+     - The bare StrongARM had about 4.9 mV offset sigma at its input, so the eight samples held one threshold at 70.0 mV.
+     - blocks threshold_error_mismatch
+     - Static PMOS preamplifier per comparator (5 uA, gain 4.7 at tt): 1.83 mV sigma at the comparator input at tt from one-device sensitivity runs.
+     - thresholds at 8 samples; comparator_offset; doc/quantizer.md; doc/notes/quant-comparator-offset.md
+   * - C8
+     - The stepping end of each chain was released on P1 while a 2 mV decision still ran.
+     - degrades threshold_error at ss_cold
+     - The stepped end is held by a keeper until P2D.
+     - thresholds at three corners; doc/notes/quant-reference-release.md
+   * - C9
+     - dwa_timing drove the comparators through 50 ohm, not through the ladder with its kick.
+     - optimistic dwa_valid
+     - dwa_timing bisects the thresholds in test mode and drives each comparator 2 mV beyond its threshold through qladder, checking the overdrive at the comparator inputs.
+     - dwa_timing (schematic; the extracted core is pending)
+   * - C10
+     - ota1_psrr referred x1 by (Cs1 + Ci1 + Cp)/Ci1 = 2.12 where the reset in every cycle gives 2.0.
+     - degrades ota1_psrr margin
+     - Referral by (Cs1 + Ci1)/Ci1.
+     - ota1_psrr; tests/test_tonefit.py
+   * - C11
+     - The thresholds bench stood 2 kohm and 210 fF in for OTA2, the loop benches' transient replaced clkgen, and int2_loop loaded OTA2 with 1.3 pF.
+     - the rule that no ideal source stands between the blocks
+     - thresholds and dwa_timing carry INT2 in reset, the loop benches run clkgen and load OTA2 with qladder. INT1 in reset, the third loop state and the comparators' load on qladder remain stand-ins.
+     - thresholds, dwa_timing, int1_loop, int2_loop; signoff/pending
+   * - C12
+     - The CI took 59.4 min and 291 CPU-min.
+     - blocks landing on a 2-core machine
+     - ota1_psrr on a 60-cycle record after 40 start-up cycles, dc_transfer as five parallel runs, KLU in the whole-circuit decks, the circuit fault on int1_settling.
+     - README CI table; doc/notes/psrr-short-record.md
+   * - P1
+     - 200 CPU-min could not hold dc_transfer, the unchanged benches and a 390-clock linearity sine.
+     - blocks the budget
+     - Budget of 240 CPU-min and 30 min; int1_linearity on a memoryless sequence.
+     - README CI table
+   * - P2
+     - The 4.5 % decision shunt was fitted to the bare latch; the preamplifier's pair moves the outer thresholds by -14 to +18 mV.
+     - degrades threshold_error_mismatch
+     - Shunt fitted again from a tt thresholds run with the preamplifier (5.90, 8.85, 8.43, 3.73 % of C0) and the grid solved for it: 60, 53, 91, 125, 7 + 7 units.
+     - thresholds; doc/notes/ladder_grid.md; tests/test_ladder.py
+   * - P3
+     - A 14.8 ns settling could pass while INT1 is cut off at the end of a 14.5 ns window.
+     - false pass at a late corner
+     - Window at least 15 ns and the error at the real end of phase 2 held within 0.1 %.
+     - int1_window, int1_end_error and their ss, 85 C rows
+   * - P4
+     - A swing bench centred on VCM certifies headroom that the loop, 32 mV off VCM, does not have.
+     - degrades the model's clip levels
+     - ota_swing centres on the loop's measured output common mode.
+     - ota_swing
+   * - P5
+     - The crossings left out ff at -40 C and 1.32 V, where the non-overlap gaps are shortest.
+     - degrades a margin
+     - That crossing is in clock_phases (0.321 ns, limit 0.3 ns).
+     - phase_gap_min at ff_hot, -40 and 85 C

@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/quantizer_core.tcl
-# writes build/layout/{strongarm,qladder,quantizer_core}.gds from the xschem netlists in build/xschem
+# writes build/layout/{strongarm,qladder,quantizer_core}.gds from the xschem netlists in build/lvs
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
@@ -454,7 +454,7 @@ proc draw_cell {cell ports rows order {array {}}} {
     array unset terminals
     array unset tracks
     array unset straps
-    set devices [read_netlist [file join $root build xschem $cell.spice] $cell]
+    set devices [read_netlist [file join $root build lvs $cell.spice] $cell]
     load $cell -force
     select top cell
     erase *
@@ -569,7 +569,7 @@ draw_cell strongarm {VDD VSS INP INN LATCH D VBP} \
 
 # qladder: test and input switches mirrored, P side on the left; node reset switches in their own
 # row under the array, each under its node's columns, with P2D kept two channels from the nodes
-set ladder [read_netlist [file join $root build xschem qladder.spice] qladder]
+set ladder [read_netlist [file join $root build lvs qladder.spice] qladder]
 set units [read_units [file join $root xschem schematics.py]]
 set columns [ladder_columns $ladder $units $unit_rows]
 

@@ -20,9 +20,6 @@ PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 COLUMN = 260
 ROW = 220
 
-# cells with a layout in layout/quantizer_core.tcl: their extracted netlist carries the wiring
-DRAWN = {"strongarm", "qladder"}
-
 
 def micron(value):
     return f"{value:.4g}u"
@@ -77,8 +74,6 @@ def write(cell, pins, devices, columns=8):
         x, y = -400, index * 40
         lines.append(f"C {{{PIN_SYMBOLS[direction]}}} {x} {y} 0 0 {{name=p{index} lab={net}}}")
     count = 0
-    if cell in DRAWN:
-        devices = [device for device in devices if device[0] != "cpara"]
     for index, (kind, name, nets, size, extra, note) in enumerate(devices):
         x = (index % columns) * COLUMN
         y = (index // columns) * ROW

@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench runs once, outside CI, where the supply, temperature and passive ranges cross: clock_phases for clkgen, int1_settle for OTA1, the bias, the DAC units and INT1's switches, and int2_loop for OTA2 and INT2. `make crossings` runs all of them through crossings/texladq_crossings.toml, which adds the corners ss_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_wcs (ff, 1.32 V, 85 C, wcs passives) to the project's configuration. CI runs signoff/*.toml only, so it does not run these. Figures are from the schematic, in single runs of `signoff sim`.
+Each block's shortest bench runs once, outside CI, where the supply, temperature and passive ranges cross: clock_phases for clkgen, comparator_delay for the comparator, int1_settle for OTA1, the bias, the DAC units and INT1's switches, and int2_loop for OTA2 and INT2. `make crossings` runs all of them through crossings/texladq_crossings.toml, which adds the corners ss_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_wcs (ff, 1.32 V, 85 C, wcs passives) to the project's configuration. CI runs signoff/*.toml only, so it does not run these. Figures are from the schematic, in single runs of `signoff sim`.
 
 | case | bench | result | row |
 |---|---|---|---|
@@ -10,6 +10,8 @@ Each block's shortest bench runs once, outside CI, where the supply, temperature
 | ss, -40 C, 1.08 V, bcs (ss_bcs) | int1_settle | 12.562 ns, 0.0111% left | |
 | ss, -40 C, 1.08 V, bcs (ss_bcs) | clock_phases | P2D 3.220 ns, window 16.37 ns, gaps 0.755 to 0.905 ns, early lead 0.790 ns | |
 | ff, 85 C, 1.32 V, wcs (ff_wcs) | int1_settle | 6.618 ns, 0.0004% left | |
+| ss, 85 C, 1.08 V, wcs | comparator_delay | 1.227 ns at 2 mV (LATCH rising to D, 50 ohm drive), 7.35 uW a comparator | |
+| ff, -40 C, 1.32 V, bcs | comparator_delay | 0.463 ns, 11.11 uW | |
 | ff, 85 C, 1.32 V, wcs (ff_wcs) | clock_phases | P2D 2.412 ns, window 17.16 ns, gaps 0.358 to 0.514 ns, early lead 0.361 ns | |
 
 Every case run so far holds its limits, apart from the early lead above 0.5 ns at the slow corners, which is pending at every corner. Not yet run: ff at 85 C and 1.08 V and ss at -40 C and 1.32 V for all three benches, ff at -40 C and 1.32 V for int1_settle, and int2_loop at every crossing.
