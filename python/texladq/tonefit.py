@@ -3,8 +3,8 @@
 import numpy as np
 
 
-def tone_amplitude(times, samples, frequency):
-    """Peak amplitude of the component at frequency, fitted with an offset and a linear drift."""
+def _fit(times, samples, frequency, least_periods, drift):
+    """Peak amplitude of the tone in a least-squares fit with an offset, and a linear drift if asked."""
     times = np.asarray(times, dtype=float)
     samples = np.asarray(samples, dtype=float)
     if times.shape != samples.shape or len(times) < 8:
@@ -12,12 +12,17 @@ def tone_amplitude(times, samples, frequency):
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(samples))):
         raise ValueError("non-finite sample")
     step = np.median(np.diff(times))
-    if (times[-1] - times[0] + step) * frequency < 1.0:
-        raise ValueError("record shorter than one period of the tone")
+    if (times[-1] - times[0] + step) * frequency < least_periods:
+        raise ValueError(f"record shorter than {least_periods:g} of a period of the tone")
     phase = 2 * np.pi * frequency * times
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(times), times - times[0]])
-    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    columns = [np.cos(phase), np.sin(phase), np.ones_like(times)] + [times - times[0]] * drift
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
     return float(np.hypot(coefficients[0], coefficients[1]))
+
+
+def tone_amplitude(times, samples, frequency):
+    """Peak amplitude of the component at frequency, fitted with an offset and a linear drift."""
+    return _fit(times, samples, frequency, 1.0, True)
 
 
 def partial_tone_amplitude(times, samples, frequency, least_share=0.25):
@@ -26,19 +31,7 @@ def partial_tone_amplitude(times, samples, frequency, least_share=0.25):
     The fit takes the tone and an offset only, because over part of a period a drift cannot be
     told from the tone. It serves records without memory, whose samples settle within a cycle.
     """
-    times = np.asarray(times, dtype=float)
-    samples = np.asarray(samples, dtype=float)
-    if times.shape != samples.shape or len(times) < 8:
-        raise ValueError("need at least 8 matching times and samples")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(samples))):
-        raise ValueError("non-finite sample")
-    step = np.median(np.diff(times))
-    if (times[-1] - times[0] + step) * frequency < least_share:
-        raise ValueError(f"record shorter than {least_share:g} of a period of the tone")
-    phase = 2 * np.pi * frequency * times
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(times)])
-    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return float(np.hypot(coefficients[0], coefficients[1]))
+    return _fit(times, samples, frequency, least_share, False)
 
 
 def reset_integrator_gain(sampling, integrating):
