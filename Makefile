@@ -21,6 +21,7 @@ test:
 
 signoff: all
 	signoff run signoff/texladq.toml
+	signoff run signoff/quantizer_core.toml
 
 clean:
 	rm -rf build
