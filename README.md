@@ -1,6 +1,6 @@
 # texladq
 
-texladq is a second-order, nine-level switched-capacitor delta-sigma modulator for the baseband of a narrowband IoT receiver, on IHP SG13G2. It samples at 25.6 MHz with an oversampling ratio of 64 (200 kHz band), has a 1.2 Vpp differential full scale and runs from 1.08 to 1.32 V over -40 to 85 C. Its quantizer is a capacitive ladder with eight StrongARM comparators sharing one zero threshold, and the feedback DAC is an eight-unit cap_cmim array whose units are rotated by data-weighted averaging. Clock, references and the 20 uA bias current come from outside.
+texladq is a second-order, nine-level switched-capacitor delta-sigma modulator for the baseband of a narrowband IoT receiver, on IHP SG13G2. It samples at 25.6 MHz with an oversampling ratio of 64 (200 kHz band), has a 1.2 Vpp differential full scale and runs from 1.08 to 1.32 V over -40 to 85 C. Its quantizer is a capacitive ladder with eight comparators (a static PMOS preamplifier ahead of a StrongARM latch) sharing one zero threshold, and the feedback DAC is an eight-unit cap_cmim array whose units are rotated by data-weighted averaging. Clock, references and the 20 uA bias current come from outside.
 
 ```
              +----------------------------------- texladq_core ------------------------------------+
@@ -17,24 +17,28 @@ The loop is a cascade of integrators with input feedforward (CIFF): x1 += u - v,
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads), read from the whole CI run of commit e61ce5d on a clean clone (`.ci/run`, `signoff run signoff/texladq.toml`, build/signoff/texladq/spec/values.csv), which ended on SIGNOFF OPEN. Nothing is drawn yet, and the real-number model is not built yet. 0.0977 %FS is one LSB step in a 128-cycle average (1.17 mV), the resolution of that figure.
+The figures below are from the schematic (xschem leaves with junction areas and estimated wire loads), each from single `signoff sim` runs of its bench on the circuit of commit 2da84b3 or of the block commits merged into it, unless the row says otherwise. The quantizer core is drawn and passes DRC and LVS, but the models configuration still simulates its schematics, because the drawn core misses its threshold row and the routes between ladder and comparators are not drawn (signoff/pending). The real-number model is not built yet. The whole CI run of commit 8ecff23 (below) did not finish before these figures were written, so the whole-circuit rows of this circuit (main_dc, main_sine, power) have no figure here yet.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| threshold_error (worst of eight, input-referred) | 60 mV | 9.67 mV | 26.66 mV | 7.32 mV | thresholds |
-| threshold_error_mismatch (worst of 8 samples at tt) | 60 mV | 70.0 mV, not met | | | thresholds |
-| dwa_valid (latch edge to DWA output at 2 mV) | 4.0 ns | 1.22 ns | 2.02 ns | 0.86 ns | dwa_timing |
-| int1_settling (0.1%, final value from a stretched phase 2) | 15 ns | 7.40 ns | 14.12 ns | 6.37 ns | int1_settle |
-| int1_pm_dm, int1_pm_cm (worst of three configurations) | 55, 45 deg | 71.8, 93.3 | 81.8, 97.7 | 70.3, 93.0 | int1_loop |
-| int2_pm_dm, int2_pm_cm (worst of two configurations) | 55, 45 deg | 87.2, 81.3 | 73.3, 86.8 | 79.0, 84.3 | int2_loop |
-| ota1_psrr (worst of 8 samples) | 55 dB | 61.1 dB | 58.4 dB | 62.3 dB | ota1_psrr |
-| ota1_psrr_stretch | 65 dB | 61.1 dB, not met | 58.4 dB, not met | 62.3 dB, not met | ota1_psrr |
-| power | 2.0 mW | 0.930 mW | | | modulator_sine |
-| main_sine (sinc3 tracking error) | 0.5 %FS | 0.0081 %FS | | | modulator_sine |
-| main_dc (worst 128-cycle average) | 1.0 %FS | 0.0977 %FS | 0.0977 %FS | 0.0977 %FS | dc_transfer |
+| threshold_error (worst of eight, input-referred) | 60 mV | 2.64 mV | 9.67 mV | 4.98 mV | thresholds |
+| threshold_error_mismatch (worst of 8 samples at tt) | 60 mV | 26.66 mV | | | thresholds |
+| dwa_valid (latch edge to DWA output, 2 mV through the ladder) | 4.0 ns | 1.258 ns | 2.046 ns | 0.885 ns | dwa_timing |
+| int1_settling (0.1%, step after nine balanced cycles) | 15 ns | 6.20 ns | 13.64 ns | 5.73 ns | int1_settle |
+| int1_pm_dm, int1_pm_cm (worst of three configurations) | 55, 45 deg | 72.0, 98.2 | 80.2, 102.3 | 71.3, 98.4 | int1_loop |
+| int2_pm_dm, int2_pm_cm (worst of two configurations) | 55, 45 deg | 85.4, 81.4 | 70.8, 87.4 | 79.3, 83.2 | int2_loop |
+| ota1_psrr (worst of 8 samples, 60-cycle record) | 55 dB | 56.72 dB (CI run of 8ecff23) | 50.28 dB, not met | 53.71 dB, not met | ota1_psrr |
+| ota1_psrr_stretch | 65 dB | not met | not met | not met | ota1_psrr |
+| int1_hd3 (project row) | -80 dBc | -80.79 dBc | -91.24 dBc | -81.44 dBc | int1_linearity |
+| int1_end_error (project row) | 0.1 % | 0.0021 % | 0.0264 % | 0.0007 % | int1_settle |
+| ota1_gain_drop, ota2_gain_drop at 1.08 V, -40 C (project rows) | 6 dB | | 6.40, 12.01 dB, not met | | ota_swing |
 | sndr, model_agreement | 72 dB, 0.5 %FS | model not built | | | |
 
-The mismatch samples of the thresholds bench read 70.0, 36.6, 40.7, 32.5, 36.6, 22.6, 50.1 and 24.9 mV (samples 1 to 8). The P2D margin over the DWA output is 1.81 ns at tt, 2.13 ns at ss_cold and 1.59 ns at ff_hot (at least 0.5 ns), and P2D rises 3.03, 4.15 and 2.45 ns after the latch edge (at most 4.5 ns), in the same CI run; the dwa_timing deck loads clkgen with the ladder's clock gates as estimated loads. dwa_timing simulates clkgen and the eight comparators at 2 mV and adds the DWA's worst path from OpenSTA (sg13g2_stdcell typical library at tt, the slow 1.08 V, 125 C library at ss_cold, the fast 1.32 V, -40 C library at ff_hot, each with a 5% derate). The startup bench, which CI does not run (50 clocks from the supply ramp, u = 0.15 V, single runs of `signoff sim`), reads the input back within 0.0001 %FS over its last 16 clocks at tt and ss_cold, with x1's output common mode 43 mV (tt) and 32 mV (ss_cold) off VCM. A nominal ota1_psrr run without mismatch (a design run, not part of CI) reads 119 dB because the circuit is symmetric without mismatch; the row judges the samples.
+The ss_cold and ff_hot PSRR figures come from `make psrr-full` (the 60-cycle fit of the whole-period record, which is the same record as the bench's up to its end) on commit 2da84b3; the whole-period fit reads 51.21 and 53.75 dB on the same samples. The mismatch samples of the thresholds bench read 18.46, 20.80, 20.22, 10.25, 13.18, 12.01, 16.11 and 26.66 mV. At ss, 85 C, 1.08 V with wcs passives P2D rises 4.30 ns after the latch edge (limit 4.5 ns), the INT1 window is 15.30 ns, and INT1 settles in 9.13 ns; the other crossings are in doc/crossings.md.
+
+On the drawn core (signoff/quantizer_core.toml), DRC and LVS pass for both cells (strongarm 4114 um2, qladder 50750 um2, CI run of commit 8ecff23) and the planted layout fault is caught by LVS. A single run of the thresholds bench with both cells extracted put the outer thresholds beyond ±300 mV at the pins at tt (±262.5 mV ideal), because the extracted floating nodes carry 77 to 127 fF (doc/notes/ladder-extracted-node-capacitance.md).
+
+![quantizer core layout](doc/quantizer_core_layout.png)
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -42,7 +46,7 @@ Rows not met, and parts not built yet, are listed in signoff/pending, which CI p
 
 The project needs the tools of the `chip` machine image: ngspice 45 with the kit's OSDI models, xschem, Verilator, Yosys with read_slang, OpenSTA, Python 3 with numpy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Build everything and run the whole sign-off, as CI does:
+Build everything and run the whole sign-off of both configurations (signoff/texladq.toml, kind models, and signoff/quantizer_core.toml, kind analog, for the drawn quantizer core), as CI does:
 
 ```
 .ci/run
@@ -54,23 +58,19 @@ Run the tests of the measurement code:
 python3 -m pytest -q tests
 ```
 
-While designing, one bench at one corner: `make all && signoff sim signoff/texladq.toml BENCH --corner tt`.
+While designing, one bench at one corner: `make all && signoff sim signoff/texladq.toml BENCH --corner tt`. Runs outside CI are make targets: `make crossings` (each block's shortest bench at the crossings of the ranges, crossings/texladq_crossings.toml, results in doc/crossings.md) and `make psrr-full` (ota1_psrr over a whole tone period at eight samples and three corners, sweeps/psrr_full.toml, results in doc/notes/psrr-short-record.md). `make layout` draws the quantizer core and `make layout-png` redraws doc/quantizer_core_layout.png.
 
 ## CI time
 
-Measured in the whole CI run of commit e61ce5d on a clean clone with an empty HOME, on this machine's 8 cores with nothing else running. signoff ran up to eight simulations at a time, one ngspice thread each, so the wall time of each run below (from the first to the last file of its run folder) stands in for its CPU time, which was not measured run by run.
+CI aims at 30 minutes of wall time on 8 cores and at most 240 CPU-minutes, and this circuit misses both. The whole CI run of commit 8ecff23 on a clean clone with an empty HOME (`time .ci/run`, both configurations side by side, up to 23 simulations sharing the 8 cores) had run 47 minutes when this was written and had not finished, so no total is given. Its per-run figures so far, as CPU time of single ngspice runs:
 
-| bench | corners | samples | runs | time per run | time in all |
+| bench | corners | samples | runs | CPU per run | CPU in all |
 |---|---|---|---|---|---|
-| dc_transfer (696 clocks, whole circuit) | 3 | 0 | 3 | 37.7 to 39.6 min | 116 min |
-| ota1_psrr (187 clocks, INT1, INT2, clkgen) | 3 | 8 at each | 24 | 4.3 min (tt) to 5.8 min (ss_cold) | 121 min |
-| thresholds (105 clocks in rounds, quantizer and clkgen) | 3 | 8 at tt | 11 | 2.5 to 2.8 min | 28 min |
-| modulator_sine (280 clocks, whole circuit) | tt | 0 | 1 | 17.5 min | 17.5 min |
-| dwa_timing | 3 | 0 | 3 | 1.0 min | 2.9 min |
-| int1_loop, int2_loop | 3 | 0 | 6 | 0.7 min | 4.2 min |
-| int1_settle | 3 | 0 | 3 | 0.6 min | 1.9 min |
+| dc_transfer (five parallel runs of 152 clocks, whole circuit) | 3 | 0 | 15 | more than 17 min | more than 255 min |
+| modulator_sine (280 clocks, whole circuit) | tt | 0 | 1 | more than 17 min | more than 17 min |
+| ota1_psrr (100 clocks, INT1, INT2, clkgen) | 3 | 8 at each | 24 | about 5 min (tt, 823 to 908 s of wall time at about a third of a core) | about 120 min |
 
-The whole run took 59.4 minutes of wall time and 291 minutes of user CPU (`time .ci/run`), against the 30-minute aim, which it misses. signoff takes the rows in order, so the whole-circuit runs start only once every block-bench run has been started, 19 minutes after the first simulation, and the longest dc_transfer run (39.6 min) sets the end, 59.3 minutes after the first simulation. dc_transfer and the mismatch samples of ota1_psrr take four fifths of the CPU. The benches clock_phases, startup and comparator_delay are in the configuration but no row uses them, so CI does not run them. The 50-clock whole-circuit run (startup bench, from the supply ramp) took 292 s of CPU at tt and 342 s at ss_cold in single runs (`signoff sim`, while other runs shared the machine).
+From single runs on a loaded machine: thresholds 7 to 9 min a run (11 runs, and 3 more in the core's configuration), dwa_timing 7 to 9 min (3), int1_loop about 4 min (3), int2_loop about 2 min (3), ota_swing about 3 min (6), int1_linearity about 3 min (3), int1_settle 1.5 min (6), clock_phases under 1 min (7). The whole-circuit runs cost about twice their clock count at the first circuit's 3.3 s a clock: the ladder is now 1372 unit capacitors, each with the kit's series resistor and inner node, and every comparator has a preamplifier. KLU halves the matrix work of these runs (doc/notes/whole-circuit-solver.md), and a looser relative tolerance stopped on a time step (doc/notes/whole-circuit-reltol.md). The CI budget stands in signoff/pending as ci_time.
 
 ## Layout of the repository
 
@@ -78,9 +78,12 @@ The whole run took 59.4 minutes of wall time and 291 minutes of user CPU (`time 
 |---|---|
 | xschem/ | leaf schematics and their generators |
 | spice/ | int1, int2, quantizer and texladq_core, hand-written |
+| layout/ | the Magic script that draws the quantizer core (ladder and comparator cells) |
 | rtl/ | the DWA and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python that measures them |
 | python/texladq/ | measurement code (spectra, sinc filters, tone fits, edges, phase margin, thresholds) |
-| tests/ | pytest tests, inputs written by the project in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, inputs written by the project in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| crossings/, sweeps/ | configurations of the longer runs outside CI |
+| tools/ | schematic, layout and picture helpers |
 | doc/ | block references, the design review and notes on each design failure |
