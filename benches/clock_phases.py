@@ -74,10 +74,7 @@ def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     plot = rawfile.read(run / "clock_phases.raw")
-    missing = [name for name in ["time", "i(vdd)", "v(clk)", "v(rstn)", "v(test)"] + [f"v({n})" for n in OUTPUTS]
-               if name not in plot]
-    if missing:
-        raise SystemExit(f"clock_phases.raw lacks {', '.join(missing)}")
+    plot.require(["time", "i(vdd)", "v(clk)", "v(rstn)", "v(test)"] + [f"v({n})" for n in OUTPUTS])
     if plot["time"][-1] < TEST_FALL + PERIOD:
         raise SystemExit("clock_phases.raw ends before the test-mode stretch")
 

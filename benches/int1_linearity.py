@@ -19,9 +19,7 @@ NAMES = ["time", "v(x1p)", "v(x1n)", "v(inp)", "v(inn)"]
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     plot = rawfile.read(run / "int1_linearity.raw")
-    missing = [name for name in NAMES if name not in plot]
-    if missing:
-        raise SystemExit(f"int1_linearity.raw lacks {', '.join(missing)}")
+    plot.require(NAMES)
     _, codes = deck.sequence()
     period = deck.PERIOD * 1e-9
     cycles = np.arange(deck.SETTLING_CYCLES, len(codes))

@@ -18,9 +18,7 @@ NAMES = ["time", "v(x1p)", "v(x1n)", "v(p2d)", "v(p2)", "v(clk)", "v(xint1.sump)
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     plot = rawfile.read(run / "int1_settle.raw")
-    missing = [name for name in NAMES if name not in plot]
-    if missing:
-        raise SystemExit(f"int1_settle.raw lacks {', '.join(missing)}")
+    plot.require(NAMES)
     times = plot["time"]
     if times[-1] < STRETCHED_PHASE_END - 0.2e-9:
         raise SystemExit("int1_settle.raw ends inside the stretched phase 2")

@@ -73,3 +73,10 @@ def test_nan_value_fails(tmp_path):
     bad.write_bytes(bytes(blob))
     with pytest.raises(ValueError, match="non-finite value of v\\(b\\) at point 5"):
         rawfile.read(bad)
+
+
+def test_required_vectors():
+    plot = rawfile.read(CASES / "rc_tran.raw")
+    plot.require(["time", "v(a)", "v(b)"])
+    with pytest.raises(ValueError, match="rc_tran.raw lacks v\\(c\\), i\\(v1\\)"):
+        plot.require(["v(a)", "v(c)", "i(v1)"])

@@ -21,9 +21,7 @@ def inputs(plot, first_rise, cycles):
 
 def outputs(plot, first_rise, cycles, supply):
     """DAC level in volts decided in each cycle."""
-    missing = [name for name in BITS if name not in plot]
-    if missing:
-        raise ValueError(f"record lacks {', '.join(missing)}")
+    plot.require(BITS)
     instants = sampling_edges(first_rise, cycles) + CODE_DELAY
     counts = records.ones_count(plot["time"], {name: plot[name] for name in BITS}, instants, supply)
     return sinc.thermometer_value(counts)

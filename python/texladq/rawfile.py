@@ -6,10 +6,17 @@ import numpy as np
 class Plot(dict):
     """Vectors of one plot, keyed by lower-case name, with the plot's name and flags."""
 
-    def __init__(self, name, flags):
+    def __init__(self, name, flags, path=None):
         super().__init__()
         self.name = name
         self.flags = flags
+        self.path = path
+
+    def require(self, names):
+        """Fails unless every named vector is in the plot."""
+        missing = [name for name in names if name not in self]
+        if missing:
+            raise ValueError(f"{self.path or 'record'} lacks {', '.join(missing)}")
 
 
 def _header(blob, start):
@@ -110,7 +117,7 @@ def read_plots(path):
         if not np.all(finite):
             variable, point = (int(index[0]) for index in np.nonzero(~finite))
             raise ValueError(f"{path}: non-finite value of {names[variable]} at point {point}")
-        plot = Plot(fields.get("plotname", ""), fields.get("flags", ""))
+        plot = Plot(fields.get("plotname", ""), fields.get("flags", ""), path)
         for name, vector in zip(names, values):
             plot[name] = vector if complex_values else np.real(vector)
         plots.append(plot)

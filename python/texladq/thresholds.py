@@ -85,10 +85,7 @@ def read_decisions(path, sample_times, supply, names=None, latch_windows=None, l
     plot = rawfile.read(path)
     if "time" not in plot:
         raise ValueError(f"{path}: no time vector")
-    wanted = list(names) + ([latch] if latch_windows is not None else [])
-    missing = [name for name in wanted if name not in plot]
-    if missing:
-        raise ValueError(f"{path}: vectors missing: {', '.join(missing)}")
+    plot.require(list(names) + ([latch] if latch_windows is not None else []))
     times = plot["time"]
     if not np.all(np.diff(times) > 0):
         raise ValueError(f"{path}: time is not increasing")
