@@ -34,4 +34,6 @@ xclocks vdd 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rst
 xbias vdd 0 ibias vbp vbpc vbnc vbn bias
 xint1 vdd 0 inp inn vrefp vrefn vcm x1p x1n ps psb p1e p1eb p2 p2b p2d p1 p1b rst rstb
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbp vbpc vbnc vbn int1
-xint2 vdd 0 inp inn x1p x1n vcm qp qn p1 p1b p1e p1eb p2 p2b rst rstb vbp vbpc vbnc vbn int2
+* INT2's sampling network (Cs2, Cf1 and their switches) as INT1's load, the summing nodes at VCM;
+* OTA2 itself carries no part of x1 and is left out
+xint2 vdd 0 x1p x1n vcm p1 p1b p1e p1eb p2 p2b int2_load

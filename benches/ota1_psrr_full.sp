@@ -1,6 +1,6 @@
 ota1 supply rejection at 150 kHz over one whole period of the tone, integrator reset in every phase 1
 .include $ROOT/spice/int1.spice
-.include $ROOT/spice/int2.spice
+.include $ROOT/build/spice/int2_load.spice
 .include $ROOT/benches/ota1_psrr.inc
 
 * 16 cycles of start-up and 171 sampled cycles (one tone period)

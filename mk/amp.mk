@@ -9,7 +9,7 @@ xschem/dac_unit.sch: xschem/dac_unit.cell tools/schgen.py
 
 # each amplifier, integrator and clock bench once at the crossings of the supply and temperature
 # ranges and with the passives against the transistors; CI does not run these
-CROSSING_BENCHES := clock_phases int1_settle int2_loop
+CROSSING_BENCHES := clock_phases comparator_delay int1_settle int2_loop
 CROSSINGS := ss_cold:temp=85 ff_hot:vdd=1.08 ss_cold:vdd=1.32 ff_hot:temp=-40 ss_bcs ff_wcs
 .PHONY: crossings
 crossings: all

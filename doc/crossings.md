@@ -13,5 +13,9 @@ Each block's shortest bench runs once, outside CI, where the supply, temperature
 | ss, 85 C, 1.08 V, wcs | comparator_delay | 1.227 ns at 2 mV (LATCH rising to D, 50 ohm drive), 7.35 uW a comparator | |
 | ff, -40 C, 1.32 V, bcs | comparator_delay | 0.463 ns, 11.11 uW | |
 | ff, 85 C, 1.32 V, wcs (ff_wcs) | clock_phases | P2D 2.412 ns, window 17.16 ns, gaps 0.358 to 0.514 ns, early lead 0.361 ns | |
+| ff, 85 C, 1.08 V, bcs | clock_phases | P2D 2.819 ns, window 16.76 ns, gaps 0.478 to 0.679 ns, early lead 0.487 ns | |
+| ss, -40 C, 1.32 V, wcs | clock_phases | P2D 2.293 ns, window 17.28 ns, gaps 0.486 to 0.587 ns, early lead 0.493 ns | |
+| ff, 85 C, 1.08 V, bcs | comparator_delay | 0.771 ns, 8.30 uW | |
+| ss, -40 C, 1.32 V, wcs | comparator_delay | 0.655 ns, 10.44 uW | |
 
 Every case run so far holds its limits, apart from the early lead above 0.5 ns at the slow corners, which is pending at every corner. Not yet run: ff at 85 C and 1.08 V and ss at -40 C and 1.32 V for all three benches, ff at -40 C and 1.32 V for int1_settle, and int2_loop at every crossing.

@@ -1,0 +1,31 @@
+# Whole-circuit runs and the transient tolerances
+
+## Failure
+
+The CI budget (240 CPU-min) is missed by about a factor of 2.5, and dc_transfer alone takes more than it. The whole-circuit runs cost about 6.4 s of CPU a clock at tt, about twice the first circuit's 3.3 s.
+
+## What was tried
+
+A 20-clock profile deck (the dc_transfer deck at u = +51 LSB/32, stopped 4 clocks after the reset is released, tt, schematic, one ngspice run a core) was run with one setting changed at a time from the decks' gear, reltol=1e-3, chgtol=1e-13 and KLU:
+
+| setting | CPU, s | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|
+| as in the decks | 129.0 | 4394 | 1262 | 21745 |
+| abstol=1e-10 | 121.6 | 4398 | 1276 | 21330 |
+| vntol=1e-5 | 128.9 | 4387 | 1269 | 21594 |
+| itl4=30 | 130.9 | 4394 | 1262 | 21745 |
+| trtol=15, trtol=2 | 118.0, 119.2 | 4394 | 1262 | 21745 |
+| trap | 101.1 | 3384 | 893 | 17550 |
+| chgtol=1e-12 | 68.6 | 2247 | 318 | 12439 |
+| chgtol=1e-11 | stopped at 0.48 us (timestep too small) | | | |
+| each ladder capacitor as one instance with m | same points | 4394 | 1261 | 21700 |
+
+Device evaluation was 113 of the 129 s, and matrix work under 9 s. trtol and itl4 change nothing, so the steps are not set by the truncation test that trtol scales nor by Newton failures, and the unit array does not set them either. chgtol moves them, because it floors the charge tolerance of the transistors' truncation test.
+
+The five dc_transfer inputs were then run over their whole 152 clocks at tt with chgtol=1e-13 and 1e-12. With 1e-13 every run went through and read -0.0977, +0.0977, 0, +0.0977 and 0 %FS (u = -99, -45, +5, +51, +99 LSB/32), with about 32,600 accepted and 10,300 rejected points and 1358 to 1396 s of CPU a run while 15 runs shared the 8 cores. With 1e-12 the runs at -99 and +5 stopped with "timestep too small" at 6.07 and 3.64 us, at a latch edge and a P2D edge, and the other three read 0 %FS in 950 to 960 s. trapezoidal integration stops the same way (doc/notes/whole-circuit-reltol.md).
+
+The thresholds bench, which runs at the default chgtol, was run at tt with chgtol=1e-13 as well. Its memory check failed (D0 decided against a probe 1.0 mV beyond its threshold after a far input), where the default setting read a worst error of 3.223 mV in 501 s, so the comparator decisions need the tighter charge tolerance.
+
+## Result
+
+No tolerance gives a safe cut, and the whole-circuit decks keep gear, reltol=1e-3, chgtol=1e-13 and KLU. The CPU of these runs is device evaluation at about 280 time points a clock, set by the clock, latch and P2D edges and by the transistors' charge truncation. The CI budget stands in signoff/pending as ci_time.
