@@ -186,8 +186,8 @@ or run that now covers each case, and says where that part is not built yet.
    * - C12
      - The CI took 59.4 min and 291 CPU-min.
      - blocks landing on a 2-core machine
-     - ota1_psrr on a 60-cycle record after 40 start-up cycles, dc_transfer as five parallel runs, KLU in the whole-circuit decks, the circuit fault on int1_settling.
-     - README CI table; doc/notes/psrr-short-record.md
+     - ota1_psrr on a 60-cycle record after 40 start-up cycles with INT2's sampling network as INT1's load, dc_transfer as five parallel runs, KLU in the whole-circuit decks, the circuit fault on int1_settling. Looser transient tolerances were tried and stop on a time step or lose comparator decisions, so the budget is still missed (signoff/pending, ci_time).
+     - README CI table; doc/notes/psrr-short-record.md, doc/notes/whole-circuit-tolerances.md
    * - P1
      - 200 CPU-min could not hold dc_transfer, the unchanged benches and a 390-clock linearity sine.
      - blocks the budget

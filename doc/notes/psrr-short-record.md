@@ -17,3 +17,7 @@ A first short record started at cycle 16, right after the start-up of the whole-
 The worst samples agree within 1 dB at every corner. Samples with a small tone (x1 tone below about 20 uV, PSRR above about 65 dB) differ by up to 13 dB, because microvolts of settling and solver error then weigh against the tone over a part of its period, but such samples never set the row. At ss_cold sample 8 the whole-period run stopped with "timestep too small" at 4.25 us, after the short record's end, so that sample has no whole-period figure. The tt check was not repeated on the final OTA1.
 
 The ss_cold and ff_hot figures are below the 55 dB of the row, which is listed in signoff/pending.
+
+## INT2 as a load
+
+Since commit 48f2ac8 both decks load INT1 with INT2's sampling network (Cs2, Cf1 and their switches, generated from spice/int2.spice by tools/int2_load.py) with the summing nodes at VCM, in place of INT2 with OTA2, which carries no part of x1. A 1.2 us run at tt took 51.2 s against 58.2 s with INT2. The checks above were made with INT2 in the deck. Removing OTA2's devices redraws every mismatch sample, so the worst samples of the new deck are not the ones named above.
