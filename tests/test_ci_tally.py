@@ -1,0 +1,43 @@
+import pathlib
+import sys
+
+import pytest
+
+from conftest import CASES
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import ci_tally  # noqa: E402
+
+LOG = (CASES / "ci_tally" / "ngspice-cpu.log").read_text()
+
+
+def test_sums_by_configuration_and_bench():
+    table = ci_tally.tally(ci_tally.parse(LOG))
+    assert table[("texladq", "dc_transfer")] == [2, 1, pytest.approx(900.5), pytest.approx(900.1)]
+    assert table[("texladq", "ota1_psrr")] == [1, 1, pytest.approx(121.0), pytest.approx(125.0)]
+    assert table[("quantizer_core", "thresholds")][2] == pytest.approx(60.0)
+
+
+def test_longest_run_is_picked_in_either_order():
+    lines = LOG.splitlines()
+    for order in (lines, lines[::-1]):
+        table = ci_tally.tally(ci_tally.parse("\n".join(order)))
+        assert table[("texladq", "dc_transfer")][3] == pytest.approx(900.1)
+
+
+def test_table_total():
+    text = ci_tally.markdown(ci_tally.tally(ci_tally.parse(LOG)))
+    assert text.splitlines()[-1] == "| all | | 4 | | 18.0 | |"
+    assert text.splitlines()[2].startswith("| texladq | dc_transfer | 2 | 1 | 15.0 |")
+
+
+@pytest.mark.parametrize("text", ["", "600.00 0.50 /ci/build/signoff/texladq/spec/dc_transfer/tt",
+                                  "6o0 0.5 900 /ci/build/signoff/texladq/spec/dc_transfer/tt"])
+def test_empty_truncated_or_garbled_log_fails(text):
+    with pytest.raises(ValueError):
+        ci_tally.parse(text)
+
+
+def test_folder_outside_signoff_fails():
+    with pytest.raises(ValueError):
+        ci_tally.tally(ci_tally.parse("1 0 1 /tmp/elsewhere"))
