@@ -47,3 +47,26 @@ def test_missing_file_and_cell_fail(tmp_path):
 def test_net_without_wiring_fails(capsys):
     with pytest.raises(ValueError):
         parasitics.main(CASES / "extracted_small.spice", "ladderpart", ["N7"])
+
+
+def test_pair_wiring_names_each_terminal():
+    pairs = parasitics.couplings((CASES / "extracted_pair.spice").read_text(), "pairpart")
+    wiring = parasitics.pair_wiring(pairs, "TPP", "TPN", "BP", "BN", "RTP", nodes=2)
+    assert wiring == pytest.approx({
+        (("q", 0), ("s", 0)): 2.5e-15, (("s", 0), "plate_s"): 1.25e-15, (("q", 0), "plate_q"): 1.5e-15,
+        (("s", 1), "reference"): 0.5e-15, (("s", 1), "fixed"): 3e-15, (("q", 1), "fixed"): 1.25e-15,
+        (("q", 0), ("q", 1)): 2e-15, (("q", 1), ("s", 0)): 0.75e-15,
+    })
+
+
+def test_pair_wiring_swaps_the_plates_for_the_negative_pair():
+    pairs = parasitics.couplings((CASES / "extracted_pair.spice").read_text(), "pairpart")
+    wiring = parasitics.pair_wiring(pairs, "TPN", "TPP", "BN", "BP", "RTP", nodes=2)
+    assert wiring[(("s", 0), "plate_s")] == pytest.approx(1.5e-15)
+    assert wiring[(("q", 0), "plate_q")] == pytest.approx(1.25e-15)
+
+
+def test_pair_wiring_without_a_node_fails():
+    pairs = parasitics.couplings((CASES / "extracted_pair.spice").read_text(), "pairpart")
+    with pytest.raises(ValueError):
+        parasitics.pair_wiring(pairs, "TPP", "TPN", "BP", "BN", "RTP", nodes=3)

@@ -51,8 +51,8 @@ def rppd(name, plus, minus, w, l, note):
     return ("rppd", name, {"plus": plus, "minus": minus}, w, l, note)
 
 
-def wire_load(name, net, farads, note):
-    return ("cpara", name, {"plus": net, "minus": "VSS"}, farads, None, note)
+def wire_load(name, net, farads, note, to="VSS"):
+    return ("cpara", name, {"plus": net, "minus": to}, farads, None, note)
 
 
 def label(x, y, net, index):
@@ -165,11 +165,27 @@ def strongarm():
     write("strongarm", pins, devices)
 
 
-# 60-unit grid solved for the node shunts fitted at the decision with the preamplifier, see doc/notes/ladder_grid.md
+# grid solved for the drawn ladder's node wiring and the preamplifiers' decision shunt, see doc/notes/ladder_grid.md
 UNIT_SIDE = 2.656
-UNITS = {"C0": 60, "C1": 53, "C2": 91, "C3": 125, "C4A": 7, "C4B": 7}
+UNITS = {"C0": 56, "C1": 84, "C2": 163, "C3": 234, "C4A": 8, "C4B": 8}
 BOTTOM_SHARE = 0.006
 UNIT_FARADS = 11e-15
+
+# wiring of the floating nodes of one pair in fF, s the stepping chain and q the quiet one, from the
+# extraction of this grid averaged over both pairs; "fixed" is every net that holds still while the
+# comparators decide, and couplings under 0.3 fF are left out
+PAIR_WIRING = {
+    ("s0", "q0"): 26.4, ("s1", "q1"): 29.5, ("s2", "q2"): 35.7, ("s3", "q3"): 27.4,
+    ("s0", "s1"): 21.9, ("s1", "s2"): 42.9, ("s2", "s3"): 63.7,
+    ("q0", "q1"): 20.8, ("q1", "q2"): 44.0, ("q2", "q3"): 62.5,
+    ("s0", "q1"): 7.0, ("s1", "q2"): 5.8, ("s2", "q3"): 7.1, ("s3", "q2"): 1.7,
+    ("q0", "s1"): 5.5, ("q1", "s2"): 6.8, ("q0", "s2"): 0.5, ("q3", "s1"): 0.6,
+    ("s0", "plate_s"): 13.1, ("s0", "plate_q"): 1.3, ("q0", "plate_q"): 14.2, ("q0", "plate_s"): 5.6,
+    ("q1", "plate_s"): 0.6,
+    ("s3", "reference"): 2.3, ("q2", "reference"): 1.3, ("q3", "reference"): 0.6,
+    ("s0", "fixed"): 28.3, ("s1", "fixed"): 44.3, ("s2", "fixed"): 65.4, ("s3", "fixed"): 36.5,
+    ("q0", "fixed"): 25.1, ("q1", "fixed"): 43.4, ("q2", "fixed"): 68.3, ("q3", "fixed"): 42.4,
+}
 
 
 def chain(name, plate, reference):
@@ -182,12 +198,19 @@ def chain(name, plate, reference):
     devices += unit_array(f"C4A{name}", nodes[3], reference, UNITS["C4A"], "half of C4, to the reference")
     devices += unit_array(f"C4B{name}", nodes[3], "VCM", UNITS["C4B"], "half of C4, held at VCM")
     for j, node in enumerate(nodes):
-        devices.append(nmos(f"MR{name}{j}", node, "P2D", "VREFN", 3.0, 0.13, "node to 0.3 V, tau 2 ns at ss_cold"))
-    for j in range(1, 4):
-        bottom = BOTTOM_SHARE * UNITS[f"C{j}"] * UNIT_FARADS
-        devices.append(wire_load(f"CB{name}{j - 1}", nodes[j - 1], bottom, f"C{j} bottom plate, 0.6%"))
-    for node in nodes:
-        devices.append(wire_load(f"CW{node}", node, 1.5e-15, "route to the comparator"))
+        devices.append(nmos(f"MR{name}{j}", node, "P2D", "VREFN", 6.0, 0.13, "node to 0.3 V, 4.5 pF in 2.3 ns at ss_cold"))
+    return devices
+
+
+def pair_wiring(stepping, quiet, plate_s, plate_q, reference):
+    """Extracted wiring of one pair's floating nodes as estimated wire loads."""
+    nets = {"plate_s": plate_s, "plate_q": plate_q, "reference": reference, "fixed": "VSS"}
+    nets.update({f"s{j}": f"{stepping}{j}" for j in range(4)})
+    nets.update({f"q{j}": f"{quiet}{j}" for j in range(4)})
+    devices = []
+    for index, ((first, second), farads) in enumerate(PAIR_WIRING.items()):
+        note = "extracted wiring" if index == 0 else ""
+        devices.append(wire_load(f"CW{stepping}{index}", nets[first], farads * 1e-15, note, to=nets[second]))
     return devices
 
 
@@ -241,6 +264,8 @@ def qladder():
     devices += chain("TPN", "BN", "VREFN")
     devices += chain("TNP", "BP", "VREFN")
     devices += chain("TNN", "BN", "RTN")
+    devices += pair_wiring("TPP", "TPN", "BP", "BN", "RTP")
+    devices += pair_wiring("TNN", "TNP", "BN", "BP", "RTN")
     write("qladder", pins, devices, columns=10)
 
 

@@ -49,6 +49,30 @@ def node_capacitance(pairs, net):
     return sum(shares.values()), shares
 
 
+def pair_wiring(pairs, stepping, quiet, plate_s, plate_q, reference, nodes=4):
+    """Wiring of one pair of ladder chains in the terms of ladder.pair_gains, in farads.
+
+    Nets are matched without regard to case. Every net that is neither a node of the pair, its plates
+    nor its stepped reference counts as fixed, the other pair's nodes included.
+    """
+    names = {f"{stepping}{j}".lower(): ("s", j) for j in range(nodes)}
+    names.update({f"{quiet}{j}".lower(): ("q", j) for j in range(nodes)})
+    names.update({plate_s.lower(): "plate_s", plate_q.lower(): "plate_q", reference.lower(): "reference"})
+    found = {terminal for terminal in names.values() if isinstance(terminal, tuple)}
+    wiring = {}
+    for (first, second), farads in pairs.items():
+        ends = [names.get(first.lower(), "fixed"), names.get(second.lower(), "fixed")]
+        if not any(isinstance(end, tuple) for end in ends) or ends[0] == ends[1]:
+            continue
+        found.discard(ends[0])
+        found.discard(ends[1])
+        key = tuple(sorted(ends, key=lambda end: (not isinstance(end, tuple), str(end))))
+        wiring[key] = wiring.get(key, 0.0) + farads
+    if found:
+        raise ValueError(f"no wiring at {sorted(found)}")
+    return wiring
+
+
 def main(path, cell, nets):
     with open(path) as handle:
         pairs = couplings(handle.read(), cell)

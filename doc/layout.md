@@ -24,21 +24,21 @@ Each ratio capacitor is drawn as columns of unit cap_cmim squares, at most 32 un
 |---|---|
 | unit | 2.66 um square, the nearest to the schematic's 2.656 um on the 5 nm grid |
 | column pitch, row pitch | 5.0 um, 3.4 um |
-| columns a chain | C0 2, C1 2, C2 3, C3 4, C4A 1, C4B 1 |
+| columns a chain | C0 2, C1 3, C2 6, C3 8, C4A 1, C4B 1 |
 
-Under the array, the node tracks run in compared pairs (TPPj beside TPNj, TNPj beside TNNj), since the charge that two compared nodes share does not move their threshold. A VREFN track separates one pair from the next. The sixteen node reset switches have a row of their own under this channel, each below its node's columns, and their gate line P2D runs in the channel beneath them, two channels from the node tracks. The plate, test and reference switches are in a pmos and an nmos row at the bottom, mirrored with the P side on the left.
+Under the array, the node tracks run in compared pairs (TPPj beside TPNj, TNPj beside TNNj). The coupling between two compared nodes does not move their own threshold, but it loads the difference of the chains at the other thresholds, and the grid is solved with it (doc/notes/ladder_grid.md). A VREFN track separates one pair from the next. The sixteen node reset switches have a row of their own under this channel, each below its node's columns, and their gate line P2D runs in the channel beneath them, two channels from the node tracks. The plate, test and reference switches are in a pmos and an nmos row at the bottom, mirrored with the P side on the left.
 
 ## Sign-off
 
-signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_core.limits.toml and lists the leaf cells. qladder and strongarm are drawn, and bias and clkgen are given by their schematics. The layout keys of qladder and strongarm are set in signoff/texladq.toml too, so the modulator's benches simulate the extracted cells.
+signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_core.limits.toml and lists the two drawn cells, qladder and strongarm, with their LVS netlists (build/lvs). Its thresholds bench carries these two cells alone, so the threshold row is judged on the extracted core. With `-D netlists=xschem --schematic` the same bench runs the schematics with their wire loads, as the models configuration does.
 
 | cell | DRC (KLayout deck) | LVS (Magic and netgen) | area |
 |---|---|---|---|
 | strongarm | no violation | 30 devices and 7 ports match | 4114 um2 |
-| qladder | no violation | 1326 devices and 30 ports match | 48989 um2 |
+| qladder | no violation | 2226 devices and 30 ports match | 77845 um2 |
 
 The figures above are from `signoff run signoff/quantizer_core.toml --only drc,lvs` on the current layout. The planted fault missing_topvia (tests/faults/missing_topvia.patch) leaves out the TopVia1 of the first capacitor column, and LVS of qladder catches it.
 
 ## Extracted ladder
 
-The floating nodes carry 77 to 127 fF of wiring capacitance in the extracted ladder, of which 22 to 28 fF is to the partner node of the same comparator. The table for each node, and its effect on the thresholds, is in doc/notes/ladder-extracted-node-capacitance.md. The ladder grid of this layout (60, 51, 82, 113, 7 + 7) was solved for a shunt of 30 fF, and the thresholds bench on the extracted core at tt (`signoff sim signoff/quantizer_core.toml thresholds --corner tt`, 20.4 CPU-min) ends with the outer thresholds beyond ±300 mV at the pins, so the threshold row is not met until the grid is solved for these node loads.
+The floating nodes carry 95 to 224 fF of wiring capacitance in the extracted ladder, of which 25 to 36 fF is to the partner node of the same comparator and 20 to 63 fF to each neighbouring node of the same chain. The grid (56, 80, 162, 231, 8 + 8) is solved for this wiring, and `make ladder-grid` checks the built grid against a new extraction (doc/notes/ladder-extracted-node-capacitance.md). The core's own thresholds bench runs the two drawn cells with their clocks, bias line and OTA2 outputs driven from the bench (benches/thresholds.py core), so signoff judges the threshold row on the extracted core.

@@ -21,17 +21,17 @@ qladder brings out the sixteen ladder nodes as TPP0..3, TPN0..3 (positive pair) 
 
 ## Ladder
 
-The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 60, 53, 91, 125 and 7 + 7 units (C0 = 660 fF). Every ratio capacitor is drawn as that many unit instances, each with its own mismatch draw, as in the layout's array (doc/notes/ladder-unit-mismatch.md). The ratios are solved for the node shunts that the ladder carries at the decision, fitted to a tt thresholds run with the preamplifiers in place: 5.90, 8.85, 8.43 and 3.73% of C0 at nodes 0 to 3 (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
+The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 56, 80, 162, 231 and 8 + 8 units (C0 = 616 fF). Every ratio capacitor is drawn as that many unit instances, each with its own mismatch draw, as in the layout's array (doc/notes/ladder-unit-mismatch.md). The ratios are solved for the loads that the nodes carry at the decision: the preamplifiers' decision shunt, fitted to a tt thresholds run, and the wiring of the drawn ladder, which the schematic carries as wire loads between the same nets (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
 
 The stepped end of each stepping chain is pulled to VREFN on P1 and then held there by a keeper until P2D rises, so it stays driven while the slowest comparator decides (doc/notes/quant-reference-release.md).
 
 | device | size | reason |
 |---|---|---|
-| node reset, 16 nmos | 3u/0.13u | 1 kohm at 0.3 V at ss_cold, 2.2 pF node settles in 7 time constants of P2D |
+| node reset, 16 nmos | 6u/0.13u | 0.5 kohm at 0.3 V at ss_cold, the 4.5 pF of node 2 settles in 7 time constants of P2D |
 | plate reset, 2 TG | 24u + 48u | 1.4 kohm at VCM at ss_cold against both C0 of a side |
 | plate select, 2 TG on P1 | 8u + 16u | 4 kohm at ss_cold |
 | test select, 4 TG | 8u + 16u | static, 4 kohm at ss_cold |
-| reference half of C4, 2 pmos to VREFP and 2 nmos to VREFN | 1u/0.13u | 77 fF in 0.3 ns |
+| reference half of C4, 2 pmos to VREFP and 2 nmos to VREFN | 1u/0.13u | drives the 88 fF of C4A |
 | keeper inverter, 2 | 0.5u/0.5u pmos, 0.5u/0.13u nmos | reads the stepped end, long pmos for leakage at 0.9 V |
 | keeper path, 2 pairs of nmos in series | 1u/0.13u | holds the stepped end, opened by P2D |
 | TEST inverter | 1u, 0.5u | static |
@@ -61,14 +61,14 @@ The comparator_offset bench bisects the offset of the nominal comparator and of 
 | latch output reset | 0.097 mV |
 | comparator | 1.828 mV |
 
-The latch's groups sum to 0.93 mV at the comparator input, which is 4.4 mV at the latch's own inputs divided by the gain of 4.7. The referral factor of comparator j is 1/(ku alpha_j), with the node gains alpha_j of the built grid at the fitted shunts:
+The latch's groups sum to 0.93 mV at the comparator input, which is 4.4 mV at the latch's own inputs divided by the gain of 4.7. The referral factor of comparator j is 1/(ku alpha_j), with the node gains alpha_j of the built grid with its drawn wiring:
 
 | comparator | outputs | referral factor | input-referred sigma | 3.5 sigma |
 |---|---|---|---|---|
-| 0 | D3, D4 | 2.62 | 4.80 mV | 16.8 mV |
-| 1 | D2, D5 | 3.68 | 6.73 mV | 23.6 mV |
-| 2 | D1, D6 | 4.47 | 8.17 mV | 28.6 mV |
-| 3 | D0, D7 | 5.05 | 9.23 mV | 32.3 mV |
+| 0 | D3, D4 | 3.51 | 6.42 mV | 22.5 mV |
+| 1 | D2, D5 | 5.71 | 10.44 mV | 36.5 mV |
+| 2 | D1, D6 | 7.19 | 13.14 mV | 46.0 mV |
+| 3 | D0, D7 | 8.03 | 14.68 mV | 51.4 mV |
 
 ## Figures
 
