@@ -41,4 +41,4 @@ The figures above are from `signoff run signoff/quantizer_core.toml --only drc,l
 
 ## Extracted ladder
 
-The floating nodes carry 95 to 224 fF of wiring capacitance in the extracted ladder, of which 25 to 36 fF is to the partner node of the same comparator and 20 to 63 fF to each neighbouring node of the same chain. The grid (56, 80, 162, 231, 8 + 8) is solved for this wiring, and `make ladder-grid` checks the built grid against a new extraction (doc/notes/ladder-extracted-node-capacitance.md). The core's own thresholds bench runs the two drawn cells with their clocks, bias line and OTA2 outputs driven from the bench (benches/thresholds.py core), so signoff judges the threshold row on the extracted core.
+The floating nodes carry 97 to 226 fF of wiring capacitance in the extracted ladder, of which 26 to 36 fF is to the partner node of the same comparator and 21 to 64 fF to each neighbouring node of the same chain. The grid (56, 84, 163, 234, 8 + 8) is solved for this wiring, and `make ladder-grid` checks the built grid against a new extraction (doc/notes/ladder-extracted-node-capacitance.md). The core's own thresholds bench runs the two drawn cells with their clocks, bias line and OTA2 outputs driven from the bench (benches/thresholds.py core), so signoff judges the threshold row on the extracted core.

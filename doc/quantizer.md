@@ -21,7 +21,7 @@ qladder brings out the sixteen ladder nodes as TPP0..3, TPN0..3 (positive pair) 
 
 ## Ladder
 
-The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 56, 80, 162, 231 and 8 + 8 units (C0 = 616 fF). Every ratio capacitor is drawn as that many unit instances, each with its own mismatch draw, as in the layout's array (doc/notes/ladder-unit-mismatch.md). The ratios are solved for the loads that the nodes carry at the decision: the preamplifiers' decision shunt, fitted to a tt thresholds run, and the wiring of the drawn ladder, which the schematic carries as wire loads between the same nets (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
+The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 56, 84, 163, 234 and 8 + 8 units (C0 = 616 fF). Every ratio capacitor is drawn as that many unit instances, each with its own mismatch draw, as in the layout's array (doc/notes/ladder-unit-mismatch.md). The ratios are solved for the loads that the nodes carry at the decision: the preamplifiers' decision shunt, fitted to a tt thresholds run, and the wiring of the drawn ladder, which the schematic carries as wire loads between the same nets (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
 
 The stepped end of each stepping chain is pulled to VREFN on P1 and then held there by a keeper until P2D rises, so it stays driven while the slowest comparator decides (doc/notes/quant-reference-release.md).
 
@@ -65,14 +65,14 @@ The latch's groups sum to 0.93 mV at the comparator input, which is 4.4 mV at th
 
 | comparator | outputs | referral factor | input-referred sigma | 3.5 sigma |
 |---|---|---|---|---|
-| 0 | D3, D4 | 3.51 | 6.42 mV | 22.5 mV |
-| 1 | D2, D5 | 5.71 | 10.44 mV | 36.5 mV |
-| 2 | D1, D6 | 7.19 | 13.14 mV | 46.0 mV |
-| 3 | D0, D7 | 8.03 | 14.68 mV | 51.4 mV |
+| 0 | D3, D4 | 3.64 | 6.66 mV | 23.3 mV |
+| 1 | D2, D5 | 5.81 | 10.63 mV | 37.2 mV |
+| 2 | D1, D6 | 7.35 | 13.44 mV | 47.0 mV |
+| 3 | D0, D7 | 8.20 | 14.98 mV | 52.4 mV |
 
 ## Figures
 
-All figures are from the schematic netlists (build/xschem), from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The thresholds and dwa_timing benches run the quantizer behind clkgen, with INT2 and the bias cell.
+All figures in this section are from the schematic netlists (build/xschem) of grid 60, 53, 91, 125, 7 + 7, from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The current grid's figures are under Core bench. The thresholds and dwa_timing benches run the quantizer behind clkgen, with INT2 and the bias cell.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
@@ -108,6 +108,30 @@ With TEST high the input plates take INP and INN, and the thresholds appear at t
 clkgen makes every phase from CLK (25.6 MHz, 50 ohm, 100 ps edges), with RSTN and TEST held high, and its outputs carry the clock loads of the rest of the modulator. INT2, held in reset by test mode, drives QP and QN, and the bias cell takes 20 uA from the bench. INT1 is not in the deck, and its output in reset is stood in for by VCM through 50 ohm on X1P and X1N. The clock loads of benches/clock_loads.inc include INT2's switches, which the deck now also carries. The decisions are read 10 ns after each falling CLK edge, where LATCH must have risen exactly once, and the input for the next cycle changes at that moment. Each D output drives 5 fF.
 
 The transient uses a print step of 1 ns and a maximum step of 2 ns. Below that the decisions of a bisection round do not change, and above it the step count no longer falls, because the time steps are spent at the clock edges and in the comparator decisions.
+
+## Core bench
+
+The quantizer core's own configuration (signoff/quantizer_core.toml) runs the same bisection on the two drawn cells alone (`python3 benches/thresholds.py core`), so signoff can judge the threshold row on the extracted ladder and comparators. The bench stands in for the cells around them:
+
+| input | stand-in |
+|---|---|
+| P1, P1B, P2D, P2DB, LATCH | trapezoids with the 50% crossings and 10-90% edges that clkgen gives in test mode at the corner (clock_phases, period 14), each through 200 ohm |
+| VBP | the bias cell's level below VDD at the corner (0.5075, 0.5651 and 0.4380 V at tt, ss_cold and ff_hot), through its 4.2 kohm output resistance, with 500 fF to VDD for the gates on the line |
+| QP, QN | VCM through 50 ohm, since the test switches keep OTA2 off C0 |
+| VREFP, VREFN, VCM, TEST, INP, INN | the bench's levels through 50 ohm |
+
+On the schematic of grid 60, 53, 91, 125, 7 + 7 (commit 9b883ec) at tt, the two benches agree within 0.6 mV at the pins, which is two steps of the bisection, and the core bench takes half the CPU time:
+
+| threshold, pin mV | thresholds (models configuration) | core bench |
+|---|---|---|
+| D0, D7 | -264.11, +264.11 | -264.70, +264.70 |
+| D1, D6 | -188.23, +188.23 | -188.53, +188.82 |
+| D2, D5 | -112.35, +112.35 | -112.65, +112.65 |
+| D3, D4 | -36.18, +36.18 | -36.18, +36.48 |
+| worst error at the input | 3.223 mV | 4.395 mV |
+| CPU | 442.8 s | 210.5 s |
+
+`-D netlists=xschem --schematic` runs the core bench on the schematics with their wire loads.
 
 ## Decision timing
 

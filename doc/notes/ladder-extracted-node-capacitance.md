@@ -26,7 +26,7 @@ python/texladq/ladder.py (`pair_gains`) solves both chains of a pair together wi
 
 ## Fix
 
-The grid is solved for the extracted wiring and for the preamplifiers' decision shunt less the wire loads that the schematic fit carried (3.10, 4.68, 4.24 and 2.10 units at nodes 0 to 3). C4 must be even, and a unit of C4 moves the outer threshold by several mV, so `best_grid` holds C4 at each even count around its solution and fits C1 to C3 to it. On C0 = 60 the best grid still erred 7.7 mV over the shunt scale of 0.9 to 1.1, and C0 = 56 gave 4.1 mV. The new grid enlarges the array, which changes its wiring, so the grid was drawn, extracted and solved again:
+The grid is solved for the extracted wiring and for the preamplifiers' decision shunt less the wire loads that the schematic fit carried. C4 must be even, and a unit of C4 moves the outer threshold by several mV, so `best_grid` holds C4 at each even count around its solution and fits C1 to C3 to it. On C0 = 60 the best grid still erred 7.7 mV over the shunt scale of 0.9 to 1.1, and C0 = 56 gave 4.1 mV. The new grid enlarges the array, which changes its wiring, so the grid was drawn, extracted and solved again:
 
 | step | grid | worst computed error, shunt scale 0.9 to 1.1 |
 |---|---|---|
@@ -34,8 +34,9 @@ The grid is solved for the extracted wiring and for the preamplifiers' decision 
 | solved for that extraction | 60, 76, 151, 214, 8 + 8 | 12.6 mV |
 | C0 = 56, solved for the extraction of the step above | 56, 79, 159, 230, 8 + 8 | 7.8 mV on its own extraction |
 | solved again | 56, 80, 160, 229, 8 + 8 | 5.7 mV on its own extraction |
-| node resets widened to 6u (ladder-node-reset-memory.md), solved again | 56, 80, 162, 231, 8 + 8 | 5.4 mV on its own extraction, 1.8 mV at scale 1 |
+| node resets widened to 6u, solved again | 56, 80, 162, 231, 8 + 8 | 5.4 mV on its own extraction |
+| decision shunt fitted again on the schematic with the drawn wiring (ladder_grid.md), solved again | 56, 84, 163, 234, 8 + 8 | 7.0 mV on its own extraction, 2.2 mV at scale 1 |
 
 `make ladder-grid` extracts the ladder and prints the errors of the built grid, its node gains and the best grid for the current wiring. The schematic carries the extracted wiring of this grid as wire loads between the same nets (PAIR_WIRING in xschem/schematics.py, the mean of both pairs), so schematic runs see the loads of the drawn ladder.
 
-The wiring lowers the node gains to 0.569, 0.350, 0.278 and 0.249, against 0.762, 0.543, 0.448 and 0.396 on the old grid with its schematic loads. Comparator j's offset is therefore referred to the input by 3.51, 5.71, 7.19 and 8.03, so the 1.83 mV sigma of the comparator gives 51.4 mV at 3.5 sigma at the outer thresholds, above the 42 mV that the threshold budget gives the comparators. The larger part of the loss is the wiring to fixed nets and along the chain, which grows with the columns. Moving the partner coupling to a shield would raise the gains by 5 to 14%.
+The wiring lowers the node gains to 0.549, 0.344, 0.272 and 0.244, against 0.762, 0.543, 0.448 and 0.396 on the old grid with its schematic loads. Comparator j's offset is therefore referred to the input by 3.64, 5.81, 7.35 and 8.20, so the 1.83 mV sigma of the comparator gives 52.4 mV at 3.5 sigma at the outer thresholds, above the 42 mV that the threshold budget gives the comparators. The larger part of the loss is the wiring to fixed nets and along the chain, which grows with the columns. Moving the partner coupling to a shield would raise the gains by 5 to 14%.
