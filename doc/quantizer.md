@@ -133,6 +133,26 @@ On the schematic of grid 60, 53, 91, 125, 7 + 7 (commit 9b883ec) at tt, the two 
 
 `-D netlists=xschem --schematic` runs the core bench on the schematics with their wire loads.
 
+On the current grid (56, 84, 163, 234, 8 + 8) the runs read as follows. Where the memory check stopped a run, the worst error is that of its eight bisection rounds, read back from their records, and the row has no figure.
+
+| run | corner | netlists | worst error at the input | memory check |
+|---|---|---|---|---|
+| core bench | tt | schematic with the drawn wiring | 2.05 mV | passed |
+| core bench | tt | extracted | 17.87 mV | D0 fails |
+| core bench | ss_cold | extracted | 36.04 mV | D0 fails |
+| core bench | ff_hot | extracted | 49.51 mV | D0 fails |
+| core bench | ff_hot | extracted ladder, schematic comparators | 31.35 mV | passed |
+| thresholds (models configuration) | ss_cold | schematic with the drawn wiring | 7.91 mV | D0 fails |
+
+| threshold, pin mV | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ff_hot | extracted ladder, ff_hot |
+|---|---|---|---|---|---|
+| D0, D7 | -262.94, +263.23 | -271.44, +264.99 | -269.97, +269.38 | -287.26, +265.28 | -278.17, +273.19 |
+| D1, D6 | -187.65, +187.94 | -193.80, +189.11 | -203.76, +205.52 | -203.76, +185.30 | -196.44, +192.63 |
+| D2, D5 | -111.47, +111.77 | -115.28, +112.65 | -126.42, +128.17 | -119.97, +106.49 | -114.70, +112.35 |
+| D3, D4 | -38.23, +38.53 | -39.70, +38.82 | -40.87, +41.16 | -41.46, +34.13 | -38.53, +37.65 |
+
+All eight thresholds of the extracted core at ff_hot move by about -11, -9, -7 and -4 mV at the pins from the outer pair inwards, which is about 2.4 mV at every comparator's input: a systematic offset of the drawn comparator, which the run with schematic comparators does not show. The symmetric part moves the outer thresholds 7 to 14 mV outward at the pins at ss_cold and ff_hot, because the decision shunt that the grid is solved for was fitted at tt. A run on the extracted core took about 20 minutes of wall time on a loaded machine, against about 4 on the schematic.
+
 ## Decision timing
 
 dwa_timing bisects the thresholds as the thresholds bench does (eight rounds, ±20 mV at the pins), then runs two cycles for each comparator, its threshold plus and minus a pin step of 2 mV over the node gain, so the comparator sees 2 mV across its inputs through the ladder's source impedance and with its neighbours' kick. The bench reads the voltage across each comparator's inputs 50 ps before the latch edge and fails unless every overdrive lies within 20% of 2 mV. The decision delay is read from the latch edge (P1E falling) to D crossing mid-supply, and the DWA's worst path from OpenSTA is added to it.
