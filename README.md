@@ -36,7 +36,7 @@ The figures below are from the schematic (xschem leaves with junction areas and 
 
 The ss_cold and ff_hot PSRR figures come from `make psrr-full` (the 60-cycle fit of the whole-period record, which is the same record as the bench's up to its end) on commit 2da84b3; the whole-period fit reads 51.21 and 53.75 dB on the same samples. The mismatch samples of the thresholds bench read 18.46, 20.80, 20.22, 10.25, 13.18, 12.01, 16.11 and 26.66 mV. At ss, 85 C, 1.08 V with wcs passives P2D rises 4.30 ns after the latch edge (limit 4.5 ns), the INT1 window is 15.30 ns, and INT1 settles in 9.13 ns; the other crossings are in doc/crossings.md.
 
-On the drawn core (signoff/quantizer_core.toml), DRC and LVS pass for both cells (strongarm 4114 um2, qladder 77845 um2) and the planted layout fault is caught by LVS. The core's thresholds bench drives the two drawn cells from the bench alone, so the threshold row is judged on the extracted core. The ladder grid is now solved for the extracted node wiring (56, 84, 163, 234, 8 + 8, 2212 unit capacitors in all), which the schematic also carries as wire loads: the core bench reads 2.05 mV at tt on the schematic, while on the extracted core at tt and on the schematic at ss_cold the bench stops at its memory check on D0 (doc/notes/ladder-extracted-node-capacitance.md, doc/notes/quant-comparator-memory.md).
+On the drawn core (signoff/quantizer_core.toml), DRC and LVS pass for both cells (strongarm 4114 um2, qladder 79269 um2) and the planted layout fault is caught by LVS. The core's thresholds bench drives the two drawn cells from the bench alone, so the threshold row is judged on the extracted core. The ladder grid is now solved for the extracted node wiring (56, 84, 163, 234, 8 + 8, 2212 unit capacitors in all), which the schematic also carries as wire loads: the core bench reads 2.05 mV at tt on the schematic, while on the extracted core at tt and on the schematic at ss_cold the bench stops at its memory check on D0 (doc/notes/ladder-extracted-node-capacitance.md, doc/notes/quant-comparator-memory.md).
 
 ![quantizer core layout](doc/quantizer_core_layout.png)
 

@@ -35,7 +35,7 @@ signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_
 | cell | DRC (KLayout deck) | LVS (Magic and netgen) | area |
 |---|---|---|---|
 | strongarm | no violation | 30 devices and 7 ports match | 4114 um2 |
-| qladder | no violation | 2226 devices and 30 ports match | 77845 um2 |
+| qladder | no violation | 2258 devices and 30 ports match | 79269 um2 |
 
 The figures above are from `signoff run signoff/quantizer_core.toml --only drc,lvs` on the current layout. The planted fault missing_topvia (tests/faults/missing_topvia.patch) leaves out the TopVia1 of the first capacitor column, and LVS of qladder catches it.
 
