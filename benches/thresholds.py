@@ -146,12 +146,12 @@ def clock_sources(corner, supply):
     for name, (rise, rise_edge, fall, fall_edge) in CLOCK_PHASES[corner].items():
         rise, rise_edge, fall, fall_edge = (value * 1e-9 for value in (rise, rise_edge, fall, fall_edge))
         if rise < fall:
-            low, high, first, first_edge, second, second_edge = 0, supply, rise, rise_edge, fall, fall_edge
+            resting, pulsed, first, first_edge, second, second_edge = 0, supply, rise, rise_edge, fall, fall_edge
         else:
-            low, high, first, first_edge, second, second_edge = supply, 0, fall, fall_edge, rise, rise_edge
+            resting, pulsed, first, first_edge, second, second_edge = supply, 0, fall, fall_edge, rise, rise_edge
         start = FIRST_RISE + first - first_edge / 2
         width = second - first - (first_edge + second_edge) / 2
-        lines.append(f"v{name} {name}source 0 pulse({low} {high} {start:.6e} {first_edge:.4e} {second_edge:.4e} "
+        lines.append(f"v{name} {name}source 0 pulse({resting} {pulsed} {start:.6e} {first_edge:.4e} {second_edge:.4e} "
                      f"{width:.6e} {PERIOD:.6e})")
         lines.append(f"r{name} {name}source {name} {CLOCK_RESISTANCE}")
     return "\n".join(lines)
