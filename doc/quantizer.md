@@ -21,17 +21,17 @@ qladder brings out the sixteen ladder nodes as TPP0..3, TPN0..3 (positive pair) 
 
 ## Ladder
 
-The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 60, 53, 91, 125 and 7 + 7 units (C0 = 660 fF). Every ratio capacitor is drawn as that many unit instances, each with its own mismatch draw, as in the layout's array (doc/notes/ladder-unit-mismatch.md). The ratios are solved for the node shunts that the ladder carries at the decision, fitted to a tt thresholds run with the preamplifiers in place: 5.90, 8.85, 8.43 and 3.73% of C0 at nodes 0 to 3 (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
+The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 56, 84, 163, 234 and 8 + 8 units (C0 = 616 fF). Every ratio capacitor is drawn as that many unit instances, each with its own mismatch draw, as in the layout's array (doc/notes/ladder-unit-mismatch.md). The ratios are solved for the loads that the nodes carry at the decision: the preamplifiers' decision shunt, fitted to a tt thresholds run, and the wiring of the drawn ladder, which the schematic carries as wire loads between the same nets (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
 
 The stepped end of each stepping chain is pulled to VREFN on P1 and then held there by a keeper until P2D rises, so it stays driven while the slowest comparator decides (doc/notes/quant-reference-release.md).
 
 | device | size | reason |
 |---|---|---|
-| node reset, 16 nmos | 3u/0.13u | 1 kohm at 0.3 V at ss_cold, 2.2 pF node settles in 7 time constants of P2D |
+| node reset, 16 nmos | 6u/0.13u | 0.5 kohm at 0.3 V at ss_cold, the 4.5 pF of node 2 settles in 7 time constants of P2D |
 | plate reset, 2 TG | 24u + 48u | 1.4 kohm at VCM at ss_cold against both C0 of a side |
 | plate select, 2 TG on P1 | 8u + 16u | 4 kohm at ss_cold |
 | test select, 4 TG | 8u + 16u | static, 4 kohm at ss_cold |
-| reference half of C4, 2 pmos to VREFP and 2 nmos to VREFN | 1u/0.13u | 77 fF in 0.3 ns |
+| reference half of C4, 2 pmos to VREFP and 2 nmos to VREFN | 1u/0.13u | drives the 88 fF of C4A |
 | keeper inverter, 2 | 0.5u/0.5u pmos, 0.5u/0.13u nmos | reads the stepped end, long pmos for leakage at 0.9 V |
 | keeper path, 2 pairs of nmos in series | 1u/0.13u | holds the stepped end, opened by P2D |
 | TEST inverter | 1u, 0.5u | static |
@@ -61,18 +61,18 @@ The comparator_offset bench bisects the offset of the nominal comparator and of 
 | latch output reset | 0.097 mV |
 | comparator | 1.828 mV |
 
-The latch's groups sum to 0.93 mV at the comparator input, which is 4.4 mV at the latch's own inputs divided by the gain of 4.7. The referral factor of comparator j is 1/(ku alpha_j), with the node gains alpha_j of the built grid at the fitted shunts:
+The latch's groups sum to 0.93 mV at the comparator input, which is 4.4 mV at the latch's own inputs divided by the gain of 4.7. The referral factor of comparator j is 1/(ku alpha_j), with the node gains alpha_j of the built grid with its drawn wiring:
 
 | comparator | outputs | referral factor | input-referred sigma | 3.5 sigma |
 |---|---|---|---|---|
-| 0 | D3, D4 | 2.62 | 4.80 mV | 16.8 mV |
-| 1 | D2, D5 | 3.68 | 6.73 mV | 23.6 mV |
-| 2 | D1, D6 | 4.47 | 8.17 mV | 28.6 mV |
-| 3 | D0, D7 | 5.05 | 9.23 mV | 32.3 mV |
+| 0 | D3, D4 | 3.64 | 6.66 mV | 23.3 mV |
+| 1 | D2, D5 | 5.81 | 10.63 mV | 37.2 mV |
+| 2 | D1, D6 | 7.35 | 13.44 mV | 47.0 mV |
+| 3 | D0, D7 | 8.20 | 14.98 mV | 52.4 mV |
 
 ## Figures
 
-All figures are from the schematic netlists (build/xschem), from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The thresholds and dwa_timing benches run the quantizer behind clkgen, with INT2 and the bias cell.
+All figures in this section are from the schematic netlists (build/xschem) of grid 60, 53, 91, 125, 7 + 7, from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The current grid's figures are under Core bench. The thresholds and dwa_timing benches run the quantizer behind clkgen, with INT2 and the bias cell.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
@@ -108,6 +108,50 @@ With TEST high the input plates take INP and INN, and the thresholds appear at t
 clkgen makes every phase from CLK (25.6 MHz, 50 ohm, 100 ps edges), with RSTN and TEST held high, and its outputs carry the clock loads of the rest of the modulator. INT2, held in reset by test mode, drives QP and QN, and the bias cell takes 20 uA from the bench. INT1 is not in the deck, and its output in reset is stood in for by VCM through 50 ohm on X1P and X1N. The clock loads of benches/clock_loads.inc include INT2's switches, which the deck now also carries. The decisions are read 10 ns after each falling CLK edge, where LATCH must have risen exactly once, and the input for the next cycle changes at that moment. Each D output drives 5 fF.
 
 The transient uses a print step of 1 ns and a maximum step of 2 ns. Below that the decisions of a bisection round do not change, and above it the step count no longer falls, because the time steps are spent at the clock edges and in the comparator decisions.
+
+## Core bench
+
+The quantizer core's own configuration (signoff/quantizer_core.toml) runs the same bisection on the two drawn cells alone (`python3 benches/thresholds.py core`), so signoff can judge the threshold row on the extracted ladder and comparators. The bench stands in for the cells around them:
+
+| input | stand-in |
+|---|---|
+| P1, P1B, P2D, P2DB, LATCH | trapezoids with the 50% crossings and 10-90% edges that clkgen gives in test mode at the corner (clock_phases, period 14), each through 200 ohm |
+| VBP | the bias cell's level below VDD at the corner (0.5075, 0.5651 and 0.4380 V at tt, ss_cold and ff_hot), through its 4.2 kohm output resistance, with 500 fF to VDD for the gates on the line |
+| QP, QN | VCM through 50 ohm, since the test switches keep OTA2 off C0 |
+| VREFP, VREFN, VCM, TEST, INP, INN | the bench's levels through 50 ohm |
+
+On the schematic of grid 60, 53, 91, 125, 7 + 7 (commit 9b883ec) at tt, the two benches agree within 0.6 mV at the pins, which is two steps of the bisection, and the core bench takes half the CPU time:
+
+| threshold, pin mV | thresholds (models configuration) | core bench |
+|---|---|---|
+| D0, D7 | -264.11, +264.11 | -264.70, +264.70 |
+| D1, D6 | -188.23, +188.23 | -188.53, +188.82 |
+| D2, D5 | -112.35, +112.35 | -112.65, +112.65 |
+| D3, D4 | -36.18, +36.18 | -36.18, +36.48 |
+| worst error at the input | 3.223 mV | 4.395 mV |
+| CPU | 442.8 s | 210.5 s |
+
+`-D netlists=xschem --schematic` runs the core bench on the schematics with their wire loads.
+
+On the current grid (56, 84, 163, 234, 8 + 8) the runs read as follows. Where the memory check stopped a run, the worst error is that of its eight bisection rounds, read back from their records, and the row has no figure.
+
+| run | corner | netlists | worst error at the input | memory check |
+|---|---|---|---|---|
+| core bench | tt | schematic with the drawn wiring | 2.05 mV | passed |
+| core bench | tt | extracted | 17.87 mV | D0 fails |
+| core bench | ss_cold | extracted | 36.04 mV | D0 fails |
+| core bench | ff_hot | extracted | 49.51 mV | D0 fails |
+| core bench | ff_hot | extracted ladder, schematic comparators | 31.35 mV | passed |
+| thresholds (models configuration) | ss_cold | schematic with the drawn wiring | 7.91 mV | D0 fails |
+
+| threshold, pin mV | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ff_hot | extracted ladder, ff_hot |
+|---|---|---|---|---|---|
+| D0, D7 | -262.94, +263.23 | -271.44, +264.99 | -269.97, +269.38 | -287.26, +265.28 | -278.17, +273.19 |
+| D1, D6 | -187.65, +187.94 | -193.80, +189.11 | -203.76, +205.52 | -203.76, +185.30 | -196.44, +192.63 |
+| D2, D5 | -111.47, +111.77 | -115.28, +112.65 | -126.42, +128.17 | -119.97, +106.49 | -114.70, +112.35 |
+| D3, D4 | -38.23, +38.53 | -39.70, +38.82 | -40.87, +41.16 | -41.46, +34.13 | -38.53, +37.65 |
+
+All eight thresholds of the extracted core at ff_hot move by about -11, -9, -7 and -4 mV at the pins from the outer pair inwards, which is about 2.4 mV at every comparator's input: a systematic offset of the drawn comparator, which the run with schematic comparators does not show. The symmetric part moves the outer thresholds 7 to 14 mV outward at the pins at ss_cold and ff_hot, because the decision shunt that the grid is solved for was fitted at tt. A run on the extracted core took about 20 minutes of wall time on a loaded machine, against about 4 on the schematic.
 
 ## Decision timing
 
