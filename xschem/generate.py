@@ -23,12 +23,14 @@ MOS_PINS = {"nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
 CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
 
 
-def nmos(name, d, g, s, w, l, note, b="VSS"):
-    return ("nmos", name, {"D": d, "G": g, "S": s, "B": b}, (w, l), note)
+def nmos(name, d, g, s, w, l, note, b="VSS", fingers=None):
+    size = (w, l) if fingers is None else (w, l, fingers)
+    return ("nmos", name, {"D": d, "G": g, "S": s, "B": b}, size, note)
 
 
-def pmos(name, d, g, s, w, l, note, b="VDD"):
-    return ("pmos", name, {"D": d, "G": g, "S": s, "B": b}, (w, l), note)
+def pmos(name, d, g, s, w, l, note, b="VDD", fingers=None):
+    size = (w, l) if fingers is None else (w, l, fingers)
+    return ("pmos", name, {"D": d, "G": g, "S": s, "B": b}, size, note)
 
 
 def cmim(name, top, bottom, side, note):
@@ -43,10 +45,10 @@ def number(value):
     return f"{value:.4g}"
 
 
-def junctions(width):
+def junctions(width, fingers=None):
     """Finger count and (area, perimeter) of drain and source, drains on the inner strips first."""
-    fingers = max(1, -(-width // FINGER_MAX))
-    fingers = int(fingers)
+    if fingers is None:
+        fingers = int(max(1, -(-width // FINGER_MAX)))
     finger = width / fingers
     strips = [END_DIFFUSION] + [INNER_DIFFUSION] * (fingers - 1) + [END_DIFFUSION]
     drains = strips[1::2] if fingers > 1 else strips[1:]
@@ -58,8 +60,8 @@ def junctions(width):
 
 def instance(kind, name, pins, size, x, y):
     if kind in ("nmos", "pmos"):
-        w, l = size
-        fingers, drain, source = junctions(w)
+        w, l, *split = size
+        fingers, drain, source = junctions(w, *split)
         model = f"sg13_lv_{kind}"
         attributes = (f"name={name} w={number(w)}u l={number(l)}u ng={fingers} m=1 model={model} spiceprefix=X "
                       f"as={number(source[0])}p ad={number(drain[0])}p ps={number(source[1])}u pd={number(drain[1])}u"
@@ -124,14 +126,23 @@ OTA_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "P1", "P1B", "P2
              "VBP", "VBPC", "VBNC", "VBN"]
 
 
-def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, refresh_b, sample_b, switch_width):
+def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, refresh_b, sample_b, switch_width,
+        tail_on_cmfb=False):
     """Folded cascode with nmos inputs; units counts 20 uA bias units (tail, cascode branch)."""
     tail_units, branch_units = units
     source_units = tail_units / 2 + branch_units
     nw, nl = NMOS_UNIT
     pw, pl = PMOS_UNIT
-    core = [
-        nmos("MTAIL", "TAIL", "VBN", "VSS", nw * tail_units, nl, f"tail, {tail_units} units"),
+    if tail_on_cmfb:
+        # the two halves are the only devices on CMC, so the loop benches break the cmfb at both gates
+        half = tail_units // 2
+        tail = [nmos(f"MTAIL{side}", "TAIL", "CMC", "VSS", nw * half, nl,
+                     f"tail half on the cmfb node, {half} unit fingers", fingers=half) for side in "PN"]
+        sink_gate, sink_note = "VBN", "sink at VBN"
+    else:
+        tail = [nmos("MTAIL", "TAIL", "VBN", "VSS", nw * tail_units, nl, f"tail, {tail_units} units")]
+        sink_gate, sink_note = "CMC", "sink on the cmfb node"
+    core = tail + [
         nmos("MINP", "FOLDN", "INP", "TAIL", input_width, input_length, "input, weak inversion for gm/Id"),
         nmos("MINN", "FOLDP", "INN", "TAIL", input_width, input_length, "input, weak inversion for gm/Id"),
         pmos("MSRCP", "FOLDP", "VBP", "VDD", pw * source_units, pl, f"source, {source_units:g} units"),
@@ -140,8 +151,8 @@ def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, ref
         pmos("MPCN", "OUTN", "VBPC", "FOLDN", 10 * branch_units, PCASCODE_L, "pmos cascode, short for the fold pole"),
         nmos("MNCP", "OUTP", "VBNC", "SINKP", 5 * branch_units, NCASCODE_L, "nmos cascode"),
         nmos("MNCN", "OUTN", "VBNC", "SINKN", 5 * branch_units, NCASCODE_L, "nmos cascode"),
-        nmos("MSINKP", "SINKP", "CMC", "VSS", nw * branch_units, nl, f"sink on the cmfb node, {branch_units} units"),
-        nmos("MSINKN", "SINKN", "CMC", "VSS", nw * branch_units, nl, f"sink on the cmfb node, {branch_units} units"),
+        nmos("MSINKP", "SINKP", sink_gate, "VSS", nw * branch_units, nl, f"{sink_note}, {branch_units} units"),
+        nmos("MSINKN", "SINKN", sink_gate, "VSS", nw * branch_units, nl, f"{sink_note}, {branch_units} units"),
     ]
     # Cs sits across OUT and CMC in the refresh phase and samples VCM - VBN in the other one
     cmfb = [
@@ -178,7 +189,7 @@ OTA1 = ota((8, 2), input_width=36, input_length=0.5, cc_side=5.0, cs_side=5.0,
 
 # ota2: tail 12 units (240 uA), branch 2 units (40 uA); cmfb refreshed in phase 2, away from the ladder
 OTA2 = ota((12, 2), input_width=48, input_length=0.3, cc_side=5.0, cs_side=8.0,
-           refresh="P2", sample="P1", refresh_b="P2B", sample_b="P1B", switch_width=1)
+           refresh="P2", sample="P1", refresh_b="P2B", sample_b="P1B", switch_width=1, tail_on_cmfb=True)
 
 
 if __name__ == "__main__":
