@@ -136,8 +136,11 @@ def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, ref
     if tail_on_cmfb:
         # the two halves are the only devices on CMC, so the loop benches break the cmfb at both gates
         half = tail_units // 2
-        tail = [nmos(f"MTAIL{side}", "TAIL", "CMC", "VSS", nw * half, nl,
+        tail = [nmos(f"MTAIL{side}", "TAILS", "CMC", "VSS", nw * half, nl,
                      f"tail half on the cmfb node, {half} unit fingers", fingers=half) for side in "PN"]
+        # the cascode holds the halves near the sinks' drain voltage, where VBN is defined, whatever the
+        # input common mode and the corner. At L = 1u it leaves them too little drain voltage at ss, -40 C.
+        tail.append(nmos("MTAILC", "TAIL", "VBNC", "TAILS", 5 * tail_units, 0.5, "tail cascode"))
         sink_gate, sink_note = "VBN", "sink at VBN"
     else:
         tail = [nmos("MTAIL", "TAIL", "VBN", "VSS", nw * tail_units, nl, f"tail, {tail_units} units")]
@@ -188,7 +191,7 @@ OTA1 = ota((8, 2), input_width=36, input_length=0.5, cc_side=5.0, cs_side=5.0,
            refresh="P1", sample="P2", refresh_b="P1B", sample_b="P2B", switch_width=1)
 
 # ota2: tail 12 units (240 uA), branch 2 units (40 uA); cmfb refreshed in phase 2, away from the ladder
-OTA2 = ota((12, 2), input_width=48, input_length=0.3, cc_side=5.0, cs_side=8.0,
+OTA2 = ota((12, 2), input_width=48, input_length=0.3, cc_side=5.0, cs_side=12.0,
            refresh="P2", sample="P1", refresh_b="P2B", sample_b="P1B", switch_width=1, tail_on_cmfb=True)
 
 
