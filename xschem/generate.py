@@ -140,7 +140,7 @@ def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, ref
                      f"tail half on the cmfb node, {half} unit fingers", fingers=half) for side in "PN"]
         # the cascode holds the halves near the sinks' drain voltage, where VBN is defined, whatever the
         # input common mode and the corner. At L = 1u it leaves them too little drain voltage at ss, -40 C.
-        tail.append(nmos("MTAILC", "TAIL", "VBNC", "TAILS", 5 * tail_units, 0.5, "tail cascode"))
+        tail.append(nmos("MTAILC", "TAIL", "VBNC", "TAILS", 5 * tail_units, 0.6, "tail cascode"))
         sink_gate, sink_note = "VBN", "sink at VBN"
     else:
         tail = [nmos("MTAIL", "TAIL", "VBN", "VSS", nw * tail_units, nl, f"tail, {tail_units} units")]
