@@ -26,12 +26,13 @@ The figures below are from the schematic (xschem leaves with junction areas and 
 | dwa_valid (latch edge to DWA output, 2 mV through the ladder) | 4.0 ns | 1.258 ns | 2.046 ns | 0.885 ns | dwa_timing |
 | int1_settling (0.1%, step after nine balanced cycles) | 15 ns | 6.20 ns | 13.64 ns | 5.73 ns | int1_settle |
 | int1_pm_dm, int1_pm_cm (worst of three configurations) | 55, 45 deg | 72.0, 98.2 | 80.2, 102.3 | 71.3, 98.4 | int1_loop |
-| int2_pm_dm, int2_pm_cm (worst of two configurations) | 55, 45 deg | 85.4, 81.4 | 70.8, 87.4 | 79.3, 83.2 | int2_loop |
+| int2_pm_dm, int2_pm_cm (worst of two configurations, commit 6b67b08) | 55, 45 deg | 92.9, 57.3 | 76.1, 78.5 | 85.1, 62.1 | int2_loop |
 | ota1_psrr (worst of 8 samples, 60-cycle record) | 55 dB | 56.72 dB (CI run of 8ecff23) | 50.28 dB, not met | 53.71 dB, not met | ota1_psrr |
 | ota1_psrr_stretch | 65 dB | not met | not met | not met | ota1_psrr |
 | int1_hd3 (project row) | -80 dBc | -80.79 dBc | -91.24 dBc | -81.44 dBc | int1_linearity |
 | int1_end_error (project row) | 0.1 % | 0.0021 % | 0.0264 % | 0.0007 % | int1_settle |
-| ota1_gain_drop, ota2_gain_drop at 1.08 V, -40 C (project rows) | 6 dB | | 6.40, 12.01 dB, not met | | ota_swing |
+| ota1_gain_drop, ota2_gain_drop at 1.08 V, -40 C (project rows; OTA2 from commit 6b67b08) | 6 dB | 7.64, 13.42 dB, not met | 6.35, 13.73 dB, not met | 9.43, 13.25 dB, not met | ota_swing |
+| ota2_loop_cm at 1.08 V, -40 and 85 C (project row, commit 6b67b08) | 0.59 to 0.61 V | 0.5995 V (-40 C) | 0.6061, 0.6053 V | 0.5957, 0.5925 V | ota_swing |
 | sndr, model_agreement | 72 dB, 0.5 %FS | model not built | | | |
 
 The ss_cold and ff_hot PSRR figures come from `make psrr-full` (the 60-cycle fit of the whole-period record, which is the same record as the bench's up to its end) on commit 2da84b3; the whole-period fit reads 51.21 and 53.75 dB on the same samples. The mismatch samples of the thresholds bench read 18.46, 20.80, 20.22, 10.25, 13.18, 12.01, 16.11 and 26.66 mV. At ss, 85 C, 1.08 V with wcs passives P2D rises 4.30 ns after the latch edge (limit 4.5 ns), the INT1 window is 15.30 ns, and INT1 settles in 9.13 ns; the other crossings are in doc/crossings.md.

@@ -23,23 +23,24 @@ The unit current sources are nmos 4u/1u and pmos 20u/1u per 20 uA. Every tail, s
 
 | device | OTA1 | OTA2 | note |
 |---|---|---|---|
-| tail (VBN) | 8 units, 160 uA | 12 units, 240 uA | |
+| tail | 8 units on VBN, 160 uA | two halves of 6 units on CMC, 240 uA | OTA2 in 4u fingers, as the unit |
+| tail cascode (VBNC) | none | 60u/0.6u | holds the OTA2 tail near the sinks' drain voltage |
 | input pair | 36u/0.5u | 48u/0.3u | weak inversion; OTA2 short to keep the summing node light |
 | PMOS sources (VBP) | 6 units, 120 uA | 8 units, 160 uA | tail/2 plus the branch |
 | PMOS cascodes (VBPC) | 20u/0.3u | 20u/0.3u | |
 | NMOS cascodes (VBNC) | 10u/1u | 10u/1u | |
-| sinks (CMC) | 2 units, 40 uA | 2 units, 40 uA | gates driven by the CMFB |
+| sinks | 2 units on CMC, 40 uA | 2 units on VBN, 40 uA | |
 
 Every transistor is split into fingers of at most 5u (see doc/notes/amp-wide-single-finger.md).
 
 ## Common-mode feedback
 
-Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh capacitors Cs sample VCM - VBN in one phase and sit across Cc in the other, so in steady state the output common mode equals VCM when the sinks carry their nominal current at VBN. Because VBN comes from a unit at the sinks' own drain voltage, that holds at DC to the extent that the sources and the tail match their references. OTA1 refreshes in phase 1, so the refresh capacitors never load its integrating phase. OTA2 refreshes in phase 2, away from the ladder load of phase 1. The output-side gates are transmission gates and the CMC-side gates NMOS alone, since those nodes sit near 0.4 V.
+Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh capacitors Cs sample VCM - VBN in one phase and sit across Cc in the other, so in steady state the output common mode equals VCM when the sinks carry their nominal current at VBN. Because VBN comes from a unit at the sinks' own drain voltage, that holds at DC to the extent that the sources and the tail match their references. OTA1 refreshes in phase 1, so the refresh capacitors never load its integrating phase. OTA2 refreshes in phase 2, away from the ladder load of phase 1. In OTA2 the CMFB drives the tail and the sinks sit at VBN. OTA2's tail is three times its sinks' current, so a current error there moved the output common mode three to four times further when only the sinks corrected it, and the tail's drain follows the input common mode away from the voltage at which VBN is defined (doc/notes/ota2-cm-tail.md). Its larger refresh capacitor reduces the offset that the switches' injected charge leaves. The output-side gates are transmission gates and the CMC-side gates NMOS alone, since those nodes sit near 0.4 V.
 
 | item | OTA1 | OTA2 |
 |---|---|---|
 | Cc (cap_cmim 5u x 5u) | 41 fF | 41 fF |
-| Cs | 41 fF (5u x 5u) | 109 fF (8u x 8u) |
+| Cs | 41 fF (5u x 5u) | 250 fF (12u x 12u) |
 | gates | 1u NMOS, 2u PMOS, L = 0.13u | same |
 
 ## Device count
@@ -48,7 +49,7 @@ Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh 
 |---|---|---|---|
 | bias | 14 | 0 | 0 |
 | ota1 | 23 (11 core, 12 CMFB gates) | 4 | 5 |
-| ota2 | 23 (11 core, 12 CMFB gates) | 4 | 5 |
+| ota2 | 24 (12 core, 12 CMFB gates) | 4 | 5 |
 
 ## Loop benches
 
@@ -85,13 +86,14 @@ From `signoff sim signoff/texladq.toml int1_loop --corner CORNER` and the same f
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| open-loop gain in place (phase 1) | 56.1 dB | 54.3 dB | 57.3 dB |
-| phase1: beta, crossover, DM PM, CM PM | 0.23, 160 MHz, 90.8, 102.6 | 0.23, 557 MHz, 70.7, 122.9 | 0.21, 146 MHz, 83.2, 100.7 |
-| phase2: beta, crossover, DM PM, CM PM | 0.19, 186 MHz, 85.4, 81.3 | 0.20, 420 MHz, 86.8, 87.4 | 0.16, 162 MHz, 79.3, 83.2 |
-| output common mode in the transient, phase 1 | 0.562 V | 0.587 V | 0.548 V |
-| pm_dm_deg, pm_cm_deg (worst) | 85.36, 81.35 | 70.75, 87.40 | 79.30, 83.23 |
+| open-loop gain in place (phase 1) | 53.1 dB | 52.4 dB | 53.3 dB |
+| phase1: beta, crossover, DM PM, CM PM | 0.24, 161 MHz, 93.1, 104.8 | 0.24, 551 MHz, 76.1, 130.0 | 0.23, 147 MHz, 85.1, 97.1 |
+| phase2: beta, crossover, DM PM, CM PM | 0.20, 190 MHz, 92.9, 57.3 | 0.20, 401 MHz, 88.6, 78.5 | 0.17, 135 MHz, 89.7, 62.1 |
+| output common mode in the transient, phase 1 | 0.593 V | 0.607 V | 0.589 V |
+| output common mode in the transient, phase 2 | 0.598 V | 0.606 V | 0.592 V |
+| pm_dm_deg, pm_cm_deg (worst) | 92.94, 57.29 | 76.08, 78.49 | 85.14, 62.08 |
 
-These are from the runs with the ladder cell on q, clkgen in the transient and the bias references of doc/notes/amp-cm-reference.md.
+These are from the runs with the ladder cell on q, clkgen in the transient, the bias references of doc/notes/amp-cm-reference.md and OTA2's tail on the CMFB (doc/notes/ota2-cm-tail.md). With the tail in the common-mode loop, OTA2's phase-2 common-mode crossover rose from 105 to 128 MHz at tt and its margin fell from 81 to 57 degrees.
 
 At ss_cold the crossovers come out higher than at tt. The switches in series with the loads are most resistive there, so the OTAs see less of their load capacitance near crossover, and the margins rise with them. The int1_settle bench, which includes those switches, is slowest at ss_cold (13.6 ns against 6.2 ns at tt, doc/integrators.md).
 
@@ -104,7 +106,7 @@ From the loop bench's transient, averaged over its last four periods.
 | supply | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | int1 (OTA1) | 270 uA | 248 uA | 287 uA |
-| int2 (OTA2) | 352 uA | 326 uA | 372 uA |
+| int2 (OTA2) | 351 uA | 325 uA | 372 uA |
 | bias | 87 uA | 81 uA | 92 uA |
 | IBIAS | 20 uA | 20 uA | 20 uA |
 
@@ -116,14 +118,26 @@ benches/ota_swing.py first runs the loop bench's clocked transient and reads eac
 
 | figure, ss, -40 C, 1.08 V | OTA1 | OTA2 |
 |---|---|---|
-| loop output common mode | 0.6167 V | 0.5822 V |
-| gain at zero swing | 52.08 dB | 54.39 dB |
-| gain at the swing end | 45.68 dB | 42.38 dB |
-| drop | 6.40 dB | 12.01 dB |
-| 6 dB limits a side | +0.147, -0.147 V | +0.170, -0.170 V |
+| loop output common mode | 0.6163 V | 0.6061 V |
+| gain at zero swing | 52.08 dB | 52.42 dB |
+| gain at the swing end | 45.73 dB | 38.69 dB |
+| drop | 6.35 dB | 13.73 dB |
+| 6 dB limits a side | +0.147, -0.147 V | +0.156, -0.156 V |
 
-Both drops are over the 6 dB of the rows ota1_gain_drop and ota2_gain_drop, and the loop common modes are outside VCM ± 10 mV. The other corners and 85 C were not run.
+OTA2 at 1.08 V over the corners and both temperature ends:
+
+| corner, temperature | loop output common mode | gain at zero swing | drop at ±0.21 V | 6 dB limit a side |
+|---|---|---|---|---|
+| ss, -40 C | 0.6061 V | 52.42 dB | 13.73 dB | 0.156 V |
+| ss, 85 C | 0.6053 V | 46.52 dB | 16.72 dB | 0.097 V |
+| tt, -40 C | 0.5995 V | 52.10 dB | 13.42 dB | 0.157 V |
+| ff, -40 C | 0.5957 V | 52.00 dB | 13.25 dB | 0.158 V |
+| ff, 85 C | 0.5925 V | 46.67 dB | 16.43 dB | 0.102 V |
+
+These are single runs of commit 6b67b08, whose tail cascode was 60u/0.5u. At tt, 85 C that circuit stopped the bench at its start-up operating point (doc/notes/ota2-start-up-singular.md).
+
+Both drops are over the 6 dB of the rows ota1_gain_drop and ota2_gain_drop. OTA2's output common mode at the end of phase 2 is within VCM ± 10 mV in every run. OTA2's drop comes from its PMOS sources and cascodes, which cannot share the 0.27 V left above an output at 0.81 V (doc/notes/ota2-output-headroom.md).
 
 ## Open items
 
-The DC gain is below the 60 dB aim (doc/notes/amp-dc-gain-shortfall.md). At ss, 1.08 V the gain falls more than 6 dB within the budgeted swing, and the loop's output common mode is up to 53 mV from VCM (OTA2 at ff_hot).
+The DC gain is below the 60 dB aim (doc/notes/amp-dc-gain-shortfall.md). At 1.08 V the gain falls more than 6 dB within the budgeted swing. OTA1's loop output common mode is 16 to 28 mV above VCM. OTA2 draws 0.42 mW at tt, over its 0.40 mW budget.

@@ -16,6 +16,8 @@ With the sinks on CMC, the gate had to absorb each static current error alone. A
 
 ## Fix
 
-The CMFB now drives the tail, drawn as two halves of six unit fingers each, and the sinks sit at VBN. A static current error then moves the output common mode by roughly its fractional size over the tail's gm/Id. A cascode on VBNC (60u/0.5u) holds the halves near the sinks' drain voltage whatever the input common mode. The refresh capacitor went from 8 to 12 um a side, which brings the injected error down in proportion. The two halves are the only devices on CMC, so the loop benches' probe breaks the common-mode loop at both gates.
+The CMFB now drives the tail, drawn as two halves of six unit fingers each, and the sinks sit at VBN. A static current error then moves the output common mode by roughly its fractional size over the tail's gm/Id. A cascode on VBNC (60u/0.6u) holds the halves near the sinks' drain voltage whatever the input common mode. The refresh capacitor went from 8 to 12 um a side, which brings the injected error down in proportion. The two halves are the only devices on CMC, so the loop benches' probe breaks the common-mode loop at both gates.
 
-A DC run with the outputs forced to the loop's common mode gives the CMC offset needed for zero common-mode output current (the static output error) as -1.4 mV before the cascode and +7.0 mV with it at ss, -40 C, 1.08 V, and -9.3 and -2.0 mV at ff, 85 C, 1.32 V. The bench figures are in the README.
+A DC run with the outputs forced to the loop's common mode gives the CMC offset needed for zero common-mode output current, which is the static part of the output error. It is -1.4 mV without the cascode and +7.3 mV with it at ss, -40 C, 1.08 V, and -9.3 and -1.1 mV at ff, 85 C, 1.32 V. The switches' share is what remains of the transient's error.
+
+In single runs of the schematic with the cascode at L = 0.5u (commit 6b67b08), ota_swing read an output common mode at the end of phase 2 of 0.6061 and 0.6053 V at ss_cold (-40 and 85 C), 0.5957 and 0.5925 V at ff_hot and 0.5995 V at tt, -40 C, all at 1.08 V. int2_loop's transient read 0.598, 0.606 and 0.592 V at the end of phase 2 at tt, ss_cold and ff_hot (0.593, 0.607 and 0.589 V at the end of phase 1). The cascode then went to L = 0.6u (ota2-start-up-singular.md), which moves the static error by +0.3 to +1.7 mV.
