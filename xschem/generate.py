@@ -124,7 +124,8 @@ OTA_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "P1", "P1B", "P2
              "VBP", "VBPC", "VBNC", "VBN"]
 
 
-def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, refresh_b, sample_b, switch_width):
+def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, refresh_b, sample_b, switch_width,
+        gate_dummy=False):
     """Folded cascode with nmos inputs; units counts 20 uA bias units (tail, cascode branch)."""
     tail_units, branch_units = units
     source_units = tail_units / 2 + branch_units
@@ -162,6 +163,11 @@ def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, ref
         nmos("MSBP", "BP", sample, "VBN", switch_width, 0.13, "near VBN, nmos alone conducts"),
         nmos("MSBN", "BN", sample, "VBN", switch_width, 0.13, "near VBN, nmos alone conducts"),
     ]
+    # The two CMC switches leave half their channel charge on CMC as they open, and CMC then floats on
+    # Cc alone, which lifted OTA1's output common mode by about 12 mV. The dummy takes that charge back.
+    if gate_dummy:
+        cmfb.append(nmos("MDCMC", "CMC", refresh_b, "CMC", switch_width, 0.13,
+                         "charge dummy, one switch width"))
     loads = [
         wire("CWFP", "FOLDP", "3f", "fold node wiring"),
         wire("CWFN", "FOLDN", "3f", "fold node wiring"),
@@ -174,7 +180,7 @@ def ota(units, input_width, input_length, cc_side, cs_side, refresh, sample, ref
 
 # ota1: tail 8 units (160 uA), branch 2 units (40 uA); cmfb refreshed in phase 1, the holding phase
 OTA1 = ota((8, 2), input_width=36, input_length=0.5, cc_side=5.0, cs_side=5.0,
-           refresh="P1", sample="P2", refresh_b="P1B", sample_b="P2B", switch_width=1)
+           refresh="P1", sample="P2", refresh_b="P1B", sample_b="P2B", switch_width=1, gate_dummy=True)
 
 # ota2: tail 12 units (240 uA), branch 2 units (40 uA); cmfb refreshed in phase 2, away from the ladder
 OTA2 = ota((12, 2), input_width=48, input_length=0.3, cc_side=5.0, cs_side=8.0,
