@@ -34,7 +34,7 @@ Every transistor is split into fingers of at most 5u (see doc/notes/amp-wide-sin
 
 ## Common-mode feedback
 
-Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh capacitors Cs sample VCM - VBN in one phase and sit across Cc in the other, so in steady state the output common mode equals VCM when the sinks carry their nominal current at VBN. Because VBN comes from a unit at the sinks' own drain voltage, that holds at DC to the extent that the sources and the tail match their references. OTA1 refreshes in phase 1, so the refresh capacitors never load its integrating phase. OTA2 refreshes in phase 2, away from the ladder load of phase 1. The output-side gates are transmission gates and the CMC-side gates NMOS alone, since those nodes sit near 0.4 V.
+Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh capacitors Cs sample VCM - VBN in one phase and sit across Cc in the other, so in steady state the output common mode equals VCM when the sinks carry their nominal current at VBN. Because VBN comes from a unit at the sinks' own drain voltage, that holds at DC to the extent that the sources and the tail match their references. OTA1 refreshes in phase 1, so the refresh capacitors never load its integrating phase. OTA2 refreshes in phase 2, away from the ladder load of phase 1. The output-side gates are transmission gates and the CMC-side gates NMOS alone, since those nodes sit near 0.4 V. OTA1 has a charge dummy on CMC, clocked by P1B, which takes back the channel charge its CMC-side gates leave as phase 1 ends (doc/notes/ota1-cmfb-switch-charge.md).
 
 | item | OTA1 | OTA2 |
 |---|---|---|
@@ -47,7 +47,7 @@ Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh 
 | cell | transistors | cap_cmim | wire loads |
 |---|---|---|---|
 | bias | 14 | 0 | 0 |
-| ota1 | 23 (11 core, 12 CMFB gates) | 4 | 5 |
+| ota1 | 24 (11 core, 12 CMFB gates, 1 CMC dummy) | 4 | 5 |
 | ota2 | 23 (11 core, 12 CMFB gates) | 4 | 5 |
 
 ## Loop benches
@@ -116,13 +116,13 @@ benches/ota_swing.py first runs the loop bench's clocked transient and reads eac
 
 | figure, ss, -40 C, 1.08 V | OTA1 | OTA2 |
 |---|---|---|
-| loop output common mode | 0.6167 V | 0.5822 V |
-| gain at zero swing | 52.08 dB | 54.39 dB |
-| gain at the swing end | 45.68 dB | 42.38 dB |
-| drop | 6.40 dB | 12.01 dB |
-| 6 dB limits a side | +0.147, -0.147 V | +0.170, -0.170 V |
+| loop output common mode | 0.6036 V | 0.5818 V |
+| gain at zero swing | 52.36 dB | 54.42 dB |
+| gain at the swing end | 47.27 dB | 42.44 dB |
+| drop | 5.09 dB | 11.99 dB |
+| 6 dB limits a side | +0.158, -0.158 V | +0.170, -0.170 V |
 
-Both drops are over the 6 dB of the rows ota1_gain_drop and ota2_gain_drop, and the loop common modes are outside VCM ± 10 mV. The other corners and 85 C were not run.
+These are from one ss_cold run of ota_swing on the schematic of commit dce71e2. OTA1 now holds ota1_gain_drop and ota1_loop_cm at -40 C, while OTA2's drop is over 6 dB and its common mode outside VCM ± 10 mV. At ss, 85 C, 1.08 V the same run reads 0.6067 V and an 11.81 dB drop for OTA1 (gain 46.71 dB at zero swing, 6 dB limits ±0.096 V a side). The other corners were not run.
 
 ## Open items
 
