@@ -122,7 +122,7 @@ benches/ota_swing.py first runs the loop bench's clocked transient and reads eac
 | drop | 5.09 dB | 11.99 dB |
 | 6 dB limits a side | +0.158, -0.158 V | +0.170, -0.170 V |
 
-These are from one ss_cold run of ota_swing on the schematic of commit dce71e2. OTA1 now holds ota1_gain_drop and ota1_loop_cm at -40 C, while OTA2's drop is over 6 dB and its common mode outside VCM ± 10 mV. At ss, 85 C, 1.08 V the same run reads 0.6067 V and an 11.81 dB drop for OTA1 (gain 46.71 dB at zero swing, 6 dB limits ±0.096 V a side). The other corners were not run.
+These are from one ss_cold run of ota_swing on the schematic of commit dce71e2. OTA1 now holds ota1_gain_drop and ota1_loop_cm at -40 C, while OTA2's drop is over 6 dB and its common mode outside VCM ± 10 mV. At ss, 85 C, 1.08 V the same run reads 0.6067 V and an 11.81 dB drop for OTA1 (gain 46.71 dB at zero swing, 6 dB limits ±0.096 V a side). OTA1's figures at tt and ff_hot are in doc/notes/ota1-cmfb-switch-charge.md.
 
 ## Open items
 

@@ -12,10 +12,10 @@ MSCP and MSCN join the refresh capacitors to CMC in phase 1 and leave half their
 
 An NMOS dummy of one switch width, with drain and source on CMC and its gate on P1B, takes the charge back as phase 1 ends (MDCMC, written by xschem/generate.py for OTA1 only). In the same design run the end-of-phase-2 common mode moved to 601.3 mV at ss_cold and from 642.2 to 617.6 mV at ff_hot (sample 4). The loop bench then reads the figures below (ota_swing, schematic of commit dce71e2).
 
-| figure, ss_cold, 1.08 V | -40 C | 85 C |
-|---|---|---|
-| ota1_loop_cm_v | 0.6036 V | 0.6067 V |
-| ota1_drop_db | 5.09 dB | 11.81 dB |
-| ota1_gain0_db | 52.36 dB | 46.71 dB |
+| corner, 1.08 V | ota1_loop_cm_v, -40 C | ota1_loop_cm_v, 85 C | ota1_drop_db, -40 C | ota1_drop_db, 85 C |
+|---|---|---|---|---|
+| tt | 0.6042 V | 0.6053 V | 5.94 dB | 12.24 dB |
+| ss_cold | 0.6036 V | 0.6067 V | 5.09 dB | 11.81 dB |
+| ff_hot | 0.6102 V | 0.6071 V | 7.22 dB | 12.59 dB |
 
-At 85 C the gain drop is still over 6 dB. MSBP and MSBN, which leave charge on the refresh capacitors as phase 2 ends, keep no dummy, because half-width dummies on them as well put the end-of-phase-2 common mode at 586.8 mV in the same run.
+The common mode is within its limits except at ff, -40 C, where it is 0.2 mV over. The gain drop is still over 6 dB at 85 C in every corner, where the gain at zero swing is near 47 dB, and at ff, -40 C. MSBP and MSBN, which leave charge on the refresh capacitors as phase 2 ends, keep no dummy, because half-width dummies on them as well put the end-of-phase-2 common mode at 586.8 mV in a run of the same circuit and sample.
