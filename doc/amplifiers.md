@@ -35,7 +35,7 @@ Every transistor is split into fingers of at most 5u (see doc/notes/amp-wide-sin
 
 ## Common-mode feedback
 
-Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh capacitors Cs sample VCM - VBN in one phase and sit across Cc in the other, so in steady state the output common mode equals VCM when the sinks carry their nominal current at VBN. Because VBN comes from a unit at the sinks' own drain voltage, that holds at DC to the extent that the sources and the tail match their references. OTA1 refreshes in phase 1, so the refresh capacitors never load its integrating phase. OTA2 refreshes in phase 2, away from the ladder load of phase 1. In OTA2 the CMFB drives the tail and the sinks sit at VBN. OTA2's tail is three times its sinks' current, so a current error there moved the output common mode three to four times further when only the sinks corrected it, and the tail's drain follows the input common mode away from the voltage at which VBN is defined (doc/notes/ota2-cm-tail.md). Its larger refresh capacitor reduces the offset that the switches' injected charge leaves. The output-side gates are transmission gates and the CMC-side gates NMOS alone, since those nodes sit near 0.4 V.
+Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh capacitors Cs sample VCM - VBN in one phase and sit across Cc in the other, so in steady state the output common mode equals VCM when the sinks carry their nominal current at VBN. Because VBN comes from a unit at the sinks' own drain voltage, that holds at DC to the extent that the sources and the tail match their references. OTA1 refreshes in phase 1, so the refresh capacitors never load its integrating phase. OTA2 refreshes in phase 2, away from the ladder load of phase 1. In OTA2 the CMFB drives the tail and the sinks sit at VBN. OTA2's tail is three times its sinks' current, so a current error there moved the output common mode three to four times further when only the sinks corrected it, and the tail's drain follows the input common mode away from the voltage at which VBN is defined (doc/notes/ota2-cm-tail.md). Its larger refresh capacitor reduces the offset that the switches' injected charge leaves. The output-side gates are transmission gates and the CMC-side gates NMOS alone, since those nodes sit near 0.4 V. OTA1 has a charge dummy on CMC, clocked by P1B, which takes back the channel charge its CMC-side gates leave as phase 1 ends (doc/notes/ota1-cmfb-switch-charge.md).
 
 | item | OTA1 | OTA2 |
 |---|---|---|
@@ -48,7 +48,7 @@ Two sense capacitors Cc join OUTP and OUTN to the sink gates (CMC). Two refresh 
 | cell | transistors | cap_cmim | wire loads |
 |---|---|---|---|
 | bias | 14 | 0 | 0 |
-| ota1 | 23 (11 core, 12 CMFB gates) | 4 | 5 |
+| ota1 | 24 (11 core, 12 CMFB gates, 1 CMC dummy) | 4 | 5 |
 | ota2 | 24 (12 core, 12 CMFB gates) | 4 | 5 |
 
 ## Loop benches
@@ -118,11 +118,13 @@ benches/ota_swing.py first runs the loop bench's clocked transient and reads eac
 
 | figure, ss, -40 C, 1.08 V | OTA1 | OTA2 |
 |---|---|---|
-| loop output common mode | 0.6163 V | 0.6061 V |
-| gain at zero swing | 52.08 dB | 52.42 dB |
-| gain at the swing end | 45.73 dB | 38.69 dB |
-| drop | 6.35 dB | 13.73 dB |
-| 6 dB limits a side | +0.147, -0.147 V | +0.156, -0.156 V |
+| loop output common mode | 0.6036 V | 0.6061 V |
+| gain at zero swing | 52.36 dB | 52.42 dB |
+| gain at the swing end | 47.27 dB | 38.69 dB |
+| drop | 5.09 dB | 13.73 dB |
+| 6 dB limits a side | +0.158, -0.158 V | +0.156, -0.156 V |
+
+The OTA1 column is from one ss_cold run of ota_swing on the schematic of commit dce71e2 (OTA1 with its CMC charge dummy, the OTA2 before its CMFB change), the OTA2 column from one run of commit 6b67b08 (the OTA2 with its CMFB on the tail, the OTA1 before its dummy). The merged circuit was not run through ota_swing before the CI run. At ss, 85 C, 1.08 V the OTA1 run reads 0.6067 V and an 11.81 dB drop (gain 46.71 dB at zero swing, 6 dB limits ±0.096 V a side). OTA1's figures at tt and ff_hot are in doc/notes/ota1-cmfb-switch-charge.md.
 
 OTA2 at 1.08 V over the corners and both temperature ends:
 
