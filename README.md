@@ -32,7 +32,7 @@ The figures below are from the schematic (xschem leaves with junction areas and 
 | int1_hd3 (project row) | -80 dBc | -80.79 dBc | -91.24 dBc | -81.44 dBc | int1_linearity |
 | int1_end_error (project row) | 0.1 % | 0.0021 % | 0.0264 % | 0.0007 % | int1_settle |
 | ota1_gain_drop, ota2_gain_drop at 1.08 V, -40 C (project rows; OTA2 from commit 6b67b08) | 6 dB | 7.64, 13.42 dB, not met | 6.35, 13.73 dB, not met | 9.43, 13.25 dB, not met | ota_swing |
-| ota2_loop_cm at 1.08 V, -40 and 85 C (project row, commit 6b67b08) | 0.59 to 0.61 V | 0.5995 V (-40 C) | 0.6061, 0.6053 V | 0.5957, 0.5925 V | ota_swing |
+| ota2_loop_cm at 1.08 V, -40 and 85 C (project row, commit 6b67b08, tt from b277f6d) | 0.59 to 0.61 V | 0.5996, 0.5982 V | 0.6061, 0.6053 V | 0.5957, 0.5925 V | ota_swing |
 | sndr, model_agreement | 72 dB, 0.5 %FS | model not built | | | |
 
 The ss_cold and ff_hot PSRR figures come from `make psrr-full` (the 60-cycle fit of the whole-period record, which is the same record as the bench's up to its end) on commit 2da84b3; the whole-period fit reads 51.21 and 53.75 dB on the same samples. The mismatch samples of the thresholds bench read 18.46, 20.80, 20.22, 10.25, 13.18, 12.01, 16.11 and 26.66 mV. At ss, 85 C, 1.08 V with wcs passives P2D rises 4.30 ns after the latch edge (limit 4.5 ns), the INT1 window is 15.30 ns, and INT1 settles in 9.13 ns; the other crossings are in doc/crossings.md.

@@ -133,8 +133,9 @@ OTA2 at 1.08 V over the corners and both temperature ends:
 | tt, -40 C | 0.5995 V | 52.10 dB | 13.42 dB | 0.157 V |
 | ff, -40 C | 0.5957 V | 52.00 dB | 13.25 dB | 0.158 V |
 | ff, 85 C | 0.5925 V | 46.67 dB | 16.43 dB | 0.102 V |
+| tt, 85 C (commit b277f6d) | 0.5982 V | 46.48 dB | 16.53 dB | 0.099 V |
 
-These are single runs of commit 6b67b08, whose tail cascode was 60u/0.5u. At tt, 85 C that circuit stopped the bench at its start-up operating point (doc/notes/ota2-start-up-singular.md).
+These are single runs of commit 6b67b08, whose tail cascode was 60u/0.5u, except where marked. At tt, 85 C that circuit stopped the bench at its start-up operating point (doc/notes/ota2-start-up-singular.md), and the row is from the cascode at 60u/0.6u, which read 0.5996 V, 52.10 dB and 13.43 dB at tt, -40 C.
 
 Both drops are over the 6 dB of the rows ota1_gain_drop and ota2_gain_drop. OTA2's output common mode at the end of phase 2 is within VCM ± 10 mV in every run. OTA2's drop comes from its PMOS sources and cascodes, which cannot share the 0.27 V left above an output at 0.81 V (doc/notes/ota2-output-headroom.md).
 
