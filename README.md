@@ -26,7 +26,7 @@ The figures below are from the schematic (xschem leaves with junction areas and 
 | dwa_valid (latch edge to DWA output, 2 mV through the ladder) | 4.0 ns | 1.258 ns | 2.046 ns | 0.885 ns | dwa_timing |
 | int1_settling (0.1%, step after nine balanced cycles) | 15 ns | 6.20 ns | 13.64 ns | 5.73 ns | int1_settle |
 | int1_pm_dm, int1_pm_cm (worst of three configurations) | 55, 45 deg | 72.0, 98.2 | 80.2, 102.3 | 71.3, 98.4 | int1_loop |
-| int2_pm_dm, int2_pm_cm (worst of two configurations, commit 6b67b08) | 55, 45 deg | 92.9, 57.3 | 76.1, 78.5 | 85.1, 62.1 | int2_loop |
+| int2_pm_dm, int2_pm_cm (worst of two configurations, commit b277f6d) | 55, 45 deg | 92.9, 58.9 | 76.1, 79.7 | 85.1, 63.5 | int2_loop |
 | ota1_psrr (worst of 8 samples, 60-cycle record) | 55 dB | 56.72 dB (CI run of 8ecff23) | 50.28 dB, not met | 53.71 dB, not met | ota1_psrr |
 | ota1_psrr_stretch | 65 dB | not met | not met | not met | ota1_psrr |
 | int1_hd3 (project row) | -80 dBc | -80.79 dBc | -91.24 dBc | -81.44 dBc | int1_linearity |

@@ -87,13 +87,13 @@ From `signoff sim signoff/texladq.toml int1_loop --corner CORNER` and the same f
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | open-loop gain in place (phase 1) | 53.1 dB | 52.4 dB | 53.3 dB |
-| phase1: beta, crossover, DM PM, CM PM | 0.24, 161 MHz, 93.1, 104.8 | 0.24, 551 MHz, 76.1, 130.0 | 0.23, 147 MHz, 85.1, 97.1 |
-| phase2: beta, crossover, DM PM, CM PM | 0.20, 190 MHz, 92.9, 57.3 | 0.20, 401 MHz, 88.6, 78.5 | 0.17, 135 MHz, 89.7, 62.1 |
-| output common mode in the transient, phase 1 | 0.593 V | 0.607 V | 0.589 V |
-| output common mode in the transient, phase 2 | 0.598 V | 0.606 V | 0.592 V |
-| pm_dm_deg, pm_cm_deg (worst) | 92.94, 57.29 | 76.08, 78.49 | 85.14, 62.08 |
+| phase1: beta, crossover, DM PM, CM PM | 0.24, 161 MHz, 93.1, 107.4 | 0.24, 551 MHz, 76.1, 132.8 | 0.23, 147 MHz, 85.1, 99.1 |
+| phase2: beta, crossover, DM PM, CM PM | 0.20, 190 MHz, 92.9, 58.9 | 0.20, 400 MHz, 88.6, 79.7 | 0.17, 135 MHz, 89.7, 63.5 |
+| output common mode in the transient, phase 1 | 0.592 V | 0.607 V | 0.589 V |
+| output common mode in the transient, phase 2 | 0.599 V | 0.606 V | 0.593 V |
+| pm_dm_deg, pm_cm_deg (worst) | 92.93, 58.90 | 76.06, 79.75 | 85.14, 63.48 |
 
-These are from the runs with the ladder cell on q, clkgen in the transient, the bias references of doc/notes/amp-cm-reference.md and OTA2's tail on the CMFB (doc/notes/ota2-cm-tail.md). With the tail in the common-mode loop, OTA2's phase-2 common-mode crossover rose from 105 to 128 MHz at tt and its margin fell from 81 to 57 degrees.
+These are from the runs with the ladder cell on q, clkgen in the transient, the bias references of doc/notes/amp-cm-reference.md and OTA2's tail on the CMFB (doc/notes/ota2-cm-tail.md). With the tail in the common-mode loop, OTA2's phase-2 common-mode crossover rose from 105 to 123 MHz at tt and its margin fell from 81 to 59 degrees. OTA2's columns are single runs of commit b277f6d.
 
 At ss_cold the crossovers come out higher than at tt. The switches in series with the loads are most resistive there, so the OTAs see less of their load capacitance near crossover, and the margins rise with them. The int1_settle bench, which includes those switches, is slowest at ss_cold (13.6 ns against 6.2 ns at tt, doc/integrators.md).
 
