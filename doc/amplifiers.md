@@ -87,13 +87,13 @@ From `signoff sim signoff/texladq.toml int1_loop --corner CORNER` and the same f
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | open-loop gain in place (phase 1) | 53.1 dB | 52.4 dB | 53.3 dB |
-| phase1: beta, crossover, DM PM, CM PM | 0.24, 161 MHz, 93.1, 104.8 | 0.24, 551 MHz, 76.1, 130.0 | 0.23, 147 MHz, 85.1, 97.1 |
-| phase2: beta, crossover, DM PM, CM PM | 0.20, 190 MHz, 92.9, 57.3 | 0.20, 401 MHz, 88.6, 78.5 | 0.17, 135 MHz, 89.7, 62.1 |
-| output common mode in the transient, phase 1 | 0.593 V | 0.607 V | 0.589 V |
-| output common mode in the transient, phase 2 | 0.598 V | 0.606 V | 0.592 V |
-| pm_dm_deg, pm_cm_deg (worst) | 92.94, 57.29 | 76.08, 78.49 | 85.14, 62.08 |
+| phase1: beta, crossover, DM PM, CM PM | 0.24, 161 MHz, 93.1, 107.4 | 0.24, 551 MHz, 76.1, 132.8 | 0.23, 147 MHz, 85.1, 99.1 |
+| phase2: beta, crossover, DM PM, CM PM | 0.20, 190 MHz, 92.9, 58.9 | 0.20, 400 MHz, 88.6, 79.7 | 0.17, 135 MHz, 89.7, 63.5 |
+| output common mode in the transient, phase 1 | 0.592 V | 0.607 V | 0.589 V |
+| output common mode in the transient, phase 2 | 0.599 V | 0.606 V | 0.593 V |
+| pm_dm_deg, pm_cm_deg (worst) | 92.93, 58.90 | 76.06, 79.75 | 85.14, 63.48 |
 
-These are from the runs with the ladder cell on q, clkgen in the transient, the bias references of doc/notes/amp-cm-reference.md and OTA2's tail on the CMFB (doc/notes/ota2-cm-tail.md). With the tail in the common-mode loop, OTA2's phase-2 common-mode crossover rose from 105 to 128 MHz at tt and its margin fell from 81 to 57 degrees.
+These are from the runs with the ladder cell on q, clkgen in the transient, the bias references of doc/notes/amp-cm-reference.md and OTA2's tail on the CMFB (doc/notes/ota2-cm-tail.md). With the tail in the common-mode loop, OTA2's phase-2 common-mode crossover rose from 105 to 123 MHz at tt and its margin fell from 81 to 59 degrees. OTA2's columns are single runs of commit b277f6d.
 
 At ss_cold the crossovers come out higher than at tt. The switches in series with the loads are most resistive there, so the OTAs see less of their load capacitance near crossover, and the margins rise with them. The int1_settle bench, which includes those switches, is slowest at ss_cold (13.6 ns against 6.2 ns at tt, doc/integrators.md).
 
@@ -135,8 +135,9 @@ OTA2 at 1.08 V over the corners and both temperature ends:
 | tt, -40 C | 0.5995 V | 52.10 dB | 13.42 dB | 0.157 V |
 | ff, -40 C | 0.5957 V | 52.00 dB | 13.25 dB | 0.158 V |
 | ff, 85 C | 0.5925 V | 46.67 dB | 16.43 dB | 0.102 V |
+| tt, 85 C (commit b277f6d) | 0.5982 V | 46.48 dB | 16.53 dB | 0.099 V |
 
-These are single runs of commit 6b67b08, whose tail cascode was 60u/0.5u. At tt, 85 C that circuit stopped the bench at its start-up operating point (doc/notes/ota2-start-up-singular.md).
+These are single runs of commit 6b67b08, whose tail cascode was 60u/0.5u, except where marked. At tt, 85 C that circuit stopped the bench at its start-up operating point (doc/notes/ota2-start-up-singular.md), and the row is from the cascode at 60u/0.6u, which read 0.5996 V, 52.10 dB and 13.43 dB at tt, -40 C.
 
 Both drops are over the 6 dB of the rows ota1_gain_drop and ota2_gain_drop. OTA2's output common mode at the end of phase 2 is within VCM ± 10 mV in every run. OTA2's drop comes from its PMOS sources and cascodes, which cannot share the 0.27 V left above an output at 0.81 V (doc/notes/ota2-output-headroom.md).
 
