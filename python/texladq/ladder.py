@@ -53,18 +53,25 @@ def exact_ratios(levels_per_side=4):
     return ratios
 
 
+def checked_chain(capacitors, shunts):
+    """Capacitors C0..Cn and one shunt a floating node as arrays, or ValueError."""
+    capacitors = np.asarray(capacitors, dtype=float)
+    nodes = len(capacitors) - 1
+    shunts = np.broadcast_to(np.asarray(shunts, dtype=float), (max(nodes, 0),))
+    if nodes < 1 or not (np.all(np.isfinite(capacitors)) and np.all(np.isfinite(shunts))) \
+            or np.any(capacitors <= 0) or np.any(shunts < 0):
+        raise ValueError("ladder needs positive capacitors and non-negative shunts")
+    return capacitors, shunts
+
+
 def node_gains(capacitors, shunts):
     """Gains from the input plate (alpha) and from the reference half of the last capacitor (gamma).
 
     capacitors holds C0..Cn and shunts the capacitance from each of the n floating nodes to a
     fixed potential, all in one unit.
     """
-    capacitors = np.asarray(capacitors, dtype=float)
+    capacitors, shunts = checked_chain(capacitors, shunts)
     nodes = len(capacitors) - 1
-    shunts = np.broadcast_to(np.asarray(shunts, dtype=float), (nodes,))
-    if nodes < 1 or not (np.all(np.isfinite(capacitors)) and np.all(np.isfinite(shunts))) \
-            or np.any(capacitors <= 0) or np.any(shunts < 0):
-        raise ValueError("ladder needs positive capacitors and non-negative shunts")
     matrix = np.zeros((nodes, nodes))
     for j in range(nodes):
         matrix[j, j] = capacitors[j] + capacitors[j + 1] + shunts[j]
@@ -91,12 +98,8 @@ def pair_gains(capacitors, shunts, wiring):
     is a node ("s", j) or ("q", j), or one of TERMINALS: the two input plates, which step by plus and
     minus half the input, the stepped reference and any fixed net.
     """
-    capacitors = np.asarray(capacitors, dtype=float)
+    capacitors, shunts = checked_chain(capacitors, shunts)
     nodes = len(capacitors) - 1
-    shunts = np.broadcast_to(np.asarray(shunts, dtype=float), (nodes,))
-    if nodes < 1 or not (np.all(np.isfinite(capacitors)) and np.all(np.isfinite(shunts))) \
-            or np.any(capacitors <= 0) or np.any(shunts < 0):
-        raise ValueError("ladder needs positive capacitors and non-negative shunts")
     index = {(chain, j): offset * nodes + j for offset, chain in enumerate("sq") for j in range(nodes)}
     matrix = np.zeros((2 * nodes, 2 * nodes))
     drive_input = np.zeros(2 * nodes)
