@@ -13,8 +13,8 @@ LOG = (CASES / "ci_tally" / "ngspice-cpu.log").read_text()
 
 def test_sums_by_configuration_and_bench():
     table = ci_tally.tally(ci_tally.parse(LOG))
-    assert table[("texladq", "dc_transfer")] == [2, 1, pytest.approx(900.5), pytest.approx(900.1)]
-    assert table[("texladq", "ota1_psrr")] == [1, 1, pytest.approx(121.0), pytest.approx(125.0)]
+    assert table[("texladq", "dc_transfer")] == [2, 1, pytest.approx(900.5), pytest.approx(900.1), 1]
+    assert table[("texladq", "ota1_psrr")] == [1, 1, pytest.approx(121.0), pytest.approx(125.0), 0]
     assert table[("quantizer_core", "thresholds")][2] == pytest.approx(60.0)
 
 
@@ -27,12 +27,13 @@ def test_longest_run_is_picked_in_either_order():
 
 def test_table_total():
     text = ci_tally.markdown(ci_tally.tally(ci_tally.parse(LOG)))
-    assert text.splitlines()[-1] == "| all | | 4 | | 18.0 | |"
-    assert text.splitlines()[2].startswith("| texladq | dc_transfer | 2 | 1 | 15.0 |")
+    assert text.splitlines()[-1] == "| all | | 4 | 1 | | 18.0 | |"
+    assert text.splitlines()[2].startswith("| texladq | dc_transfer | 2 | 1 | 1 | 15.0 |")
 
 
 @pytest.mark.parametrize("text", ["", "600.00 0.50 /ci/build/signoff/texladq/spec/dc_transfer/tt",
-                                  "6o0 0.5 900 /ci/build/signoff/texladq/spec/dc_transfer/tt"])
+                                  "6o0 0.5 900 /ci/build/signoff/texladq/spec/dc_transfer/tt",
+                                  "Command exited with non-zero status 1"])
 def test_empty_truncated_or_garbled_log_fails(text):
     with pytest.raises(ValueError):
         ci_tally.parse(text)
@@ -41,3 +42,13 @@ def test_empty_truncated_or_garbled_log_fails(text):
 def test_folder_outside_signoff_fails():
     with pytest.raises(ValueError):
         ci_tally.tally(ci_tally.parse("1 0 1 /tmp/elsewhere"))
+
+
+def test_build_runs_are_their_own_group():
+    table = ci_tally.tally(ci_tally.parse("2 1 4 /ci/build/dwa"))
+    assert table == {("build", "dwa"): [1, 1, 3.0, 4.0, 0]}
+
+
+def test_test_runs_are_their_own_group():
+    table = ci_tally.tally(ci_tally.parse("1 0 1 /tmp/pytest-of-root/pytest-7/test_a0\n1 0 2 /tmp/pytest-of-root/pytest-7/test_b0"))
+    assert table == {("pytest", "tests"): [2, 2, 2.0, 2.0, 0]}

@@ -10,8 +10,15 @@ import sys
 
 
 def parse(text):
-    runs = []
+    """[(CPU seconds, elapsed seconds, folder, exit note)]; /usr/bin/time writes the note of a run that
+    failed on the line before its times."""
+    runs, note = [], ""
     for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith(("Command exited with non-zero status ", "Command terminated by signal ")):
+            if note:
+                raise ValueError(f"line {number}: two exit notes without a run between them")
+            note = line[len("Command "):]
+            continue
         words = line.split(maxsplit=3)
         if len(words) != 4:
             raise ValueError(f"line {number}: expected user, system, elapsed and folder: {line!r}")
@@ -19,42 +26,57 @@ def parse(text):
             user, system, elapsed = (float(word) for word in words[:3])
         except ValueError:
             raise ValueError(f"line {number}: not a time: {line!r}") from None
-        runs.append((user + system, elapsed, words[3]))
+        runs.append((user + system, elapsed, words[3], note))
+        note = ""
+    if note:
+        raise ValueError("the log ends on an exit note without its run")
     if not runs:
         raise ValueError("no run in the log")
     return runs
 
 
 def place(folder):
-    """(configuration, bench, run folder) from a folder under build/signoff/CONFIGURATION/GROUP/BENCH/RUN."""
+    """(configuration, bench, run folder) from a folder under build/signoff/CONFIGURATION/GROUP/BENCH/RUN,
+    or ("build", FOLDER, FOLDER) for a run under build/FOLDER, or ("pytest", "tests", folder)."""
     parts = pathlib.PurePosixPath(folder).parts
     for index in range(len(parts) - 1):
         if parts[index] == "build" and parts[index + 1] == "signoff" and len(parts) >= index + 6:
             return parts[index + 2], parts[index + 4], parts[index + 5]
-    raise ValueError(f"not a sign-off run folder: {folder}")
+    # runs of the build itself, such as the DWA's d_cosim check, and of the tests
+    if any(part.startswith("pytest-of-") for part in parts):
+        return "pytest", "tests", folder
+    for index in range(len(parts) - 1):
+        if parts[index] == "build":
+            return "build", parts[index + 1], parts[index + 1]
+    raise ValueError(f"neither a sign-off run folder nor a build folder: {folder}")
 
 
 def tally(runs):
-    """{(configuration, bench): [ngspice runs, run folders, CPU seconds, longest run's elapsed seconds]}"""
-    table = collections.defaultdict(lambda: [0, set(), 0.0, 0.0])
-    for cpu, elapsed, folder in runs:
+    """{(configuration, bench): [ngspice runs, run folders, CPU seconds, longest run's elapsed seconds,
+    runs that exited with an error]}"""
+    table = collections.defaultdict(lambda: [0, set(), 0.0, 0.0, 0])
+    for cpu, elapsed, folder, note in runs:
         configuration, bench, run = place(folder)
         entry = table[(configuration, bench)]
         entry[0] += 1
         entry[1].add(run)
         entry[2] += cpu
         entry[3] = max(entry[3], elapsed)
-    return {key: [count, len(folders), cpu, longest] for key, (count, folders, cpu, longest) in table.items()}
+        entry[4] += bool(note)
+    return {key: [count, len(folders), cpu, longest, failed]
+            for key, (count, folders, cpu, longest, failed) in table.items()}
 
 
 def markdown(table):
-    lines = ["| configuration | bench | ngspice runs | corners and samples | CPU, min | longest run, min |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| configuration | bench | ngspice runs | runs with an error exit | corners and samples | CPU, min | longest run, min |",
+             "|---|---|---|---|---|---|---|"]
     total = 0.0
-    for (configuration, bench), (count, folders, cpu, longest) in sorted(table.items(), key=lambda item: -item[1][2]):
-        lines.append(f"| {configuration} | {bench} | {count} | {folders} | {cpu / 60:.1f} | {longest / 60:.1f} |")
+    for (configuration, bench), (count, folders, cpu, longest, failed) in sorted(table.items(),
+                                                                                key=lambda item: -item[1][2]):
+        lines.append(f"| {configuration} | {bench} | {count} | {failed} | {folders} | {cpu / 60:.1f} | {longest / 60:.1f} |")
         total += cpu
-    lines.append(f"| all | | {sum(entry[0] for entry in table.values())} | | {total / 60:.1f} | |")
+    lines.append(f"| all | | {sum(entry[0] for entry in table.values())} | {sum(entry[4] for entry in table.values())} "
+                 f"| | {total / 60:.1f} | |")
     return "\n".join(lines)
 
 
