@@ -17,27 +17,31 @@ The loop is a cascade of integrators with input feedforward (CIFF): x1 += u - v,
 
 ## Results
 
-The figures below are from the schematic (xschem leaves with junction areas and estimated wire loads), each from single `signoff sim` runs of its bench on the circuit of commit 2da84b3 or of the block commits merged into it, unless the row says otherwise. The quantizer core is drawn and passes DRC and LVS, but the models configuration still simulates its schematics, because the drawn core misses its threshold row and the routes between ladder and comparators are not drawn (signoff/pending). The real-number model is not built yet. The whole CI run of commit 8ecff23 (below) did not finish before these figures were written, so the whole-circuit rows of this circuit (main_dc, main_sine, power) have no figure here yet.
+The figures below are from the whole CI run of commit de9db9c on a clean clone (`.ci/run`, both configurations), on the schematic (xschem leaves with junction areas and wire loads; the ladder nodes carry the drawn ladder's extracted wiring), unless the row says otherwise. The real-number model is not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| threshold_error (worst of eight, input-referred) | 60 mV | 2.64 mV | 9.67 mV | 4.98 mV | thresholds |
-| threshold_error_mismatch (worst of 8 samples at tt) | 60 mV | 26.66 mV | | | thresholds |
-| dwa_valid (latch edge to DWA output, 2 mV through the ladder) | 4.0 ns | 1.258 ns | 2.046 ns | 0.885 ns | dwa_timing |
-| int1_settling (0.1%, step after nine balanced cycles) | 15 ns | 6.20 ns | 13.64 ns | 5.73 ns | int1_settle |
-| int1_pm_dm, int1_pm_cm (worst of three configurations) | 55, 45 deg | 72.0, 98.2 | 80.2, 102.3 | 71.3, 98.4 | int1_loop |
-| int2_pm_dm, int2_pm_cm (worst of two configurations, commit b277f6d) | 55, 45 deg | 92.9, 58.9 | 76.1, 79.7 | 85.1, 63.5 | int2_loop |
-| ota1_psrr (worst of 8 samples, 60-cycle record) | 55 dB | 56.72 dB (CI run of 8ecff23) | 50.28 dB, not met | 53.71 dB, not met | ota1_psrr |
+| main_dc (worst 128-cycle average of five DC inputs) | 1 %FS | 0.0977 %FS | 0.0977 %FS | 0.1953 %FS | dc_transfer |
+| main_sine, power | 0.5 %FS, 2 mW | 0.0115 %FS, 1.101 mW | | | modulator_sine |
+| threshold_error (worst of eight, input-referred) | 60 mV | 3.223 mV | no figure, memory check fails on D0 | 4.395 mV | thresholds |
+| threshold_error_mismatch (worst of 8 samples at tt) | 60 mV | no figure, sample 7 fails the memory check; 16.70 to 34.86 mV on the other seven | | | thresholds |
+| dwa_valid (latch edge to DWA output, 2 mV through the ladder) | 4.0 ns | 1.258 ns | 2.086 ns | 0.890 ns | dwa_timing |
+| int1_settling (0.1%, step after nine balanced cycles) | 15 ns | 6.15 ns | 13.57 ns | 5.71 ns | int1_settle |
+| int1_pm_dm, int1_pm_cm (worst of three configurations) | 55, 45 deg | 72.0, 98.1 | 79.7, 98.7 | 71.3, 98.7 | int1_loop |
+| int2_pm_dm, int2_pm_cm (worst of two configurations) | 55, 45 deg | 93.0, 58.5 | 75.0, 79.1 | 89.7, 63.0 | int2_loop |
+| ota1_psrr (worst of 8 samples, 60-cycle record) | 55 dB | 55.68 dB | no figure (sample 4 stopped on a time step), 50.79 dB on sample 3, not met | 53.54 dB, not met | ota1_psrr |
 | ota1_psrr_stretch | 65 dB | not met | not met | not met | ota1_psrr |
-| int1_hd3 (project row) | -80 dBc | -80.79 dBc | -91.24 dBc | -81.44 dBc | int1_linearity |
-| int1_end_error (project row) | 0.1 % | 0.0021 % | 0.0264 % | 0.0007 % | int1_settle |
-| ota1_gain_drop, ota2_gain_drop at 1.08 V, -40 C (project rows; OTA2 from commit 6b67b08) | 6 dB | 7.64, 13.42 dB, not met | 6.35, 13.73 dB, not met | 9.43, 13.25 dB, not met | ota_swing |
-| ota2_loop_cm at 1.08 V, -40 and 85 C (project row, commit 6b67b08, tt from b277f6d) | 0.59 to 0.61 V | 0.5996, 0.5982 V | 0.6061, 0.6053 V | 0.5957, 0.5925 V | ota_swing |
+| int1_hd3 (project row) | -80 dBc | -80.90 dBc | -90.61 dBc | -81.46 dBc | int1_linearity |
+| int1_end_error (project row) | 0.1 % | 0.0006 % | 0.0251 % | 0.0009 % | int1_settle |
+| ota1_gain_drop at 1.08 V, -40 and 85 C (project row) | 6 dB | 5.87, 12.21 dB | 5.01, 11.77 dB | 7.13, 12.56 dB, not met | ota_swing |
+| ota2_gain_drop at 1.08 V, -40 and 85 C (project row) | 6 dB | 13.43, 16.53 dB | 13.75, 16.75 dB | 13.26, 16.45 dB, not met | ota_swing |
+| ota1_loop_cm at 1.08 V, -40 and 85 C (project row) | 0.59 to 0.61 V | 0.6035, 0.6039 V | 0.6032, 0.6056 V | 0.6095, 0.6053 V | ota_swing |
+| ota2_loop_cm at 1.08 V, -40 and 85 C (project row) | 0.59 to 0.61 V | 0.5995, 0.5982 V | 0.6062, 0.6067 V | 0.5957, 0.5932 V | ota_swing |
 | sndr, model_agreement | 72 dB, 0.5 %FS | model not built | | | |
 
-The ss_cold and ff_hot PSRR figures come from `make psrr-full` (the 60-cycle fit of the whole-period record, which is the same record as the bench's up to its end) on commit 2da84b3; the whole-period fit reads 51.21 and 53.75 dB on the same samples. The mismatch samples of the thresholds bench read 18.46, 20.80, 20.22, 10.25, 13.18, 12.01, 16.11 and 26.66 mV. At ss, 85 C, 1.08 V with wcs passives P2D rises 4.30 ns after the latch edge (limit 4.5 ns), the INT1 window is 15.30 ns, and INT1 settles in 9.13 ns; the other crossings are in doc/crossings.md.
+The P2D and window rows hold at every corner and at ss, 85 C, 1.08 V (P2D 4.298 ns after the latch edge, window 15.30 ns, INT1 settling 9.09 ns there); the other crossings are in doc/crossings.md. The planted circuit fault (int1_summing_switch) is caught by int1_settling. OTA1's supply rejection is lost through the clock levels of INT1's switches, not through OTA1 (doc/notes/ota1-psrr-lost.md), and both OTAs lack output headroom at 1.08 V (doc/notes/ota2-output-headroom.md).
 
-On the drawn core (signoff/quantizer_core.toml), DRC and LVS pass for both cells (strongarm 4114 um2, qladder 79269 um2) and the planted layout fault is caught by LVS. The core's thresholds bench drives the two drawn cells from the bench alone, so the threshold row is judged on the extracted core. The ladder grid is now solved for the extracted node wiring (56, 84, 163, 234, 8 + 8, 2212 unit capacitors in all), which the schematic also carries as wire loads: the core bench reads 2.05 mV at tt on the schematic, while on the extracted core at tt and on the schematic at ss_cold the bench stops at its memory check on D0 (doc/notes/ladder-extracted-node-capacitance.md, doc/notes/quant-comparator-memory.md).
+On the drawn core (signoff/quantizer_core.toml), DRC and LVS pass for both cells (strongarm 4114 um2, qladder 79269 um2) and the planted layout fault is caught by LVS. The core's thresholds bench drives the two drawn cells from the bench alone, so its row is judged on the extracted core. The ladder grid is solved for the extracted node wiring (56, 84, 163, 234, 8 + 8, 2212 unit capacitors in all). In the same CI run the extracted core stops at the bench's memory check on D0 at all three corners: the drawn comparator still decides high 0.24 mV below its threshold at its input after a high decision (doc/notes/quant-comparator-memory.md, doc/notes/ladder-extracted-node-capacitance.md).
 
 ![quantizer core layout](doc/quantizer_core_layout.png)
 
@@ -63,15 +67,28 @@ While designing, one bench at one corner: `make all && signoff sim signoff/texla
 
 ## CI time
 
-CI aims at 30 minutes of wall time on 8 cores and at most 240 CPU-minutes, and this circuit misses both. The whole CI run of commit 8ecff23 on a clean clone with an empty HOME (`time .ci/run`, both configurations side by side, up to 23 simulations sharing the 8 cores) had run 47 minutes when this was written and had not finished, so no total is given. Its per-run figures so far, as CPU time of single ngspice runs:
+CI aims at 30 minutes of wall time on 8 cores and at most 240 CPU-minutes, and this circuit misses both by far. The whole CI run of commit de9db9c on a clean clone with an empty HOME (`time .ci/run`, both configurations side by side) took 108.4 min of wall time and 841.5 min (839.4 user, 2.1 system) of user and system time on 8 cores. The table gives the CPU of every ngspice run of that CI, from a wrapper of ngspice placed ahead of it on PATH for that run only (outside the project), summed by `python3 tools/ci_tally.py LOG`. CPU time was taken while up to 23 simulations shared the 8 cores, which inflates it against a run alone. Both configurations ended on SIGNOFF OPEN.
 
-| bench | corners | samples | runs | CPU per run | CPU in all |
-|---|---|---|---|---|---|
-| dc_transfer (five parallel runs of 152 clocks, whole circuit) | 3 | 0 | 15 | more than 17 min | more than 255 min |
-| modulator_sine (280 clocks, whole circuit) | tt | 0 | 1 | more than 17 min | more than 17 min |
-| ota1_psrr (100 clocks, INT1, INT2, clkgen) | 3 | 8 at each | 24 | about 5 min (tt, 823 to 908 s of wall time at about a third of a core) | about 120 min |
+| configuration | bench | ngspice runs | runs with an error exit | corners and samples | CPU, min | longest run, min |
+|---|---|---|---|---|---|---|
+| texladq | dc_transfer | 15 | 0 | 3 | 359.0 | 70.9 |
+| texladq | ota1_psrr | 24 | 1 | 24 | 120.5 | 15.6 |
+| texladq | thresholds | 99 | 0 | 11 | 117.8 | 3.9 |
+| quantizer_core | thresholds | 27 | 0 | 3 | 86.9 | 20.1 |
+| texladq | modulator_sine | 1 | 0 | 1 | 42.4 | 89.7 |
+| texladq | dwa_timing | 27 | 0 | 3 | 31.7 | 4.1 |
+| texladq | ota_swing | 30 | 0 | 6 | 21.6 | 3.0 |
+| texladq | int1_loop | 15 | 0 | 3 | 19.1 | 3.5 |
+| texladq | int2_loop | 9 | 0 | 3 | 10.7 | 3.3 |
+| texladq | int1_linearity | 3 | 0 | 3 | 10.4 | 3.9 |
+| texladq | int1_settle | 4 | 0 | 4 | 7.2 | 2.0 |
+| texladq | clock_phases | 7 | 0 | 7 | 5.9 | 1.0 |
+| texladq | int1_summing_switch | 3 | 0 | 1 | 4.3 | 1.5 |
+| build | dwa | 1 | 0 | 1 | 0.3 | 0.2 |
+| pytest | tests | 4 | 0 | 4 | 0.0 | 0.0 |
+| all | | 269 | 1 | | 837.8 | |
 
-From single runs on a loaded machine: thresholds 7 to 9 min a run (11 runs, and 3 more in the core's configuration), dwa_timing 7 to 9 min (3), int1_loop about 4 min (3), int2_loop about 2 min (3), ota_swing about 3 min (6), int1_linearity about 3 min (3), int1_settle 1.5 min (6), clock_phases under 1 min (7). The whole-circuit runs cost about twice their clock count at the first circuit's 3.3 s a clock: the ladder is now 1372 unit capacitors, each with the kit's series resistor and inner node, and every comparator has a preamplifier. KLU halves the matrix work of these runs (doc/notes/whole-circuit-solver.md), and a looser relative tolerance stopped on a time step (doc/notes/whole-circuit-reltol.md). The CI budget stands in signoff/pending as ci_time.
+The whole-circuit runs cost about 6 s of CPU a clock at tt alone, about twice the first circuit's 3.3 s: device evaluation is nearly 90% of it, at about 280 time points a clock set by the clock, latch and P2D edges and the transistors' charge truncation. Looser tolerances either stop on a time step or lose comparator decisions, and a ladder of merged capacitors changes no time point (doc/notes/whole-circuit-tolerances.md). ota1_psrr loads INT1 with INT2's sampling network instead of INT2, which saves 12% of its CPU. The CI budget stands in signoff/pending as ci_time.
 
 ## Layout of the repository
 

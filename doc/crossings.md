@@ -18,4 +18,4 @@ Each block's shortest bench runs once, outside CI, where the supply, temperature
 | ff, 85 C, 1.08 V, bcs | comparator_delay | 0.771 ns, 8.30 uW | |
 | ss, -40 C, 1.32 V, wcs | comparator_delay | 0.655 ns, 10.44 uW | |
 
-Every case run so far holds its limits, apart from the early lead above 0.5 ns at the slow corners, which is pending at every corner. Not yet run: ff at 85 C and 1.08 V and ss at -40 C and 1.32 V for all three benches, ff at -40 C and 1.32 V for int1_settle, and int2_loop at every crossing.
+Every case run so far holds its limits, apart from the early lead above 0.5 ns at the slow corners, which is pending at every corner. Not yet run on the circuit with the changed OTA1 and OTA2 CMFBs: int1_settle at ff, 85 C, 1.08 V, at ss, -40 C, 1.32 V and at ff, -40 C, 1.32 V, and int2_loop at every crossing; the int1_settle figures above are from the OTA1 before its CMC charge dummy.
