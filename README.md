@@ -41,7 +41,7 @@ The figures below are from the whole CI run of commit de9db9c on a clean clone (
 
 The P2D and window rows hold at every corner and at ss, 85 C, 1.08 V (P2D 4.298 ns after the latch edge, window 15.30 ns, INT1 settling 9.09 ns there); the other crossings are in doc/crossings.md. The planted circuit fault (int1_summing_switch) is caught by int1_settling. OTA1's supply rejection is lost through the clock levels of INT1's switches, not through OTA1 (doc/notes/ota1-psrr-lost.md), and both OTAs lack output headroom at 1.08 V (doc/notes/ota2-output-headroom.md).
 
-On the drawn core (signoff/quantizer_core.toml), DRC and LVS pass for both cells (strongarm 4114 um2, qladder 79269 um2) and the planted layout fault is caught by LVS. The core's thresholds bench drives the two drawn cells from the bench alone, so its row is judged on the extracted core. The ladder grid is solved for the extracted node wiring (56, 84, 163, 234, 8 + 8, 2212 unit capacitors in all). In the same CI run the extracted core stops at the bench's memory check on D0 at all three corners: the drawn comparator still decides high 0.24 mV below its threshold at its input after a high decision (doc/notes/quant-comparator-memory.md, doc/notes/ladder-extracted-node-capacitance.md).
+On the drawn core (signoff/quantizer_core.toml), DRC and LVS pass for both cells in that CI run (areas from the layout runs: strongarm 4114 um2, qladder 79269 um2) and the planted layout fault is caught by LVS. The core's thresholds bench drives the two drawn cells from the bench alone, so its row is judged on the extracted core. The ladder grid is solved for the extracted node wiring (56, 84, 163, 234, 8 + 8, 2212 unit capacitors in all). In the same CI run the extracted core stops at the bench's memory check on D0 at all three corners, so the row has no figure. Single design runs of the extracted core put the cause in the drawn comparator, which still decides high 0.24 mV below its threshold at its input after a high decision (doc/notes/quant-comparator-memory.md, doc/notes/ladder-extracted-node-capacitance.md).
 
 ![quantizer core layout](doc/quantizer_core_layout.png)
 
