@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT / "python"))
 from texladq import looprecord, ngspice, rawfile, sinc
 
 FIRST_RISE = 300e-9
-RESET_CYCLES = 16
+# x1's common mode is within 0.5 mV of its final level after 8 cycles of reset at tt
+RESET_CYCLES = 8
 SETTLE_CYCLES = 8
 AVERAGE_CYCLES = 128
 GRID = 0.15 / 32
@@ -37,10 +38,10 @@ vbiassupply biassupply 0 pwl(0 0 200n {vdd})
 ibias biassupply ibias 20u
 vtest test 0 0
 
-* 25.6 MHz from 300 ns, reset released after 16 cycles
+* 25.6 MHz from 300 ns, reset released after {reset_cycles} cycles
 vclksource clksource 0 pulse(0 {vdd} 300n 100p 100p 19.43125n 39.0625n)
 rclk clksource clk 50
-vrstnsource rstnsource 0 pwl(0 0 925n 0 925.1n {vdd})
+vrstnsource rstnsource 0 pwl(0 0 {release:.6e} 0 {release_end:.6e} {vdd})
 rrstn rstnsource rstn 50
 
 * input held from the ramp
@@ -70,9 +71,10 @@ def name(steps):
 def deck(steps, supply):
     logic = (ROOT / "benches" / "dwa_loop.inc").read_text().replace("$ROOT", str(ROOT))
     stop = FIRST_RISE + (RESET_CYCLES + SETTLE_CYCLES + AVERAGE_CYCLES) * looprecord.PERIOD
+    release = FIRST_RISE + RESET_CYCLES * looprecord.PERIOD
     return DECK.format(steps=steps, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, logic=logic, vdd=supply, inp=0.6 + steps * GRID / 2, inn=0.6 - steps * GRID / 2,
-                       stop=stop, name=name(steps))
+                       stop=stop, name=name(steps), reset_cycles=RESET_CYCLES, release=release, release_end=release + 0.1e-9)
 
 
 def window_error(raw, steps, supply):
