@@ -134,6 +134,9 @@ def strongarm():
         nmos("MNM", "OM", "OP", "VSS", 1.0, 0.25, "cross-coupled nmos, long for offset"),
         nmos("MRP", "OP", "LATCHB", "VSS", 0.5, 0.13, "output reset"),
         nmos("MRM", "OM", "LATCHB", "VSS", 0.5, 0.13, "output reset"),
+        # XP and XM float in reset at levels that the last decision left apart; the equaliser runs in weak
+        # inversion at their own level, like the cross-coupled pmos, so it tracks them over the corners
+        pmos("MEQ", "XP", "LATCH", "XM", 4.0, 0.13, "equaliser, twice the cross-coupled pmos"),
 
         # set and reset drivers, high threshold to reject the loser's bump
         pmos("MSP", "SB", "OP", "VDD", 1.0, 0.13, "high switching point"),

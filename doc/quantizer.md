@@ -38,7 +38,7 @@ The stepped end of each stepping chain is pulled to VREFN on P1 and then held th
 
 ## Comparator
 
-Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The preamplifier's 8u/0.5u input pair runs in weak inversion on a 5 uA tail (5u/1u on VBP) into 88 kohm rppd loads to VSS, so its gain is the load drop (0.24 V) over n kT/q: 4.7 at tt, 5.7 at ss_cold and 4.0 at ff_hot by DC analysis. The latch keeps its earlier sizes: a pmos input pair (4u/0.5u) driven from the preamplifier outputs, cross-coupled pmos (2u/0.13u) and nmos (1u/0.25u), output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock.
+Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The preamplifier's 8u/0.5u input pair runs in weak inversion on a 5 uA tail (5u/1u on VBP) into 88 kohm rppd loads to VSS, so its gain is the load drop (0.24 V) over n kT/q: 4.7 at tt, 5.7 at ss_cold and 4.0 at ff_hot by DC analysis. The latch keeps its earlier sizes: a pmos input pair (4u/0.5u) driven from the preamplifier outputs, cross-coupled pmos (2u/0.13u) and nmos (1u/0.25u), output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock. In reset a pmos equaliser on LATCH joins the drains of the latch's input pair (XP, XM), which the output reset leaves floating near |Vtp| and which otherwise keep the last decision into the next one (doc/notes/quant-comparator-memory.md).
 
 | device | size | reason |
 |---|---|---|
@@ -46,6 +46,7 @@ Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The pr
 | preamplifier pair | 8u/0.5u | weak inversion (gm/Id near 20), 4 um2 for offset |
 | preamplifier loads | rppd 0.5u x 170u | 88 kohm, low temperature coefficient, 85 um2 for matching |
 | latch input pair | 4u/0.5u | 2 um2, its offset is divided by the preamplifier's gain |
+| latch drain equaliser | 4u/0.13u pmos | weak inversion at the level of XP and XM, as the cross-coupled pmos that leave them there, so it tracks them over the corners |
 
 ### Offset
 
@@ -53,22 +54,22 @@ The comparator_offset bench bisects the offset of the nominal comparator and of 
 
 | device group | sigma at the comparator input |
 |---|---|
-| preamplifier input pair | 1.571 mV |
-| preamplifier loads | 0.083 mV |
-| latch input pair | 0.632 mV |
-| latch cross-coupled pmos | 0.328 mV |
+| preamplifier input pair | 1.564 mV |
+| preamplifier loads | 0.090 mV |
+| latch input pair | 0.650 mV |
+| latch cross-coupled pmos | 0.725 mV |
 | latch cross-coupled nmos | 0.594 mV |
-| latch output reset | 0.097 mV |
-| comparator | 1.828 mV |
+| latch output reset | 0.035 mV |
+| comparator | 1.938 mV |
 
-The latch's groups sum to 0.93 mV at the comparator input, which is 4.4 mV at the latch's own inputs divided by the gain of 4.7. The referral factor of comparator j is 1/(ku alpha_j), with the node gains alpha_j of the built grid with its drawn wiring:
+The latch's groups sum to 1.14 mV at the comparator input, which is 5.5 mV at the latch's own inputs divided by the gain of 4.8. The cross-coupled pmos share was 0.328 mV before the drain equaliser. Without it, XP and XM settled in reset at levels set by the thresholds of those pmos, which probably cancelled part of their offset. The referral factor of comparator j is 1/(ku alpha_j), with the node gains alpha_j of the built grid with its drawn wiring:
 
 | comparator | outputs | referral factor | input-referred sigma | 3.5 sigma |
 |---|---|---|---|---|
-| 0 | D3, D4 | 3.64 | 6.66 mV | 23.3 mV |
-| 1 | D2, D5 | 5.81 | 10.63 mV | 37.2 mV |
-| 2 | D1, D6 | 7.35 | 13.44 mV | 47.0 mV |
-| 3 | D0, D7 | 8.20 | 14.98 mV | 52.4 mV |
+| 0 | D3, D4 | 3.64 | 7.06 mV | 24.7 mV |
+| 1 | D2, D5 | 5.82 | 11.28 mV | 39.5 mV |
+| 2 | D1, D6 | 7.35 | 14.25 mV | 49.9 mV |
+| 3 | D0, D7 | 8.20 | 15.89 mV | 55.6 mV |
 
 ## Figures
 
@@ -97,9 +98,9 @@ The eight fixed-seed mismatch samples at tt (`--corner tt --samples 8`) read wor
 
 | cell | transistors |
 |---|---|
-| strongarm | 28 |
+| strongarm | 29 |
 | qladder | 46 |
-| quantizer | 270 |
+| quantizer | 278 |
 
 ## Test mode
 
@@ -133,7 +134,7 @@ On the schematic of grid 60, 53, 91, 125, 7 + 7 (commit 9b883ec) at tt, the two 
 
 `-D netlists=xschem --schematic` runs the core bench on the schematics with their wire loads.
 
-On the current grid (56, 84, 163, 234, 8 + 8) the runs read as follows. Where the memory check stopped a run, the worst error is that of its eight bisection rounds, read back from their records, and the row has no figure.
+On the current grid (56, 84, 163, 234, 8 + 8) and before the latch had its drain equaliser, the runs read as follows. Where the memory check stopped a run, the worst error is that of its eight bisection rounds, read back from their records, and the row has no figure.
 
 | run | corner | netlists | worst error at the input | memory check |
 |---|---|---|---|---|
@@ -152,6 +153,15 @@ On the current grid (56, 84, 163, 234, 8 + 8) the runs read as follows. Where th
 | D3, D4 | -38.23, +38.53 | -39.70, +38.82 | -40.87, +41.16 | -41.46, +34.13 | -38.53, +37.65 |
 
 All eight thresholds of the extracted core at ff_hot move by about -11, -9, -7 and -4 mV at the pins from the outer pair inwards, which is about 2.4 mV at every comparator's input: a systematic offset of the drawn comparator, which the run with schematic comparators does not show. The symmetric part moves the outer thresholds 7 to 14 mV outward at the pins at ss_cold and ff_hot, because the decision shunt that the grid is solved for was fitted at tt. A run on the extracted core took about 20 minutes of wall time on a loaded machine, against about 4 on the schematic.
+
+With the drain equaliser the runs read:
+
+| run | corner | netlists | worst error at the input | memory check |
+|---|---|---|---|---|
+| thresholds (models configuration) | ss_cold | schematic with the drawn wiring | 8.496 mV | passed |
+| core bench | tt | extracted | no figure | D0 fails |
+
+The extracted comparator keeps a memory of its own in the coupling between its signal wires, which the equaliser does not reach (doc/notes/quant-comparator-memory.md).
 
 ## Decision timing
 

@@ -4,12 +4,45 @@
 
 With the grid solved for the drawn wiring (56, 84, 163, 234, 8 + 8), the thresholds bench stops at its memory check on D0: probed 1 mV below its estimate right after a cycle at +0.28 V, D0 still decides high. This happens on the schematic with the drawn wiring at ss_cold, in the models configuration (`signoff sim signoff/texladq.toml thresholds --corner ss_cold --samples 0`) and in the core bench alike, and on the extracted core at tt. The extracted core fails it at tt, ss_cold and ff_hot, and the extracted tt run also kept D1 high at 1 mV below its estimate after the same far cycle. The check passes on the schematic at tt, and at ff_hot on the extracted ladder with the schematic comparators.
 
+A transient of the memory deck at ss_cold with the ladder nodes saved showed that the ladder carries nothing from one cycle to the next, so the memory is in the comparator. The drawn wiring lowers the gain from the pins to node 3 from 0.396 to 0.244, so the bench's 1 mV probe at the pins is 0.24 mV at the comparator in place of 0.40 mV.
+
 ## Cause
 
-A transient of the memory deck at ss_cold with the ladder nodes saved (schematic, grid 56, 80, 162, 231, 8 + 8) shows that the ladder carries nothing from one cycle to the next: at the end of the reset every node and both plates read the same to 0.01 mV in every cycle. Just before the latch edge the difference TNP3 - TNN3 at comparator 0 read -0.19 mV for the probe above the estimate after a cycle at -0.28 V, and -0.70 mV for the probe below it after a cycle at +0.28 V, and the comparator decided high both times. After a high decision the comparator therefore still decides high at least 0.25 mV below the level where it decides after a low one. The only state that survives the reset inside the comparator is its SR latch. The likely path is the NAND inputs, which load the set and reset drivers differently with the stored state, and through them OP and OM while the latch regenerates, but no run has isolated it yet.
+The StrongARM latch did not reset the drains of its input pair. In reset OP and OM are pulled to VSS, and XP and XM discharge through MXP and MXM only until those pmos reach weak inversion, so both are left floating near 0.45 V (ss_cold) on a decay that still holds the last decision. A deck of one schematic comparator driven through 50 ohm, with LATCH as clkgen gives it at ss_cold and each input held from P1 to P2D as the ladder holds it, reads at the next latch edge:
 
-That the extracted ladder with schematic comparators passes at ff_hot, where the extracted core fails, puts the larger part of the memory in the drawn comparator, which also carries a systematic offset of about 2.4 mV at its input at ff_hot (doc/quantizer.md, Core bench). Its INP couples 1.74 fF to LATCHB, and INN less than 0.8 fF. The memory is not new, but the drawn wiring lowers the gain from the pins to node 3 from 0.396 to 0.244, so the bench's 1 mV probe at the pins is 0.24 mV at the comparator in place of 0.40 mV.
+| after | XP | XM | TAIL | OP, OM | SB, RB |
+|---|---|---|---|---|---|
+| a high decision (+68 mV) | 450.2 mV | 448.2 mV | 617.8 mV | 0.37 mV | VDD |
+| a low decision (-68 mV) | 448.2 mV | 450.2 mV | 617.8 mV | 0.37 mV | VDD |
+
+Only XP and XM differ, and by the sign of the last decision: the higher one gives its cross-coupled pmos more drive, so the latch leans the way it last went. TAIL, the outputs and the SR latch's drivers carry nothing. Bisected in the same deck, the comparator's threshold after a high decision lies 0.23 mV below its threshold after a low one (0.115 mV each way), and 3.36 mV when the far input stays on the comparator for 10 ns after the latch edge.
 
 ## Fix
 
-Not made yet. The comparator has to forget its previous decision to well under 0.24 mV at its inputs at every corner, for example by isolating the SR latch from OP and OM, or the ladder nodes need a higher gain (less wiring to fixed nets and along the chain). The probe step stays at 1 mV.
+A pmos equaliser (MEQ, 4u/0.13u) joins XP and XM while LATCH is low. It works in weak inversion at the level of XP and XM, as do the cross-coupled pmos that leave them there, and so tracks them over the corners. Its gate is LATCH, not LATCHB, so it is off before the tail turns on. An nmos equaliser on LATCHB works as well but its XP and XM have to be wired down to the nmos row, and each placement tried moved the drawn comparator's systematic offset. A reset of XP and XM to VSS cost 0.16 ns of decision delay at ss_cold.
+
+| run, one schematic comparator at ss_cold | memory (threshold after low minus after high) | decision delay |
+|---|---|---|
+| without the equaliser | 0.230 mV | 1.2205 ns |
+| with MEQ | 0.004 mV (the bisection step) | 1.2301 ns |
+
+The equaliser also holds at ff, -40 C, 1.32 V and at ss, 85 C, 1.08 V (0.004 mV). The drawn MEQ sits on the axis of the pmos row (doc/layout.md).
+
+With MEQ, the thresholds bench on the schematic at ss_cold passes its memory check and reads a worst error of 8.496 mV (`signoff sim signoff/texladq.toml thresholds --corner ss_cold --samples 0`). comparator_delay reads 1.2301 ns at ss_cold (7.39 uW) and 0.7299 ns at tt (9.40 uW).
+
+## Open on the extracted comparator
+
+The extracted comparator keeps a second memory, which the equaliser does not touch. In the same one-comparator deck its threshold moves by 1.14 mV at ss_cold (0.16 mV at tt) between a high and a low previous decision, and the extracted core at tt still fails the memory check on D0 (`signoff sim signoff/quantizer_core.toml thresholds --corner tt`). The extraction with no coupling capacitors, or with only its capacitance to VDD and VSS, has no memory (0.004 mV), so the memory comes from the wiring between signal nets. No single group of couplings carries it:
+
+| couplings kept in the extraction, besides those to VDD and VSS, at ss_cold | memory |
+|---|---|
+| none | 0.004 mV |
+| to the SR latch's state (Q, QB, D) only | -0.11 mV |
+| among the latch's nets (OP, OM, XP, XM, TAIL, SB, RB, LATCH, LATCHB) only | 0.14 mV |
+| among the preamplifier's nets (AP, AM, the load segments, PTAIL, INP, INN, VBP) only | 0.13 mV |
+| between those two groups only | 0.004 mV |
+| all but those to the SR latch's state | 0.61 mV |
+| all but the 10.8 fF between AP and AM | 0.85 mV |
+| all | 1.14 mV |
+
+The preamplifier settles with a time constant of 5.8 ns in the extraction against 2.0 ns on the schematic at ss_cold, largely because of the coupling between the neighbouring AP and AM columns, so AP and AM still hold 0.7 to 1.5 mV of the far cycle at the next latch edge. Columns drawn apart (3.2 fF between AP and AM) still left 1.12 mV and moved the systematic offset to -3.1 mV, and a reset of TAIL to VSS raised the memory to 1.61 mV, so neither is in the design. The drawn comparator's systematic offset moves by more than 1 mV with the places of its Metal4 columns (by more than 8 mV for an equaliser in the nmos row on the axis), so each layout change has to be checked on the extraction for offset and memory together. The probe step stays at 1 mV.
