@@ -1,12 +1,14 @@
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
 
-from texladq import rawfile, records, tonefit
+from texladq import ngspice, rawfile, records, tonefit
 
 PERIOD = 39.0625e-9
 FIRST_EDGE = 200e-9
@@ -19,6 +21,20 @@ TONE_HZ = 150e3
 TONE_V = 20e-3
 CS1 = 500e-15
 CI1 = 500e-15
+
+# ss_cold sample 4 stops on 'timestep too small' at 1.82 us with the 1 ns maximum step; a stopped run is
+# repeated at 0.25 ns, which read ss_cold sample 3 within 0.1 dB of its 1 ns run
+MAXIMUM_STEPS = ("1n", "0.25n")
+TRANSIENT = re.compile(r"^tran 1n (\S+) 0 1n$", re.MULTILINE)
+
+
+def decks(header, netlist):
+    """The short-record deck with the corner's header and cells, once for each maximum step."""
+    title, body = (ROOT / "benches" / "ota1_psrr.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
+    if len(TRANSIENT.findall(body)) != 1:
+        raise ValueError("benches/ota1_psrr.sp needs exactly one 'tran 1n STOP 0 1n' line")
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return [TRANSIENT.sub(lambda match: f"tran 1n {match.group(1)} 0 {step}", text) for step in MAXIMUM_STEPS]
 
 
 def tone(plot, start, count, fit):
@@ -35,8 +51,15 @@ def tone(plot, start, count, fit):
 
 def main():
     # the whole-period record is a design run kept beside the bench that the row judges
-    full = len(sys.argv) > 1 and sys.argv[1] == "full"
-    plot = rawfile.read(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "ota1_psrr.raw")
+    mode = sys.argv[1] if len(sys.argv) > 1 else "post"
+    if mode not in ("post", "full", "run"):
+        raise SystemExit(f"unknown mode {mode!r}")
+    full = mode == "full"
+    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    if mode == "run":
+        _, index = ngspice.run_refined(run, "ota1_psrr", decks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        print(f"maximum_step_ns = {float(MAXIMUM_STEPS[index].rstrip('n')):g}")
+    plot = rawfile.read(run / "ota1_psrr.raw")
     gain = tonefit.reset_integrator_gain(CS1, CI1)
 
     short_tone, offset = tone(plot, SHORT_START, SHORT_CYCLES, tonefit.partial_tone_amplitude)

@@ -4,6 +4,7 @@ import re
 import subprocess
 
 FAILURE = re.compile(r"\berror\b|singular|timestep too small", re.IGNORECASE)
+TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 
 
 def _start(folder, name, text):
@@ -40,3 +41,21 @@ def run_all(jobs):
 
 def run(folder, name, text):
     return run_all([(folder, name, text)])[0]
+
+
+def run_refined(folder, name, decks):
+    """Runs the first deck, and each next one only if the run before it stopped on 'timestep too small'.
+
+    Returns the raw file and the index of the deck that went through. The log of a run that stopped is
+    kept as NAME.stopN.log; any other failure, or a stop in the last deck, raises.
+    """
+    for index, text in enumerate(decks):
+        try:
+            return run(folder, name, text), index
+        except RuntimeError:
+            log = folder / f"{name}.log"
+            report = log.read_text(errors="replace") if log.exists() else ""
+            if index == len(decks) - 1 or not TOO_SMALL.search(report):
+                raise
+            log.replace(folder / f"{name}.stop{index}.log")
+    raise ValueError("no deck to run")
