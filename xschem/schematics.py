@@ -113,12 +113,12 @@ def strongarm():
     pins = [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("LATCH", "in"), ("D", "out"),
             ("VBP", "in")]
     devices = [
-        # static preamplifier, gain 4.7 at tt (5.7 ss_cold, 4.0 ff_hot)
-        pmos("MPT", "PTAIL", "VBP", "VDD", 5.0, 1.0, "5 uA, a quarter of the 20u/1u bias diode"),
-        pmos("MPINP", "AM", "INP", "PTAIL", 8.0, 0.5, "weak inversion for gm/Id near 20, 4 um2 for offset"),
-        pmos("MPINN", "AP", "INN", "PTAIL", 8.0, 0.5, "weak inversion for gm/Id near 20, 4 um2 for offset"),
-        rppd("RPM", "AM", "VSS", 0.5, 170.0, "88 kohm, low tempco, 85 um2 for matching"),
-        rppd("RPP", "AP", "VSS", 0.5, 170.0, "88 kohm, low tempco, 85 um2 for matching"),
+        # static preamplifier, gain 4.5 at tt (5.4 ss_cold, 3.8 ff_hot)
+        pmos("MPT", "PTAIL", "VBP", "VDD", 10.0, 1.0, "10 uA, half the 20u/1u bias diode, so the loads can be small"),
+        pmos("MPINP", "AM", "INP", "PTAIL", 8.0, 0.5, "gm/Id near 17 at 5 uA, 4 um2 for offset"),
+        pmos("MPINN", "AP", "INN", "PTAIL", 8.0, 0.5, "gm/Id near 17 at 5 uA, 4 um2 for offset"),
+        rppd("RPM", "AM", "VSS", 0.5, 100.0, "52 kohm, low tempco, fast settling on the drawn AP and AM wiring"),
+        rppd("RPP", "AP", "VSS", 0.5, 100.0, "52 kohm, low tempco, fast settling on the drawn AP and AM wiring"),
 
         # clock
         pmos("MCKP", "LATCHB", "LATCH", "VDD", 1.0, 0.13, "drives tail and resets"),

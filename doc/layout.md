@@ -8,7 +8,7 @@ The picture is made by `make layout-png` (tools/layout_png.py, KLayout in batch)
 
 ## Comparator
 
-strongarm has three rows, from the bottom: the preamplifier's load resistors, the nmos row and the pmos row. Each row is mirror-symmetric about its own centre, with the OP side on the left and the OM side on the right, and OP and OM run on adjacent tracks whose neighbours are mirror images. The rows start at one left edge and are not yet centred on one axis, so the Metal4 columns are not exact mirror images (extracted wiring OP 39.0 fF, OM 37.3 fF). The preamplifier input pair (MPINP, MPINN), the latch input pair (MINP, MINN) and the cross-coupled pairs (MXP, MXM and MNP, MNM) are each split in two halves placed A B B A about the centre, with a dummy of the same length outside each group. The two 170 um rppd loads are cut into ten 17 um segments each and interleaved A B B A, with a dummy segment at both ends. Tap strips run the full width above the pmos row and below the nmos row.
+strongarm has three rows, from the bottom: the preamplifier's load resistors, the nmos row and the pmos row. Each row is mirror-symmetric about its own centre, with the OP side on the left and the OM side on the right, and OP and OM run on adjacent tracks whose neighbours are mirror images. The rows start at one left edge and are not yet centred on one axis, so the Metal4 columns are not exact mirror images (extracted wiring OP 39.0 fF, OM 37.3 fF). The preamplifier input pair (MPINP, MPINN), the latch input pair (MINP, MINN) and the cross-coupled pairs (MXP, MXM and MNP, MNM) are each split in two halves placed A B B A about the centre, with a dummy of the same length outside each group. The two 100 um rppd loads are cut into ten 10 um segments each and interleaved A B B A, with a dummy segment at both ends. Tap strips run the full width above the pmos row and below the nmos row.
 
 | row | devices, left to right |
 |---|---|
@@ -34,7 +34,7 @@ signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_
 
 | cell | DRC (KLayout deck) | LVS (Magic and netgen) | area |
 |---|---|---|---|
-| strongarm | no violation | 31 devices and 7 ports match | 4227 um2 |
+| strongarm | no violation | 38 devices and 7 ports match | 3888 um2 |
 | qladder | no violation | 2258 devices and 30 ports match | 79269 um2 |
 
 The figures above are from `signoff run signoff/quantizer_core.toml --only drc,lvs` on the current layout. The planted fault missing_topvia (tests/faults/missing_topvia.patch) leaves out the TopVia1 of the first capacitor column, and LVS of qladder catches it.

@@ -15,7 +15,7 @@ The quantizer is a capacitive ladder with eight comparators. Four chains (positi
 | LATCH | input | high evaluates, the rising edge is the latch edge |
 | TEST | input | high selects INP, INN as the ladder input |
 | D0..D7 | output | thermometer code, D0 for the lowest threshold, held by an SR latch until the next latch edge |
-| VBP | input | the bias cell's pmos gate line (pmos 20u/1u per 20 uA), 5 uA into each preamplifier |
+| VBP | input | the bias cell's pmos gate line (pmos 20u/1u per 20 uA), 10 uA into each preamplifier |
 
 qladder brings out the sixteen ladder nodes as TPP0..3, TPN0..3 (positive pair) and TNP0..3, TNN0..3 (negative pair), and its pins are unchanged. D(4+j) comes from TPPj against TPNj and D(3-j) from TNPj against TNNj. strongarm's pins are VDD, VSS, INP, INN, LATCH, D and VBP, and D is high when INP is above INN.
 
@@ -38,13 +38,13 @@ The stepped end of each stepping chain is pulled to VREFN on P1 and then held th
 
 ## Comparator
 
-Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The preamplifier's 8u/0.5u input pair runs in weak inversion on a 5 uA tail (5u/1u on VBP) into 88 kohm rppd loads to VSS, so its gain is the load drop (0.24 V) over n kT/q: 4.7 at tt, 5.7 at ss_cold and 4.0 at ff_hot by DC analysis. The latch keeps its earlier sizes: a pmos input pair (4u/0.5u) driven from the preamplifier outputs, cross-coupled pmos (2u/0.13u) and nmos (1u/0.25u), output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock. In reset a pmos equaliser on LATCH joins the drains of the latch's input pair (XP, XM), which the output reset leaves floating near |Vtp| and which otherwise keep the last decision into the next one (doc/notes/quant-comparator-memory.md).
+Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The preamplifier's 8u/0.5u input pair runs at a gm/Id near 17 on a 10 uA tail (10u/1u on VBP) into 52 kohm rppd loads to VSS, so its gain is gm times 52 kohm: 4.5 at tt, 5.4 at ss_cold and 3.8 at ff_hot by DC analysis. The loads are kept small because the drawn AP and AM columns carry about 31 fF each, 10 fF of it between them, and the preamplifier has to settle from a saturated cycle before the next latch edge. The tail current was doubled to hold the gain at the lower load resistance (doc/notes/quant-comparator-memory.md). The latch keeps its earlier sizes: a pmos input pair (4u/0.5u) driven from the preamplifier outputs, cross-coupled pmos (2u/0.13u) and nmos (1u/0.25u), output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock. In reset a pmos equaliser on LATCH joins the drains of the latch's input pair (XP, XM), which the output reset leaves floating near |Vtp| and which otherwise keep the last decision into the next one (doc/notes/quant-comparator-memory.md).
 
 | device | size | reason |
 |---|---|---|
-| preamplifier tail | 5u/1u | 5 uA, a quarter of the bias cell's 20u/1u diode |
-| preamplifier pair | 8u/0.5u | weak inversion (gm/Id near 20), 4 um2 for offset |
-| preamplifier loads | rppd 0.5u x 170u | 88 kohm, low temperature coefficient, 85 um2 for matching |
+| preamplifier tail | 10u/1u | 10 uA, half the bias cell's 20u/1u diode |
+| preamplifier pair | 8u/0.5u | gm/Id near 17 at 5 uA a side, 4 um2 for offset |
+| preamplifier loads | rppd 0.5u x 100u | 52 kohm, low temperature coefficient, a short time constant on the drawn wiring |
 | latch input pair | 4u/0.5u | 2 um2, its offset is divided by the preamplifier's gain |
 | latch drain equaliser | 4u/0.13u pmos | weak inversion at the level of XP and XM, as the cross-coupled pmos that leave them there, so it tracks them over the corners |
 
@@ -54,22 +54,22 @@ The comparator_offset bench bisects the offset of the nominal comparator and of 
 
 | device group | sigma at the comparator input |
 |---|---|
-| preamplifier input pair | 1.564 mV |
-| preamplifier loads | 0.090 mV |
-| latch input pair | 0.650 mV |
-| latch cross-coupled pmos | 0.725 mV |
-| latch cross-coupled nmos | 0.594 mV |
+| preamplifier input pair | 1.572 mV |
+| preamplifier loads | 0.173 mV |
+| latch input pair | 0.665 mV |
+| latch cross-coupled pmos | 0.690 mV |
+| latch cross-coupled nmos | 0.615 mV |
 | latch output reset | 0.035 mV |
-| comparator | 1.938 mV |
+| comparator | 1.949 mV |
 
-The latch's groups sum to 1.14 mV at the comparator input, which is 5.5 mV at the latch's own inputs divided by the gain of 4.8. The cross-coupled pmos share was 0.328 mV before the drain equaliser. Without it, XP and XM settled in reset at levels set by the thresholds of those pmos, which probably cancelled part of their offset. The referral factor of comparator j is 1/(ku alpha_j), with the node gains alpha_j of the built grid with its drawn wiring:
+The latch's groups sum to 1.14 mV at the comparator input, which is 5.1 mV at the latch's own inputs divided by the gain of 4.5. The loads' share doubled from 0.090 mV with the 88 kohm loads of 85 um2, which had half the current and twice the area. The cross-coupled pmos share was 0.328 mV before the drain equaliser. Without it, XP and XM settled in reset at levels set by the thresholds of those pmos, which probably cancelled part of their offset. The referral factor of comparator j is 1/(ku alpha_j), with the node gains alpha_j of the built grid with its drawn wiring:
 
 | comparator | outputs | referral factor | input-referred sigma | 3.5 sigma |
 |---|---|---|---|---|
-| 0 | D3, D4 | 3.64 | 7.06 mV | 24.7 mV |
-| 1 | D2, D5 | 5.82 | 11.28 mV | 39.5 mV |
-| 2 | D1, D6 | 7.35 | 14.25 mV | 49.9 mV |
-| 3 | D0, D7 | 8.20 | 15.89 mV | 55.6 mV |
+| 0 | D3, D4 | 3.64 | 7.10 mV | 24.9 mV |
+| 1 | D2, D5 | 5.82 | 11.35 mV | 39.7 mV |
+| 2 | D1, D6 | 7.35 | 14.33 mV | 50.1 mV |
+| 3 | D0, D7 | 8.20 | 15.98 mV | 55.9 mV |
 
 ## Figures
 
@@ -161,7 +161,14 @@ With the drain equaliser the runs read:
 | thresholds (models configuration) | ss_cold | schematic with the drawn wiring | 8.496 mV | passed |
 | core bench | tt | extracted | no figure | D0 fails |
 
-The extracted comparator keeps a memory of its own in the coupling between its signal wires, which the equaliser does not reach (doc/notes/quant-comparator-memory.md).
+The extracted comparator kept a memory of its own, because its preamplifier settled too slowly on the drawn AP and AM wiring. With the 10 uA preamplifier and its 52 kohm loads the runs read:
+
+| run | corner | netlists | worst error at the input | memory check |
+|---|---|---|---|---|
+| thresholds (models configuration) | ss_cold | schematic with the drawn wiring | 8.496 mV | passed |
+| core bench | tt | extracted | 18.457 mV | passed |
+
+At ss_cold the extracted comparator still remembers about 1 mV at its input in a deck of one comparator, and the core bench has not been run there (doc/notes/quant-comparator-memory.md).
 
 ## Decision timing
 

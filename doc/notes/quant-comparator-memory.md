@@ -30,7 +30,7 @@ The equaliser also holds at ff, -40 C, 1.32 V and at ss, 85 C, 1.08 V (0.004 mV)
 
 With MEQ, the thresholds bench on the schematic at ss_cold passes its memory check and reads a worst error of 8.496 mV (`signoff sim signoff/texladq.toml thresholds --corner ss_cold --samples 0`). comparator_delay reads 1.2301 ns at ss_cold (7.39 uW) and 0.7299 ns at tt (9.40 uW).
 
-## Open on the extracted comparator
+## Second memory in the extracted comparator
 
 The extracted comparator keeps a second memory, which the equaliser does not touch. In the same one-comparator deck its threshold moves by 1.14 mV at ss_cold (0.16 mV at tt) between a high and a low previous decision, and the extracted core at tt still fails the memory check on D0 (`signoff sim signoff/quantizer_core.toml thresholds --corner tt`). The extraction with no coupling capacitors, or with only its capacitance to VDD and VSS, has no memory (0.004 mV), so the memory comes from the wiring between signal nets. No single group of couplings carries it:
 
@@ -46,3 +46,27 @@ The extracted comparator keeps a second memory, which the equaliser does not tou
 | all | 1.14 mV |
 
 The preamplifier settles with a time constant of 5.8 ns in the extraction against 2.0 ns on the schematic at ss_cold, largely because of the coupling between the neighbouring AP and AM columns, so AP and AM still hold 0.7 to 1.5 mV of the far cycle at the next latch edge. Columns drawn apart (3.2 fF between AP and AM) still left 1.12 mV and moved the systematic offset to -3.1 mV, and a reset of TAIL to VSS raised the memory to 1.61 mV, so neither is in the design. The drawn comparator's systematic offset moves by more than 1 mV with the places of its Metal4 columns (by more than 8 mV for an equaliser in the nmos row on the axis), so each layout change has to be checked on the extraction for offset and memory together. The probe step stays at 1 mV.
+
+## Faster preamplifier
+
+The preamplifier now runs on 10 uA (MPT 10u/1u, half the bias diode) into 52 kohm loads (rppd 0.5u x 100u) in place of 5 uA into 88 kohm. The drawn AP and AM keep about 31 fF each (10.0 fF between them), so the settling time constant scales with the load resistance (0.59 of its earlier value by that estimate), while the larger current holds most of the gain (gm/Id near 17 against 22). Loads of 0.5u x 85u (44 kohm) were tried first. They cleared the memory at tt as well, but the input pair at 5 uA a side leaves weak inversion and the gain fell to 3.9 at tt (3.3 at ff_hot).
+
+| one comparator, memory at its input | ss_cold | tt | mean threshold, ss_cold | mean threshold, tt |
+|---|---|---|---|---|
+| schematic, 5 uA into 88 kohm | 0.004 mV | | | |
+| extracted, 5 uA into 88 kohm | 1.14 mV | 0.16 mV | -0.17 mV | |
+| schematic, 10 uA into 52 kohm | 0.004 mV | 0.004 mV | 0.000 mV | 0.000 mV |
+| extracted, 10 uA into 44 kohm | 0.79 mV | 0.000 mV | +0.06 mV | -1.08 mV |
+| extracted, 10 uA into 52 kohm | 1.05 mV | 0.031 mV | +0.27 mV | -0.47 mV |
+
+The memory is the threshold after a low decision minus the threshold after a high one, bisected to 0.004 mV in the deck of one comparator described above. The gain by DC analysis and the comparator_delay figures are:
+
+| preamplifier | gain tt | gain ss_cold | gain ff_hot | delay ss_cold | delay tt | power tt, one comparator |
+|---|---|---|---|---|---|---|
+| 5 uA into 88 kohm | 4.81 | 5.91 | 4.04 | 1.2301 ns | 0.7299 ns | 9.40 uW |
+| 10 uA into 44 kohm | 3.87 | 4.66 | 3.28 | 1.2692 ns | 0.7569 ns | 16.27 uW |
+| 10 uA into 52 kohm | 4.49 | 5.42 | 3.82 | 1.3229 ns | 0.7842 ns | 16.18 uW |
+
+With the 52 kohm loads, the drawn cell passes DRC and LVS, comparator_offset reads 1.949 mV at tt (1.938 mV before) and the schematic thresholds at ss_cold pass the memory check with a worst error of 8.496 mV. On the extracted core at tt (`signoff sim signoff/quantizer_core.toml thresholds --corner tt`) the memory check passes and the worst error reads 18.457 mV. The 44 kohm variant passed the same run with a worst error of 21.387 mV.
+
+At ss_cold the extracted comparator still remembers about 1 mV. At the next latch edge the difference between AP and AM changes by only 0.04 mV between a high and a low previous decision, so the preamplifier carries almost nothing over. What differs is TAIL, which floats in reset and rests 6.3 mV higher after a low decision than after a high one (4 mV with the 44 kohm loads). In the two layouts the memory grows with that difference, so the coupling into TAIL and from the SR latch's state is the next place to look. The core bench at ss_cold has not been run on this preamplifier.
