@@ -69,4 +69,4 @@ The memory is the threshold after a low decision minus the threshold after a hig
 
 With the 52 kohm loads, the drawn cell passes DRC and LVS, comparator_offset reads 1.949 mV at tt (1.938 mV before) and the schematic thresholds at ss_cold pass the memory check with a worst error of 8.496 mV. On the extracted core at tt (`signoff sim signoff/quantizer_core.toml thresholds --corner tt`) the memory check passes and the worst error reads 18.457 mV. The 44 kohm variant passed the same run with a worst error of 21.387 mV.
 
-At ss_cold the extracted comparator still remembers about 1 mV. At the next latch edge the difference between AP and AM changes by only 0.04 mV between a high and a low previous decision, so the preamplifier carries almost nothing over. What differs is TAIL, which floats in reset and rests 6.3 mV higher after a low decision than after a high one (4 mV with the 44 kohm loads). In the two layouts the memory grows with that difference, so the coupling into TAIL and from the SR latch's state is the next place to look. The core bench at ss_cold has not been run on this preamplifier.
+At ss_cold the extracted comparator still remembers about 1 mV, and 0.50 mV at ss, 85 C, 1.08 V, while at ff_hot and at ff, -40 C, 1.32 V it remembers nothing within the bisection step (0.016 mV at most). The systematic offset reads -2.41 mV at ff_hot. At the next latch edge the difference between AP and AM changes by only 0.04 mV between a high and a low previous decision, so the preamplifier carries almost nothing over. What differs is TAIL, which floats in reset and rests 6.3 mV higher after a low decision than after a high one (4 mV with the 44 kohm loads). In the two layouts the memory grows with that difference, so the coupling into TAIL and from the SR latch's state is the next place to look. The core bench at ss_cold has not been run on this preamplifier.
