@@ -38,7 +38,7 @@ The stepped end of each stepping chain is pulled to VREFN on P1 and then held th
 
 ## Comparator
 
-Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The preamplifier's 8u/0.5u input pair runs at a gm/Id near 17 on a 10 uA tail (10u/1u on VBP) into 52 kohm rppd loads to VSS, so its gain is gm times 52 kohm: 4.5 at tt, 5.4 at ss_cold and 3.8 at ff_hot by DC analysis. The loads are kept small because the drawn AP and AM columns carry about 31 fF each, 10 fF of it between them, and the preamplifier has to settle from a saturated cycle before the next latch edge. The tail current was doubled to hold the gain at the lower load resistance (doc/notes/quant-comparator-memory.md). The latch keeps its earlier sizes: a pmos input pair (4u/0.5u) driven from the preamplifier outputs, cross-coupled pmos (2u/0.13u) and nmos (1u/0.25u), output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock. In reset a pmos equaliser on LATCH joins the drains of the latch's input pair (XP, XM), which the output reset leaves floating near |Vtp| and which otherwise keep the last decision into the next one (doc/notes/quant-comparator-memory.md).
+Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The preamplifier's 8u/0.5u input pair runs at a gm/Id near 17 on a 10 uA tail (10u/1u on VBP) into 52 kohm rppd loads to VSS, so its gain is gm times 52 kohm: 4.5 at tt, 5.4 at ss_cold and 3.8 at ff_hot by DC analysis. The gain at ff_hot is below the 4 to 5 of the plan; loads near 107u would raise it to 4, which has not been run. The loads are kept small because the drawn AP and AM columns carry about 31 fF each, 10 fF of it between them, and the preamplifier has to settle from a saturated cycle before the next latch edge. The tail current was doubled to hold the gain at the lower load resistance (doc/notes/quant-comparator-memory.md). The latch keeps its earlier sizes: a pmos input pair (4u/0.5u) driven from the preamplifier outputs, cross-coupled pmos (2u/0.13u) and nmos (1u/0.25u), output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock. In reset a pmos equaliser on LATCH joins the drains of the latch's input pair (XP, XM), which the output reset leaves floating near |Vtp| and which otherwise keep the last decision into the next one (doc/notes/quant-comparator-memory.md).
 
 | device | size | reason |
 |---|---|---|
@@ -73,7 +73,7 @@ The latch's groups sum to 1.14 mV at the comparator input, which is 5.1 mV at th
 
 ## Figures
 
-All figures in this section are from the schematic netlists (build/xschem) of grid 60, 53, 91, 125, 7 + 7, from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The current grid's figures are under Core bench. The thresholds and dwa_timing benches run the quantizer behind clkgen, with INT2 and the bias cell.
+All figures in this section are from the schematic netlists (build/xschem) of grid 60, 53, 91, 125, 7 + 7, from `signoff sim signoff/texladq.toml BENCH --corner CORNER`. The current grid's figures are under Core bench. They also predate the latch pair's equaliser (MEQ) and the preamplifier at 10 uA. With both, comparator_delay reads 0.7842 ns and 16.18 uW at tt and 1.3229 ns and 12.91 uW at ss_cold (`signoff sim signoff/texladq.toml comparator_delay --corner CORNER --samples 0`, schematic), so eight comparators draw about 129 uW at tt. It was not run at ff_hot. The thresholds and dwa_timing benches run the quantizer behind clkgen, with INT2 and the bias cell.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
