@@ -29,3 +29,11 @@ The thresholds bench, which runs at the default chgtol, was run at tt with chgto
 ## Result
 
 No tolerance gives a safe cut, and the whole-circuit decks keep gear, reltol=1e-3, chgtol=1e-13 and KLU. The CPU of these runs is device evaluation at about 280 time points a clock, set by the clock, latch and P2D edges and by the transistors' charge truncation. The CI budget stands in signoff/pending as ci_time.
+
+## Later runs
+
+A 40-clock profile of the dc_transfer deck at u = +51 LSB/32, tt, schematic, with the reset released after 16 clocks, took 334 s of CPU (8756 accepted points), and the same deck stopped at the reset's release took 145 s (3497 points), while about seven other simulations shared the machine. That is 7.9 s a running clock and about 9 s a reset clock with the supply ramp. In a running clock about 70 points fall in the 2 ns after the clock's rising edge and about 110 between 18 and 26 ns, around the latch and P2D edges, and the rest fall at the 1 ns maximum step. A 2 ns maximum step gave 8063 points and 342 s, so it was not kept.
+
+In a one-round thresholds deck (nine clocks, tt, schematic), each ladder capacitor as one instance with m took 42.5 s against 46.8 s, with the same points. The unit array stays, because a merged instance draws one mismatch value for all of its units.
+
+x1's common mode at the end of each reset clock of the same deck read 0.6640, 0.6147, 0.6005, 0.5964, 0.5952 and 0.5948 V after 1, 3, 5, 7, 9 and 11 clocks, and 0.5947 V from the twelfth on, and q's was at 0.5979 V from the third clock. dc_transfer therefore releases the reset after 8 clocks. At ss_cold its five inputs read 0, +0.0977, 0, 0 and 0 %FS in that setting (`signoff sim signoff/texladq.toml dc_transfer --corner ss_cold`), the same worst figure as with 16 reset clocks.
