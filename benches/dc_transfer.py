@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from texladq import looprecord, ngspice, rawfile, sinc
 
 FIRST_RISE = 300e-9
-# x1's common mode is within 0.5 mV of its final level after 8 cycles of reset at tt
+# x1's common mode is within 1 mV of its final level after 8 cycles of reset at tt
 RESET_CYCLES = 8
 SETTLE_CYCLES = 8
 AVERAGE_CYCLES = 128

@@ -90,7 +90,7 @@ CI aims at 30 minutes of wall time on 8 cores and at most 240 CPU-minutes, and t
 | pytest | tests | 10 | 0 | 8 | 0.0 | 0.0 |
 | all | | 276 | 1 | | 697.8 | |
 
-dc_transfer releases the reset after 8 cycles in place of 16, once x1's common mode is within 0.5 mV of its final level at tt. A 40-cycle profile of its deck at tt, run with about seven other simulations on the machine, cost 7.9 s of CPU a running clock and 9 s a reset clock (with the supply ramp). The time points of a clock gather at the clock's rising edge (about 70) and around the latch and P2D edges (about 110), and most of the rest are set by the 1 ns maximum step, where a 2 ns step saved 8% of the points and no CPU. Looser tolerances either stop on a time step or lose comparator decisions, and a ladder of merged capacitors saved 9% of the CPU of a thresholds round but changes what the unit array's mismatch means, so it is not used (doc/notes/whole-circuit-tolerances.md). The CI budget stands in signoff/pending as ci_time.
+dc_transfer releases the reset after 8 cycles in place of 16, once x1's common mode is within 1 mV of its final level at tt (0.8 mV). A 40-cycle profile of its deck at tt, run with about seven other simulations on the machine, cost 7.9 s of CPU a running clock and 9 s a reset clock (with the supply ramp). The time points of a clock gather at the clock's rising edge (about 70) and around the latch and P2D edges (about 110), and most of the rest are set by the 1 ns maximum step, where a 2 ns step saved 8% of the points and no CPU. Looser tolerances either stop on a time step or lose comparator decisions, and a ladder of merged capacitors saved 9% of the CPU of a thresholds round but changes what the unit array's mismatch means, so it is not used (doc/notes/whole-circuit-tolerances.md). The CI budget stands in signoff/pending as ci_time.
 
 ## Layout of the repository
 

@@ -36,4 +36,4 @@ A 40-clock profile of the dc_transfer deck at u = +51 LSB/32, tt, schematic, wit
 
 In a one-round thresholds deck (nine clocks, tt, schematic), each ladder capacitor as one instance with m took 42.5 s against 46.8 s, with the same points. The unit array stays, because a merged instance draws one mismatch value for all of its units.
 
-x1's common mode at the end of each reset clock of the same deck read 0.6640, 0.6147, 0.6005, 0.5964, 0.5952 and 0.5948 V after 1, 3, 5, 7, 9 and 11 clocks, and 0.5947 V from the twelfth on, and q's was at 0.5979 V from the third clock. dc_transfer therefore releases the reset after 8 clocks. At ss_cold its five inputs read 0, +0.0977, 0, 0 and 0 %FS in that setting (`signoff sim signoff/texladq.toml dc_transfer --corner ss_cold`), the same worst figure as with 16 reset clocks.
+x1's common mode at the end of each reset clock of the same deck read 0.6640, 0.6147, 0.6005, 0.5964, 0.5952 and 0.5948 V after 1, 3, 5, 7, 9 and 11 clocks, and 0.5947 V from the twelfth on, and q's was at 0.5979 V from the fourth clock. dc_transfer therefore releases the reset after 8 clocks, with x1's common mode 0.8 mV from its final level and 8 more clocks before the averaging window. At ss_cold its five inputs (u = -99, -45, +5, +51, +99 LSB/32) read 0, +0.0977, 0, 0 and 0 %FS in that setting (`signoff sim signoff/texladq.toml dc_transfer --corner ss_cold`), the same worst figure as with 16 reset clocks.
