@@ -161,7 +161,7 @@ or run that now covers each case, and says where that part is not built yet.
    * - C7
      - The bare StrongARM had about 4.9 mV offset sigma at its input, so the eight samples held one threshold at 70.0 mV.
      - blocks threshold_error_mismatch
-     - Static PMOS preamplifier per comparator (5 uA, gain 4.7 at tt): 1.83 mV sigma at the comparator input at tt from one-device sensitivity runs.
+     - Static PMOS preamplifier per comparator, now 10 uA on 52 kohm loads (gain 4.5 at tt) so that the drawn wiring lets it settle, and an equaliser on the latch pair's drains: 1.95 mV sigma at the comparator input at tt from one-device sensitivity runs, and 36.6 mV worst over the eight samples in CI.
      - thresholds at 8 samples; comparator_offset; doc/quantizer.md; doc/notes/quant-comparator-offset.md
    * - C8
      - The stepping end of each chain was released on P1 while a 2 mV decision still ran.
@@ -186,7 +186,7 @@ or run that now covers each case, and says where that part is not built yet.
    * - C12
      - The CI took 59.4 min and 291 CPU-min.
      - blocks landing on a 2-core machine
-     - ota1_psrr on a 60-cycle record after 40 start-up cycles with INT2's sampling network as INT1's load, dc_transfer as five parallel runs, KLU in the whole-circuit decks, the circuit fault on int1_settling. Looser transient tolerances were tried and stop on a time step or lose comparator decisions, so the budget is still missed (signoff/pending, ci_time).
+     - ota1_psrr on a 60-cycle record after 40 start-up cycles with INT2's sampling network as INT1's load, dc_transfer as five parallel runs released from reset after 8 clocks, KLU in the whole-circuit decks, the circuit fault on int1_settling. Looser transient tolerances were tried and stop on a time step or lose comparator decisions, so the budget is still missed (signoff/pending, ci_time).
      - README CI table; doc/notes/psrr-short-record.md, doc/notes/whole-circuit-tolerances.md
    * - P1
      - 200 CPU-min could not hold dc_transfer, the unchanged benches and a 390-clock linearity sine.
