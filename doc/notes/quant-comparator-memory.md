@@ -69,4 +69,19 @@ The memory is the threshold after a low decision minus the threshold after a hig
 
 With the 52 kohm loads, the drawn cell passes DRC and LVS, comparator_offset reads 1.949 mV at tt (1.938 mV before) and the schematic thresholds at ss_cold pass the memory check with a worst error of 8.496 mV. On the extracted core at tt (`signoff sim signoff/quantizer_core.toml thresholds --corner tt`) the memory check passes and the worst error reads 18.457 mV. The 44 kohm variant passed the same run with a worst error of 21.387 mV.
 
-At ss_cold the extracted comparator still remembers about 1 mV, and 0.50 mV at ss, 85 C, 1.08 V, while at ff_hot and at ff, -40 C, 1.32 V it remembers nothing within the bisection step (0.016 mV at most). The systematic offset reads -2.41 mV at ff_hot. At the next latch edge the difference between AP and AM changes by only 0.04 mV between a high and a low previous decision, so the preamplifier carries almost nothing over. What differs is TAIL, which floats in reset and rests 6.3 mV higher after a low decision than after a high one (4 mV with the 44 kohm loads). In the two layouts the memory grows with that difference, so the coupling into TAIL and from the SR latch's state is the next place to look. The core bench at ss_cold has not been run on this preamplifier.
+At ss_cold the extracted comparator still remembers about 1 mV, and 0.50 mV at ss, 85 C, 1.08 V, while at ff_hot and at ff, -40 C, 1.32 V it remembers nothing within the bisection step (0.016 mV at most). The systematic offset reads -2.41 mV at ff_hot. At the next latch edge the difference between AP and AM changes by only 0.04 mV between a high and a low previous decision, so the preamplifier carries almost nothing over. What differs is TAIL, which floats in reset and rests 6.3 mV higher after a low decision than after a high one (4 mV with the 44 kohm loads). In the two layouts the memory grows with that difference, so the coupling into TAIL and from the SR latch's state is the next place to look.
+
+In the CI run of commit 042edd7 the extracted core reads 18.457 mV at tt and 57.129 mV at ff_hot, and stops at the memory check on D0 at ss_cold.
+
+## Next candidate: TAIL held at VDD in reset
+
+A pmos of 1u/0.13u from TAIL to VDD, gated by LATCH, was added by hand to the extracted strongarm netlist (so without wiring of its own) and run in the same one-comparator deck. It holds TAIL at VDD while the comparator is in reset.
+
+| corner | memory without | memory with | mean threshold without | mean threshold with |
+|---|---|---|---|---|
+| ss_cold | 1.055 mV | 0.313 mV | +0.27 mV | +0.99 mV |
+| ss, 85 C, 1.08 V | 0.500 mV | 0.074 mV | +0.24 mV | +1.66 mV |
+| tt | 0.031 mV | -0.051 mV | -0.47 mV | +1.52 mV |
+| ff_hot | -0.004 mV | -0.035 mV | -2.41 mV | +1.85 mV |
+
+The memory at ss_cold falls by two thirds but stays above the 0.24 mV that the bench's probe makes at the comparator, and the systematic offset moves by up to 4 mV, so the device is not in the design. It has to be drawn and judged with the decision delay, the offset and the core bench before it can be.
