@@ -51,9 +51,9 @@ def tone(plot, start, count, fit):
 
 def main():
     # the whole-period record is a design run kept beside the bench that the row judges
-    mode = sys.argv[1] if len(sys.argv) > 1 else "post"
-    if mode not in ("post", "full", "run"):
-        raise SystemExit(f"unknown mode {mode!r}")
+    mode = sys.argv[1] if len(sys.argv) > 1 else None
+    if mode not in ("full", "run"):
+        raise SystemExit(f"mode must be 'run' or 'full', not {mode!r}")
     full = mode == "full"
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     if mode == "run":
