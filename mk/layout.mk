@@ -12,7 +12,7 @@ build/lvs/%.spice: build/xschem/%.spice
 	grep -v -i ' cparasitic ' $< > $@
 
 # one magic run draws every cell of the core from the netlists
-build/layout/strongarm.gds: layout/quantizer_core.tcl $(LAYOUT_CELLS:%=build/lvs/%.spice)
+build/layout/strongarm.gds: layout/quantizer_core.tcl $(wildcard layout/*.tcl) $(LAYOUT_CELLS:%=build/lvs/%.spice)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@! grep -i "error\|problems occurred" build/layout.log || { echo "magic reported problems, see build/layout.log"; exit 1; }
 	$(PYTHON_EXE) tools/gds_extblock.py $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/quantizer_core.gds

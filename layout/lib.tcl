@@ -1,0 +1,532 @@
+# routing grid in um
+set track_pitch 0.6
+set track_width 0.3
+set stub_width 0.2
+set column_pitch 0.7
+set device_gap 0.7
+set channel_margin 0.5
+set resistor_pitch 1.2
+
+# unit capacitor array: 2.66 um is the 5 nm grid's nearest square to the schematic's 2.656 um
+set unit_side 2.66
+set unit_rows 32
+set array_pitch 5.0
+set array_row_pitch 3.4
+
+proc um {value} {return "[format %.3f $value]um"}
+
+proc box_um {x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc paint_square {layer x y size} {
+    paint_box $layer [expr {$x - $size / 2.0}] [expr {$y - $size / 2.0}] [expr {$x + $size / 2.0}] [expr {$y + $size / 2.0}]
+}
+
+proc snap5 {value} {return [expr {round($value / 0.005) * 0.005}]}
+
+# devices of one subcircuit of a netlist
+proc read_netlist {path cell} {
+    set handle [open $path]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {set inside [expr {[lindex $words 1] eq $cell}]; continue}
+        if {$head eq ".ends"} {set inside 0; continue}
+        if {!$inside || ![string match x* $head]} continue
+        set name [string range [lindex $words 0] 1 end]
+        set values [dict create]
+        set nets {}
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set values [string tolower $key] $value
+            } elseif {$model eq "" && [regexp {^(sg13_lv_[np]mos|cap_cmim|rppd|cparasitic)$} $word]} {
+                set model $word
+            } elseif {$model eq ""} {
+                lappend nets $word
+            }
+        }
+        if {$model eq "cparasitic"} {error "$cell: $name is an estimated wire load, which a drawn cell must not carry"}
+        if {$model eq ""} {error "$cell: $name has a model that is not drawn here"}
+        dict set devices $name [dict create model $model nets $nets values $values]
+    }
+    return $devices
+}
+
+proc spice_um {value} {
+    if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} {return [expr {double($number)}]}
+    if {[regexp {^([0-9.eE+-]+)$} $value -> number]} {return [expr {$number * 1e6}]}
+    error "cannot read length $value"
+}
+
+# unit counts of the ladder, as the schematic generator has them
+proc read_units {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {UNITS = \{([^\}]*)\}} $text -> body]} {error "$path: no UNITS"}
+    set units [dict create]
+    foreach {-> name count} [regexp -all -inline {"(\w+)": (\d+)} $body] {dict set units $name $count}
+    return $units
+}
+
+# one generated definition per size; instances are placed by the definition's origin
+array set generated {}
+proc generated_def {device args} {
+    global generated
+    set key "$device/$args"
+    if {[info exists generated($key)]} {return $generated($key)}
+    box 0 0 0 0
+    magic::gencell sg13g2::$device scratch {*}$args
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+
+    # the toolkit names a definition by a short hash of its parameters, which two sizes can share,
+    # so each definition is renamed before the next one is made
+    set name "${device}_[array size generated]"
+    cellname rename $def $name
+    set generated($key) $name
+    return $name
+}
+
+proc place {def instance x y} {
+    box 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $instance
+}
+
+proc add_terminal {channel net x y} {
+    global terminals
+    lappend terminals($channel) [list $net $x $y]
+}
+
+proc channel_nets {channel} {
+    global terminals
+    set nets {}
+    if {![info exists terminals($channel)]} {return $nets}
+    foreach terminal $terminals($channel) {lappend nets [lindex $terminal 0]}
+    return [lsort -unique $nets]
+}
+
+# a row of single-finger transistors; a slot is {instance device fraction ?x?} or {instance DUMMY {w l}}
+# and a device with ng fingers becomes ng instances; returns {left right bottom top}
+proc place_row {devices slots y0 kind row {dry 0}} {
+    global device_gap
+    set sign [expr {$kind eq "pmos" ? 1 : -1}]
+    set rail [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
+    set x 0.0
+    set extent [list 1e9 -1e9 1e9 -1e9]
+    set first 1
+    foreach slot $slots {
+        lassign $slot instance device fraction wanted
+        if {$device eq "DUMMY"} {
+            lassign $fraction w l
+            set copies 1
+            set drain $rail; set gate $rail; set source $rail
+        } else {
+            set info [dict get $devices $device]
+            set values [dict get $info values]
+            lassign [dict get $info nets] drain gate source
+            set ng [expr {[dict exists $values ng] ? [dict get $values ng] : 1}]
+            set copies [expr {max(1, int(round($ng * $fraction)))}]
+            set w [snap5 [expr {double([spice_um [dict get $values w]]) * $fraction / $copies}]]
+            set l [spice_um [dict get $values l]]
+        }
+        set pitch [expr {$l + 0.38}]
+        set half [expr {$pitch / 2.0 + 0.15}]
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            if {!$first} {set x [expr {$x + $half}]}
+            if {$wanted ne "" && $copy == 0} {set x [expr {max($x, $wanted)}]}
+            set x [snap5 $x]
+            set name [expr {$copies > 1 ? "${instance}_$copy" : $instance}]
+            if {!$dry} {
+                set top_contact [expr {$kind eq "pmos"}]
+                place [generated_def sg13_lv_$kind w $w l $l nf 1 topc $top_contact botc [expr {!$top_contact}] viagate 0] $name $x $y0
+            }
+
+            # diffusion centre sits 0.095 um off the origin, away from the gate contact
+            set centre [expr {$y0 - $sign * 0.095}]
+            set gate_y [expr {$centre + $sign * ($w / 2.0 + 0.22)}]
+            set via_y [expr {$gate_y + $sign * 0.45}]
+            set end_y [expr {$centre - $sign * ($w / 2.0 + 0.15)}]
+            foreach column [list [expr {$x - $pitch / 2.0}] [expr {$x + $pitch / 2.0}]] net [list $drain $source] {
+                if {!$dry} {paint_box metal1 [expr {$column - 0.1}] $centre [expr {$column + 0.1}] $end_y}
+                add_terminal "$row.sd" $net $column $centre
+            }
+
+            # the generator's gate via sits too close to the drain via on narrow devices, so the gate
+            # contact is led out in metal1 and its via1 is drawn 0.45 um further out
+            if {!$dry} {
+                paint_box metal1 [expr {$x - 0.1}] $gate_y [expr {$x + 0.1}] [expr {$via_y + $sign * 0.15}]
+                paint_square via1 $x $via_y 0.3
+            }
+            add_terminal "$row.gate" $gate $x $via_y
+
+            lset extent 0 [expr {min([lindex $extent 0], $x - $half)}]
+            lset extent 1 [expr {max([lindex $extent 1], $x + $half)}]
+            lset extent 2 [expr {min([lindex $extent 2], $centre - $w / 2.0 - 0.15, $via_y - 0.15)}]
+            lset extent 3 [expr {max([lindex $extent 3], $centre + $w / 2.0 + 0.15, $via_y + 0.15)}]
+            set x [expr {$x + $half + $device_gap}]
+            set first 0
+        }
+    }
+    return $extent
+}
+
+# a row of rppd segments, each resistor cut into equal segments joined in series by the channels
+# above and below; order lists a device or DUMMY for each position, left to right
+proc place_resistor_row {devices order segments y0 kind row {dry 0}} {
+    global resistor_pitch
+    set counts [dict create]
+    set x 0.0
+    set extent [list 1e9 -1e9 1e9 -1e9]
+    foreach device $order {
+        if {$device eq "DUMMY"} {
+            set bottom VSS; set top VSS
+            dict for {name info} $devices {if {[dict get $info model] eq "rppd"} break}
+        } else {
+            set info [dict get $devices $device]
+            dict incr counts $device
+            set k [dict get $counts $device]
+            lassign [dict get $info nets] plus minus
+            set nodes [list $plus]
+            for {set i 1} {$i < $segments} {incr i} {lappend nodes ${device}_$i}
+            lappend nodes $minus
+            set lower [lindex $nodes [expr {$k - 1}]]
+            set upper [lindex $nodes $k]
+            if {$k % 2} {set bottom $lower; set top $upper} else {set bottom $upper; set top $lower}
+        }
+        set values [dict get $info values]
+        set w [spice_um [dict get $values w]]
+        set l [snap5 [expr {[spice_um [dict get $values l]] / $segments}]]
+        set height [expr {$l + 0.86}]
+        if {!$dry} {
+            set def [generated_def rppd w $w l $l nx 1 guard 0 bar 0]
+            box 0 0 0 0
+            getcell $def child ll parent [um $x] [um $y0]
+            identify ${row}_[incr counts_all]
+        }
+        set centre [expr {$x + $w / 2.0}]
+        add_terminal "$row.bottom" $bottom $centre [expr {$y0 + 0.19}]
+        add_terminal "$row.top" $top $centre [expr {$y0 + $height - 0.19}]
+        lset extent 0 [expr {min([lindex $extent 0], $x - 0.2)}]
+        lset extent 1 [expr {max([lindex $extent 1], $x + $w + 0.2)}]
+        lset extent 2 [expr {min([lindex $extent 2], $y0)}]
+        lset extent 3 [expr {max([lindex $extent 3], $y0 + $height)}]
+        set x [expr {$x + $resistor_pitch}]
+    }
+    dict for {device count} $counts {
+        if {$count != $segments} {error "$device has $count segments, not $segments"}
+    }
+    return $extent
+}
+
+# one M3 track per net in a channel, an M2 stub from each terminal with a via2 on the track;
+# SHIELD:NET in the order adds a track of NET across the whole channel
+proc route_channel {channel order y_start direction} {
+    global terminals track_pitch track_width stub_width tracks
+    set nets [channel_nets $channel]
+    set left 1e9; set right -1e9
+    foreach terminal $terminals($channel) {
+        set left [expr {min($left, [lindex $terminal 1])}]
+        set right [expr {max($right, [lindex $terminal 1])}]
+    }
+    set ordered {}
+    foreach net $order {
+        if {[string match SHIELD:* $net] || [lsearch -exact $nets $net] >= 0} {lappend ordered $net}
+    }
+    foreach net $nets {if {[lsearch -exact $ordered $net] < 0} {lappend ordered $net}}
+    set index 0
+    foreach net $ordered {
+        set y [snap5 [expr {$y_start + $direction * ($index * $track_pitch + $track_width / 2.0)}]]
+        incr index
+        if {[regsub {^SHIELD:} $net {} shield]} {
+            lappend tracks($shield) [list $y $left $right]
+            continue
+        }
+        set xs {}
+        foreach terminal $terminals($channel) {
+            lassign $terminal name x y_terminal
+            if {$name ne $net} continue
+            lappend xs $x
+            paint_box metal2 [expr {$x - $stub_width / 2}] $y_terminal [expr {$x + $stub_width / 2}] [expr {$y + $direction * $track_width / 2}]
+            paint_box via2 [expr {$x - $stub_width / 2}] [expr {$y - $track_width / 2}] [expr {$x + $stub_width / 2}] [expr {$y + $track_width / 2}]
+        }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.5)}]
+        lappend tracks($net) [list $y $x1 $x2]
+    }
+    return [expr {$y_start + $direction * max(1, $index) * $track_pitch}]
+}
+
+proc channel_height {channel order} {
+    global track_pitch
+    set count [llength [channel_nets $channel]]
+    foreach net $order {if {[string match SHIELD:* $net]} {incr count}}
+    return [expr {max(1, $count) * $track_pitch}]
+}
+
+# tap strips are drawn across the cell once its width is known, and join their rail's column
+proc tap_strip {net y} {
+    global straps
+    lappend straps($net) [list $y 0 0]
+}
+
+# an M4 column for each net with more than one track or a strap, at the mean of its spans
+proc route_columns {} {
+    global tracks straps column_pitch track_width
+    set wanted {}
+    foreach net [array names tracks] {
+        set spans $tracks($net)
+        if {[info exists straps($net)]} {set spans [concat $spans $straps($net)]}
+        if {[llength $spans] < 2} continue
+        set sum 0.0
+        foreach span $spans {set sum [expr {$sum + ([lindex $span 1] + [lindex $span 2]) / 2.0}]}
+        lappend wanted [list $net [expr {$sum / [llength $spans]}]]
+    }
+    set placed {}
+    set columns [dict create]
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net x
+        set x [snap5 $x]
+        foreach other $placed {
+            if {abs($x - $other) < $column_pitch} {set x [snap5 [expr {$other + $column_pitch}]]}
+        }
+        lappend placed $x
+        dict set columns $net $x
+    }
+    foreach net [array names tracks] {
+        set column [expr {[dict exists $columns $net] ? [dict get $columns $net] : ""}]
+        set ys {}
+        foreach span $tracks($net) {
+            lassign $span y x1 x2
+            if {$column ne ""} {
+                set x1 [expr {min($x1, $column)}]
+                set x2 [expr {max($x2, $column)}]
+                paint_square via3 $column $y $track_width
+            }
+            paint_box metal3 [expr {$x1 - $track_width / 2}] [expr {$y - $track_width / 2}] [expr {$x2 + $track_width / 2}] [expr {$y + $track_width / 2}]
+            lappend ys $y
+        }
+        if {$column eq ""} continue
+        if {[info exists straps($net)]} {
+            foreach strap $straps($net) {
+                set y [lindex $strap 0]
+                lappend ys $y
+                foreach layer {via1 via2 via3} {paint_square $layer $column $y 0.4}
+            }
+        }
+        paint_box metal4 [expr {$column - $track_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - $track_width / 2}] \
+            [expr {$column + $track_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + $track_width / 2}]
+    }
+    return $columns
+}
+
+# port labels on the net's column, else on its first track
+proc label_ports {ports columns} {
+    global tracks
+    set number 1
+    foreach net $ports {
+        if {![info exists tracks($net)]} {error "port $net has no wire"}
+        lassign [lindex $tracks($net) 0] y x1 x2
+        if {[dict exists $columns $net]} {
+            set x [dict get $columns $net]
+            set layer metal4
+        } else {
+            set x $x1
+            set layer metal3
+        }
+        box_um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        label $net c $layer
+        port make $number
+        incr number
+    }
+}
+
+# capacitor array: columns of units on one metal5 plate (bottom net) under one TopMetal1 strip
+# (top net); both nets drop to the channel below the array through via stacks at the column foot
+proc place_array {columns y_foot {dry 0}} {
+    global unit_side array_pitch array_row_pitch
+    set def [generated_def cap_cmim w $unit_side l $unit_side]
+    set plate [expr {$unit_side / 2.0 + 0.6}]
+    set x 0.0
+    set number 0
+    foreach column $columns {
+        lassign $column top bottom count
+        set y_plate [expr {$y_foot + 0.8}]
+        set y_top [expr {$y_plate + 2 * $plate + ($count - 1) * $array_row_pitch}]
+        set x_bottom [expr {$x - $plate + 0.5}]
+        set x_top [expr {$x + 0.65}]
+        if {$dry} {
+            add_terminal array $bottom $x_bottom $y_foot
+            add_terminal array $top $x_top $y_foot
+            set x [expr {$x + $array_pitch}]
+            continue
+        }
+        for {set row 0} {$row < $count} {incr row} {
+            place $def unit_${number}_$row $x [expr {$y_plate + $plate + $row * $array_row_pitch}]
+        }
+        paint_box metal5 [expr {$x - $plate}] $y_plate [expr {$x + $plate}] $y_top
+        paint_box metal6 [expr {$x - 1.3}] [expr {$y_foot - 0.63}] [expr {$x + 1.3}] [expr {$y_top - 0.6}]
+
+        # bottom plate: metal5 tongue to a via4 stack kept 0.81 um from the capacitor (MIM.i)
+        paint_box metal5 [expr {$x - $plate}] [expr {$y_foot - 0.31}] [expr {$x - $plate + 1.0}] $y_plate
+        # top plate: TopVia1 onto a metal5 island 0.49 um below the plate
+        paint_square via5 $x_top $y_foot 0.62
+        foreach {drop net} [list $x_bottom $bottom $x_top $top] {
+            paint_square via4 $drop $y_foot 0.3
+            paint_square via3 $drop $y_foot 0.4
+            paint_square via2 $drop $y_foot 0.3
+            add_terminal array $net $drop $y_foot
+        }
+        set x [expr {$x + $array_pitch}]
+        incr number
+    }
+}
+
+# ladder columns: pair TN on the left, TP mirrored on the right, C4 halves at the centre; within each
+# capacitor one chain's columns sit between two halves of the other's, so the pair shares a centroid
+# and meets at two edges only, and the outer chain alternates from one capacitor to the next so that
+# both chains border the neighbouring capacitors equally
+proc ladder_columns {devices units rows} {
+    set nets [dict create]
+    dict for {name info} $devices {
+        if {[dict get $info model] ne "cap_cmim"} continue
+        if {![regexp {^(C[0-4][AB]?)(T[PN][PN])(_\d+)?$} $name -> capacitor chain]} {error "qladder: cannot read $name"}
+        dict set nets $capacitor$chain [dict get $info nets]
+    }
+    set capacitors {C0 C1 C2 C3 C4A C4B}
+    set halves {}
+    foreach pair {TN TP} chains {{TNN TNP} {TPP TPN}} {
+        set half {}
+        set outer_index 0
+        foreach capacitor $capacitors {
+            set count [dict get $units $capacitor]
+            set per_chain [expr {($count + $rows - 1) / $rows}]
+            set group [dict create]
+            foreach chain $chains {
+                lassign [dict get $nets $capacitor$chain] top bottom
+                for {set k 0} {$k < $per_chain} {incr k} {
+                    set filled [expr {($count * ($k + 1)) / $per_chain - ($count * $k) / $per_chain}]
+                    dict lappend group $chain [list $top $bottom $filled]
+                }
+            }
+            set outer [dict get $group [lindex $chains $outer_index]]
+            set inner [dict get $group [lindex $chains [expr {1 - $outer_index}]]]
+            set split [expr {($per_chain + 1) / 2}]
+            set half [concat $half [lrange $outer 0 [expr {$split - 1}]] $inner [lrange $outer $split end]]
+            set outer_index [expr {1 - $outer_index}]
+        }
+        lappend halves $half
+    }
+    return [concat [lindex $halves 0] [lreverse [lindex $halves 1]]]
+}
+
+# a cell of transistor rows, bottom up, each row {kind slots tap}, with channels on both sides of
+# each row and an optional capacitor array on top
+proc draw_cell {cell ports rows order {array {}}} {
+    global root terminals tracks straps channel_margin
+    array unset terminals
+    array unset tracks
+    array unset straps
+    set devices [read_netlist [file join $root build lvs $cell.spice] $cell]
+    load $cell -force
+    select top cell
+    erase *
+
+    set used {}
+    foreach row $rows {
+        foreach slot [lindex $row 1] {lappend used [expr {[lindex $row 0] eq "rppd" ? $slot : [lindex $slot 1]}]}
+    }
+    dict for {name info} $devices {
+        if {[dict get $info model] ne "cap_cmim" && [lsearch -exact $used $name] < 0} {error "$cell: $name is not placed"}
+    }
+
+    # dry run for the channel heights, then each row in turn from the bottom
+    set cursor 0.0
+    set left 1e9; set right -1e9
+    set index 0
+    foreach row $rows {
+        lassign $row kind slots tap
+        set name r$index
+        if {$kind eq "rppd"} {
+            set placer [list place_resistor_row $devices $slots $tap]
+            set below bottom
+            set above top
+            set tap ""
+        } else {
+            set placer [list place_row $devices $slots]
+            set below [expr {$kind eq "pmos" ? "sd" : "gate"}]
+            set above [expr {$kind eq "pmos" ? "gate" : "sd"}]
+        }
+        set probe [{*}$placer 0 $kind probe 1]
+        set height [channel_height probe.$below $order]
+        array unset terminals probe.*
+        if {$tap ne "" && $kind eq "nmos"} {
+            tap_strip VSS [expr {$cursor + 0.45}]
+            set cursor [expr {$cursor + 1.0}]
+        }
+        set y0 [snap5 [expr {$cursor + $height + 2 * $channel_margin - [lindex $probe 2]}]]
+        set extent [{*}$placer $y0 $kind $name]
+        route_channel $name.$below $order [expr {[lindex $extent 2] - $channel_margin}] -1
+        set cursor [route_channel $name.$above $order [expr {[lindex $extent 3] + $channel_margin}] 1]
+        if {$kind eq "pmos"} {
+            paint_box nwell [expr {[lindex $extent 0] - 0.6}] [expr {[lindex $extent 2] - 0.5}] [expr {[lindex $extent 1] + 0.6}] [expr {$cursor + 0.5}]
+        }
+        if {$tap ne "" && $kind eq "pmos"} {
+            tap_strip VDD [expr {$cursor + 0.45}]
+            set cursor [expr {$cursor + 1.0}]
+        }
+        set cursor [expr {$cursor + 1.0}]
+        set left [expr {min($left, [lindex $extent 0])}]
+        set right [expr {max($right, [lindex $extent 1])}]
+        incr index
+    }
+    if {$array ne ""} {
+        lassign $array columns array_order
+        set y_foot [expr {$cursor + [channel_height_of_array $columns $array_order] + 2 * $channel_margin + 0.35}]
+        place_array $columns $y_foot
+        route_channel array $array_order [expr {$y_foot - 0.35 - $channel_margin}] -1
+    }
+
+    # tap strips run the full width once it is known
+    foreach net {VDD VSS} {
+        if {![info exists straps($net)]} continue
+        set spans {}
+        foreach strap $straps($net) {
+            set y [lindex $strap 0]
+            lappend spans [list $y $left $right]
+            paint_box [expr {$net eq "VDD" ? "ntap" : "ptap"}] $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+            paint_box [expr {$net eq "VDD" ? "ntapc" : "ptapc"}] [expr {$left + 0.1}] [expr {$y - 0.15}] [expr {$right - 0.1}] [expr {$y + 0.15}]
+            if {$net eq "VDD"} {paint_box nwell [expr {$left - 0.4}] [expr {$y - 0.65}] [expr {$right + 0.4}] [expr {$y + 0.65}]}
+        }
+        set straps($net) $spans
+    }
+
+    set columns [route_columns]
+    label_ports $ports $columns
+    select top cell
+    gds write $cell.gds
+    return $columns
+}
+
+proc channel_height_of_array {columns order} {
+    global track_pitch
+    set nets {}
+    foreach column $columns {lappend nets [lindex $column 0] [lindex $column 1]}
+    set count [llength [lsort -unique $nets]]
+    foreach net $order {if {[string match SHIELD:* $net]} {incr count}}
+    return [expr {$count * $track_pitch}]
+}
