@@ -91,9 +91,8 @@ def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    # five runs side by side, each from its own supply ramp, so the longest run of CI stays short
-    jobs = [(run / name(steps), name(steps), deck(steps, supply)) for steps in INPUT_STEPS]
-    raws = ngspice.run_all(jobs)
+    # one run after the other, each from its own supply ramp: signoff gives this bench one core
+    raws = [ngspice.run(run / name(steps), name(steps), deck(steps, supply)) for steps in INPUT_STEPS]
 
     errors = [window_error(raw, steps, supply) for raw, steps in zip(raws, INPUT_STEPS)]
     for steps, error in zip(INPUT_STEPS, errors):

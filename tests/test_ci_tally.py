@@ -31,8 +31,8 @@ def test_table_total():
     assert text.splitlines()[2].startswith("| texladq | dc_transfer | 2 | 1 | 1 | 15.0 |")
 
 
-@pytest.mark.parametrize("text", ["", "600.00 0.50 /ci/build/signoff/texladq/spec/dc_transfer/tt",
-                                  "6o0 0.5 900 /ci/build/signoff/texladq/spec/dc_transfer/tt",
+@pytest.mark.parametrize("text", ["", "600.00 0.50 900.10 /ci/build/signoff/texladq/spec/dc_transfer/tt",
+                                  "6o0 0.5 900 1000 /ci/build/signoff/texladq/spec/dc_transfer/tt",
                                   "Command exited with non-zero status 1"])
 def test_empty_truncated_or_garbled_log_fails(text):
     with pytest.raises(ValueError):
@@ -41,14 +41,29 @@ def test_empty_truncated_or_garbled_log_fails(text):
 
 def test_folder_outside_signoff_fails():
     with pytest.raises(ValueError):
-        ci_tally.tally(ci_tally.parse("1 0 1 /tmp/elsewhere"))
+        ci_tally.tally(ci_tally.parse("1 0 1 0 /tmp/elsewhere"))
 
 
 def test_build_runs_are_their_own_group():
-    table = ci_tally.tally(ci_tally.parse("2 1 4 /ci/build/dwa"))
+    table = ci_tally.tally(ci_tally.parse("2 1 4 0 /ci/build/dwa"))
     assert table == {("build", "dwa"): [1, 1, 3.0, 4.0, 0]}
 
 
 def test_test_runs_are_their_own_group():
-    table = ci_tally.tally(ci_tally.parse("1 0 1 /tmp/pytest-of-root/pytest-7/test_a0\n1 0 2 /tmp/pytest-of-root/pytest-7/test_b0"))
+    table = ci_tally.tally(ci_tally.parse("1 0 1 0 /tmp/pytest-of-root/pytest-7/test_a0\n1 0 2 5 /tmp/pytest-of-root/pytest-7/test_b0"))
     assert table == {("pytest", "tests"): [2, 2, 2.0, 2.0, 0]}
+
+
+def test_most_at_once():
+    # p51 runs 1000 to 1900.1; the psrr run and the core run start inside it; m45 starts as p51 ends
+    assert ci_tally.most_at_once(ci_tally.parse(LOG)) == 3
+
+
+def test_most_at_once_in_either_order():
+    runs = ci_tally.parse("1 0 10 0 /ci/build/a\n1 0 10 5 /ci/build/b\n1 0 2 20 /ci/build/c\n1 0 4 21 /ci/build/d")
+    for order in (runs, runs[::-1]):
+        assert ci_tally.most_at_once(order) == 2
+
+
+def test_touching_runs_do_not_overlap():
+    assert ci_tally.most_at_once(ci_tally.parse("1 0 10 0 /ci/build/a\n1 0 10 10 /ci/build/b")) == 1

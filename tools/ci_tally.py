@@ -1,7 +1,8 @@
-"""CPU of every ngspice run of a sign-off, summed by configuration and bench.
+"""CPU of every ngspice run of a sign-off, summed by configuration and bench, and the most runs at once.
 
-The log has one line a run, "user system elapsed folder", as /usr/bin/time writes it with
--f "%U %S %e $PWD" from a wrapper of ngspice placed ahead of it on PATH.
+The log has one line a run, "user system elapsed start folder", as /usr/bin/time writes it with
+-f "%U %S %e $START $PWD" from a wrapper of ngspice placed ahead of it on PATH, where START is the
+wrapper's clock in seconds (date +%s.%N) as the run began.
 """
 
 import collections
@@ -10,8 +11,8 @@ import sys
 
 
 def parse(text):
-    """[(CPU seconds, elapsed seconds, folder, exit note)]; /usr/bin/time writes the note of a run that
-    failed on the line before its times."""
+    """[(CPU seconds, elapsed seconds, start seconds, folder, exit note)]; /usr/bin/time writes the note of
+    a run that failed on the line before its times."""
     runs, note = [], ""
     for number, line in enumerate(text.splitlines(), 1):
         if line.startswith(("Command exited with non-zero status ", "Command terminated by signal ")):
@@ -19,14 +20,14 @@ def parse(text):
                 raise ValueError(f"line {number}: two exit notes without a run between them")
             note = line[len("Command "):]
             continue
-        words = line.split(maxsplit=3)
-        if len(words) != 4:
-            raise ValueError(f"line {number}: expected user, system, elapsed and folder: {line!r}")
+        words = line.split(maxsplit=4)
+        if len(words) != 5:
+            raise ValueError(f"line {number}: expected user, system, elapsed, start and folder: {line!r}")
         try:
-            user, system, elapsed = (float(word) for word in words[:3])
+            user, system, elapsed, start = (float(word) for word in words[:4])
         except ValueError:
             raise ValueError(f"line {number}: not a time: {line!r}") from None
-        runs.append((user + system, elapsed, words[3], note))
+        runs.append((user + system, elapsed, start, words[4], note))
         note = ""
     if note:
         raise ValueError("the log ends on an exit note without its run")
@@ -55,7 +56,7 @@ def tally(runs):
     """{(configuration, bench): [ngspice runs, run folders, CPU seconds, longest run's elapsed seconds,
     runs that exited with an error]}"""
     table = collections.defaultdict(lambda: [0, set(), 0.0, 0.0, 0])
-    for cpu, elapsed, folder, note in runs:
+    for cpu, elapsed, _, folder, note in runs:
         configuration, bench, run = place(folder)
         entry = table[(configuration, bench)]
         entry[0] += 1
@@ -65,6 +66,16 @@ def tally(runs):
         entry[4] += bool(note)
     return {key: [count, len(folders), cpu, longest, failed]
             for key, (count, folders, cpu, longest, failed) in table.items()}
+
+
+def most_at_once(runs):
+    """The most runs alive at one instant; a run that ends as another starts does not overlap it."""
+    events = sorted([(start, 1) for _, _, start, _, _ in runs] + [(start + elapsed, -1) for _, elapsed, start, _, _ in runs])
+    alive = most = 0
+    for _, change in events:
+        alive += change
+        most = max(most, alive)
+    return most
 
 
 def markdown(table):
@@ -81,7 +92,9 @@ def markdown(table):
 
 
 def main():
-    print(markdown(tally(parse(pathlib.Path(sys.argv[1]).read_text()))))
+    runs = parse(pathlib.Path(sys.argv[1]).read_text())
+    print(markdown(tally(runs)))
+    print(f"most ngspice runs at once: {most_at_once(runs)}")
 
 
 if __name__ == "__main__":
