@@ -15,7 +15,7 @@ FIRST_EDGE = 200e-9
 # the short record starts later, once the bias and CMFB have settled from the supply ramp
 FULL_START = 16
 FULL_CYCLES = 171
-SHORT_START = 40
+SHORT_START = 36
 SHORT_CYCLES = 60
 TONE_HZ = 150e3
 TONE_V = 20e-3

@@ -3,11 +3,11 @@ ota1 supply rejection at 150 kHz over a third of the tone's period, integrator r
 .include $ROOT/build/spice/int2_load.spice
 .include $ROOT/benches/ota1_psrr.inc
 
-* 40 cycles of start-up and 60 sampled cycles
+* 36 cycles of start-up and 60 sampled cycles
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(vdd)
-tran 1n 4.16u 0 1n
+tran 1n 4.0u 0 1n
 rusage all
 write ota1_psrr.raw v(x1p) v(x1n) v(vdd)
 .endc

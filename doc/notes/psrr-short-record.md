@@ -1,6 +1,6 @@
 # Supply rejection from a third of the tone's period
 
-ota1_psrr resets Ci1 in every phase 1, so each end-of-phase-2 sample of x1 carries one cycle's error and no memory beyond the bias and CMFB settling. The bench that the row judges therefore fits the 150 kHz tone over 60 cycles (0.35 of its period) after 40 cycles of start-up, 100 clocks in all, where the whole-period record takes 187. The short fit takes the tone and an offset only (tonefit.partial_tone_amplitude). The whole-period deck is kept as benches/ota1_psrr_full.sp and runs through `make psrr-full`, whose post script prints both fits of the same run.
+ota1_psrr resets Ci1 in every phase 1, so each end-of-phase-2 sample of x1 carries one cycle's error and no memory beyond the bias and CMFB settling. The bench that the row judges therefore fits the 150 kHz tone over 60 cycles (0.35 of its period) after 36 cycles of start-up (psrr-start-up.md), 96 clocks in all, where the whole-period record takes 187. The short fit takes the tone and an offset only (tonefit.partial_tone_amplitude). The whole-period deck is kept as benches/ota1_psrr_full.sp and runs through `make psrr-full`, whose post script prints both fits of the same run.
 
 ## Start of the short record
 
