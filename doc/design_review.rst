@@ -1,10 +1,19 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work against the requirements alone. Each finding below came
-with a failing case worked by hand or with a small behavioural model, and the plan was changed where a fix
-is given. A second review of the plan added R1 to R4. A review of the first circuit (C1 to C12, with short single-thread simulations of the reviewers' own) and of the plan changed after it (P1 to P5) added the last rows. Nothing was simulated at transistor level for either review; the last column names the bench
-or run that now covers each case, and says where that part is not built yet.
+The plan was reviewed before any circuit work against the requirements alone. Each finding of that review
+(1 to 13) and of the second review of the plan (R1 to R4) came with a failing case worked by hand or with a
+small behavioural model, and no circuit was simulated for them. The review of the changed plan (P1 to P5)
+worked its cases by hand and with small calculations, and simulated nothing either.
+
+Two reviews read the built circuit and ran short single-thread transistor-level decks of their own on
+scratch copies. The review of the first circuit (C1 to C12) ran operating points at ss, INT1 settling after
+balanced cycles, comparator offset sensitivities and a shorter PSRR record, and the figures in C1 and C7 come
+from those decks. The review of the corners and drawn-core work (D1 to D10) ran a one-comparator deck on the
+extracted and schematic comparator, the core thresholds bench on edited extracted netlists, split-supply
+ota1_psrr decks at ss_cold sample 3 and ff_hot sample 4, and a 16-clock whole-circuit profile. The plan was
+changed where a fix is given. The last column names the bench or run of the project that now covers each
+case, or says that the part is not built yet.
 
 .. list-table::
    :header-rows: 1
