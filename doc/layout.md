@@ -39,6 +39,15 @@ signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_
 
 The figures above are from `signoff run signoff/quantizer_core.toml --only drc,lvs` on the current layout. The planted fault missing_topvia (tests/faults/missing_topvia.patch) leaves out the TopVia1 of the first capacitor column, and LVS of qladder catches it.
 
+The drawn cells are simulated from netlists of their own, build/pex/strongarm.spice and build/pex/qladder.spice, which `make pex` builds after the layout as part of `make all`. `signoff extract` writes Magic's flat netlist of each cell with capacitance only, in the schematic's port order and net names, and python/texladq/pexmerge.py reduces it. Parallel fingers of one transistor are merged, shorted dummies (drain on source, or a resistor on one net) are dropped and rppd segments in series are joined. Fingers of one width become one device with m, which the PSP model simulates exactly as the separate fingers, while a single device with the summed w and ng would carry less drain and gate capacitance. Fingers of unequal widths are summed into w and ng. A node between two segments of the same kind that touches nothing but capacitors is removed, and each of its capacitors is moved to the ends of the joined resistor in proportion to its place along it. A share that would join a net to itself (a capacitor to VSS moved to a resistor end on VSS) is dropped. Every other wiring capacitor is kept as Magic wrote it. The extracted keys of quantizer_core.toml point at these netlists, so signoff matches them against the schematic and requires at least half of Magic's capacitance.
+
+| cell | Magic's netlist | simulated netlist | wiring |
+|---|---|---|---|
+| strongarm | 51 transistors, 22 rppd segments, 338 capacitors | 29 transistors, 2 rppd, 240 capacitors | 247.7 of 256.6 fF kept, 8.9 fF across VSS |
+| qladder | 112 transistors, 2212 cap_cmim, 345 capacitors | 46 transistors, 2212 cap_cmim, 345 capacitors | 2500.1 fF, all kept |
+
+`signoff run signoff/quantizer_core.toml --only lvs,pex` passes with both netlists (strongarm 31 devices, qladder 2258 devices). In comparator_delay at tt, with the strongarm layout and this netlist listed in the models configuration, the simulated comparator decides in 2.4163 ns (D rising) and 2.5144 ns (D falling), against 2.4454 ns and 2.5729 ns from Magic's flat netlist, at 20.13 against 20.11 uW. The run takes 14987 Newton iterations against 14880, with 45 model instances against 87 (the bias cell included), so the device evaluations fall to 0.52 of the flat run's. Merging the fingers alone moves no figure by more than 1.1 ps, so the difference comes from the joined loads. The joined 100 um rppd has 18 fewer contact ends than the ten drawn segments, which puts it 2.4% under them (50.92 against 52.18 kohm at tt), and the capacitance of the removed nodes is lumped at its ends.
+
 ## Extracted ladder
 
 The floating nodes carry 97 to 226 fF of wiring capacitance in the extracted ladder, of which 26 to 36 fF is to the partner node of the same comparator and 21 to 64 fF to each neighbouring node of the same chain. The grid (56, 84, 163, 234, 8 + 8) is solved for this wiring, and `make ladder-grid` checks the built grid against a new extraction (doc/notes/ladder-extracted-node-capacitance.md). The core's own thresholds bench runs the two drawn cells with their clocks, bias line and OTA2 outputs driven from the bench (benches/thresholds.py core), so signoff judges the threshold row on the extracted core.
