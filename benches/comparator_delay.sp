@@ -32,7 +32,7 @@ xload d 0 cparasitic C=5f
 set num_threads=1
 save v(latch) v(d) i(vcomparator)
 tran 10p 280n 0 50p
-rusage totcputime
+rusage all
 write comparator_delay.raw v(latch) v(d) i(vcomparator)
 .endc
 .end

@@ -11,6 +11,8 @@ def value(text):
     if not match:
         raise ValueError(f"cannot read capacitance {text!r}")
     number, unit = float(match[1]), match[2].lower()
+    if unit.startswith("meg"):
+        return number * 1e6
     if unit and unit[0] not in SUFFIXES:
         raise ValueError(f"cannot read capacitance {text!r}")
     return number * (SUFFIXES[unit[0]] if unit else 1.0)
