@@ -71,9 +71,15 @@ def size(line, key):
 
 
 def copies(subcircuit, parameters):
-    """(label, group, kind, subcircuit text) of the nominal cell and of every one-sigma copy."""
+    """(label, group, kind, subcircuit text) of the nominal cell and of every one-sigma copy.
+
+    An extracted cell names its devices by number and splits them into fingers, so it gets the
+    nominal copy alone and the bench gives its systematic offset only.
+    """
     result = [("nominal", None, None, subcircuit)]
     lines = {line.split()[0][1:].upper(): line for line in subcircuit.splitlines() if line.upper().startswith("X")}
+    if not all(device in lines for device, _, _, _ in DEVICES):
+        return result
     for device, polarity, group, kinds in DEVICES:
         line = lines[device]
         if polarity is None:
@@ -138,12 +144,16 @@ def main():
 
     shifts = {(group, kind): estimates[index] - estimates[0]
               for index, (_, group, kind, _) in enumerate(cells) if group is not None}
-    groups = offset.group_sigmas(shifts)
-    sigma = offset.total_sigma(groups)
     cpu_stop = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"gain = {gain:.3f}")
     print(f"nominal_offset_mv = {estimates[0] * 1e3:.4f}")
+    print(f"resolution_mv = {search.resolution() * 1e3:.4f}")
+    print(f"cpu_s = {(cpu_stop.ru_utime + cpu_stop.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime):.1f}")
+    if not shifts:
+        return
+    groups = offset.group_sigmas(shifts)
+    sigma = offset.total_sigma(groups)
     for (group, kind), shift in shifts.items():
         print(f"shift_{group.replace(' ', '_').replace('-', '_')}_{kind}_mv = {shift * 1e3:.4f}")
     for group, value in groups.items():
@@ -153,8 +163,6 @@ def main():
         factor = 1 / (ladder.KU * node_gain)
         print(f"factor{j} = {factor:.3f}")
         print(f"sigma_input{j}_mv = {sigma * factor * 1e3:.3f}")
-    print(f"resolution_mv = {search.resolution() * 1e3:.4f}")
-    print(f"cpu_s = {(cpu_stop.ru_utime + cpu_stop.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime):.1f}")
     print(f"sigma_mv = {sigma * 1e3:.4f}")
 
 
