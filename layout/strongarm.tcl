@@ -202,6 +202,11 @@ proc mirrored_columns {needs axis supplies limit} {
                 continue
             }
             set wanted [expr {$axis - $column_pitch}]
+            set left_xs {}
+            foreach x $xs {if {$x < $axis - 0.1} {lappend left_xs $x}}
+            if {[llength $left_xs]} {
+                set wanted [expr {([tcl::mathfunc::min {*}$left_xs] + [tcl::mathfunc::max {*}$left_xs]) / 2.0}]
+            }
         } else {
             set wanted $mean
         }
@@ -242,6 +247,9 @@ proc mirrored_columns {needs axis supplies limit} {
 # crossing swaps, so that both nets see the same neighbours over the cell
 proc pack_channel {channel spans priority} {
     global crossings
+    # the clock and its complement, and the tail against the clock that drives it, move in
+    # opposite directions at the latch edge and are kept off neighbouring tracks
+    set apart {{LATCH LATCHB} {LATCHB TAIL}}
     set nets [dict keys $spans]
     set ordered {}
     foreach net $priority {if {[lsearch -exact $nets $net] >= 0} {lappend ordered $net}}
@@ -281,7 +289,8 @@ proc pack_channel {channel spans priority} {
     set occupied [dict create]
     set assigned [dict create]
     set floor 0
-    foreach group [concat $crossing $supplies $groups] {
+    if {[llength $crossing]} {set order [concat $crossing $supplies $groups]} else {set order [concat $groups $supplies]}
+    foreach group $order {
         for {set track $floor} {1} {incr track} {
             set fits 1
             foreach net $group {
@@ -291,6 +300,14 @@ proc pack_channel {channel spans priority} {
                         lassign $used u1 u2 partner
                         set gap [expr {$partner eq [mirror_of $net] ? 0.51 : 0.9}]
                         if {!($x2 + $gap <= $u1 || $u2 + $gap <= $x1)} {set fits 0}
+                    }
+                }
+                foreach next [list [expr {$track - 1}] [expr {$track + 1}]] {
+                    if {![dict exists $occupied $next]} continue
+                    foreach used [dict get $occupied $next] {
+                        lassign $used u1 u2 other
+                        if {[lsort [list $net $other]] ni $apart} continue
+                        if {!($x2 <= $u1 || $u2 <= $x1)} {set fits 0}
                     }
                 }
             }
@@ -387,7 +404,7 @@ proc draw_strongarm {cell ports stack resistor_order priority} {
     foreach net {INP INN} {dict set needs $net [lreplace [dict get $needs $net] 2 2 $last]}
     dict set needs D [lreplace [dict get $needs D] 1 1 0]
     set wanted [dict create]
-    foreach net [concat {VSS VDD} $priority] {
+    foreach net [concat {VSS VDD LATCHB LATCH} $priority] {
         if {![dict exists $needs $net]} continue
         lassign [dict get $needs $net] xs low high
         if {$high > $low || [lsearch {INP INN D} $net] >= 0} {dict set wanted $net [dict get $needs $net]}
