@@ -194,7 +194,7 @@ proc mirrored_columns {needs axis supplies limit} {
         }
         if {$partner ne $net} {
             set wanted [expr {min($mean, $axis - $column_pitch / 2.0)}]
-            if {$mean > $axis} {set wanted [expr {2 * $axis - max($mean, $axis + $column_pitch / 2.0)}]}
+            if {$mean > $axis + 0.001} {set wanted [expr {2 * $axis - max($mean, $axis + $column_pitch / 2.0)}]}
         } elseif {$symmetric} {
             if {[column_free $placed [list [list $axis $low $high]]]} {
                 lappend placed [list $axis $low $high]
@@ -205,7 +205,7 @@ proc mirrored_columns {needs axis supplies limit} {
             set left_xs {}
             foreach x $xs {if {$x < $axis - 0.1} {lappend left_xs $x}}
             if {[llength $left_xs]} {
-                set wanted [expr {([tcl::mathfunc::min {*}$left_xs] + [tcl::mathfunc::max {*}$left_xs]) / 2.0}]
+                set wanted [expr {[tcl::mathfunc::min {*}$left_xs] - $column_pitch}]
             }
         } else {
             set wanted $mean
@@ -224,7 +224,7 @@ proc mirrored_columns {needs axis supplies limit} {
                 if {![column_free $placed $pair]} continue
                 set placed [concat $placed $pair]
                 if {$partner ne $net} {
-                    set left [expr {$mean < $axis ? $net : $partner}]
+                    set left [expr {$mean < $axis + 0.001 ? $net : $partner}]
                     dict set columns $left [list $x]
                     dict set columns [mirror_of $left] [list [expr {2 * $axis - $x}]]
                 } else {
@@ -242,9 +242,9 @@ proc mirrored_columns {needs axis supplies limit} {
 }
 
 # tracks of one channel, nearest the row first; a mirrored pair shares a track when its two spans
-# are apart (0.51 um leaves the Metal3 space at the track ends), else the pair crosses and takes the
-# two nearest tracks with the channel's supply beyond them, in an order that the pair's next
-# crossing swaps, so that both nets see the same neighbours over the cell
+# are apart (0.51 um leaves the Metal3 space at the track ends); a pair that crosses gets tracks
+# between three tracks of the channel's supply (named SUPPLY@k here), so that both nets see the
+# same neighbours and not each other, and the pair's next crossing swaps its order
 proc pack_channel {channel spans priority} {
     global crossings
     # the clock and its complement, and the tail against the clock that drives it, move in
@@ -289,6 +289,28 @@ proc pack_channel {channel spans priority} {
     set occupied [dict create]
     set assigned [dict create]
     set floor 0
+    if {[llength $crossing] && [llength $supplies] && [lindex $crossing 0] ni {OP OM}} {
+        lassign $crossing first second
+        set crossing [list $first $supplies $second]
+        set supplies {}
+    }
+    if {[llength $crossing] && [llength $supplies]} {
+        set supply [lindex $supplies 0 0]
+        set track 0
+        set shield 0
+        set names {}
+        foreach {first second} $crossing {lappend names "$supply@[incr shield]" $first $second}
+        lappend names $supply
+        foreach name $names {
+            if {[string match $supply* $name]} {dict set spans $name [dict get $spans $supply]}
+            dict lappend occupied $track [concat [dict get $spans $name] $name]
+            dict set assigned $name $track
+            incr track
+        }
+        set crossing {}
+        set supplies [lrange $supplies 1 end]
+        set floor $track
+    }
     if {[llength $crossing]} {set order [concat $crossing $supplies $groups]} else {set order [concat $groups $supplies]}
     foreach group $order {
         for {set track $floor} {1} {incr track} {
@@ -322,7 +344,7 @@ proc pack_channel {channel spans priority} {
     }
     set count 0
     dict for {net track} $assigned {set count [expr {max($count, $track + 1)}]}
-    return [list $assigned $count]
+    return [list $spans $assigned $count]
 }
 
 # the comparator's rows, bottom up: {name kind left-half axis} or {strap NET}
@@ -424,8 +446,7 @@ proc draw_strongarm {cell ports stack resistor_order priority} {
             set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.5)}]
             dict set spans $net [list $x1 $x2]
         }
-        dict set layout $channel [list $spans {*}[pack_channel $channel $spans $priority]]
-        puts "strongarm channel $channel [lrange [dict get $layout $channel] 1 2] $spans"
+        dict set layout $channel [pack_channel $channel $spans $priority]
     }
 
     # rows and straps from the bottom
@@ -483,6 +504,7 @@ proc draw_strongarm {cell ports stack resistor_order priority} {
                 }
                 lassign [dict get $spans $net] x1 x2
                 paint_box metal3 [expr {$x1 - $track_width / 2}] [expr {$y - $track_width / 2}] [expr {$x2 + $track_width / 2}] [expr {$y + $track_width / 2}]
+                set net [lindex [split $net @] 0]
                 dict lappend track_ys $net $y
                 if {[dict exists $columns $net]} {
                     foreach x [dict get $columns $net] {paint_square via3 $x $y $track_width}
@@ -541,8 +563,7 @@ proc draw_strongarm {cell ports stack resistor_order priority} {
     }
     select top cell
     gds write $cell.gds
-    puts "strongarm: axis $axis, edges $left_edge $right_edge, top $top"
-    dict for {net xs} $columns {puts "strongarm column $net $xs"}
+    puts "strongarm: axis $axis, edges $left_edge $right_edge, top $top, INP [dict get $columns INP], INN [dict get $columns INN]"
 }
 
 # dummies close every row and match the length of their neighbours
@@ -552,11 +573,12 @@ set strongarm_stack {
     {sr_p pmos {{dp_sr DUMMY {1 0.13}} {mqpa MQPA 1} {mqpb MQPB 1}} {{mop MOP 1}}}
     {strap VDD}
     {strap VSS}
-    {latch_n nmos {{dn_latch DUMMY {0.5 0.13}} {msn MSN 1} {mckn MCKN 0.5} {mrp MRP 1 1} {mnp MNP 1}} {}}
-    {latch_p pmos {{dp_latch DUMMY {1 0.13}} {msp MSP 1} {mckp MCKP 0.5} {mtail MTAIL 0.5 1} {minn MINN 1 1} {mxp MXP 1 1}} {{meq MEQ 1}}}
+    {latch_n nmos {{dn_latch DUMMY {0.5 0.13}} {mckn MCKN 0.5} {msn MSN 1} {mrp MRP 1 1} {mnp MNP 1}} {}}
+    {latch_p pmos {{dp_latch DUMMY {1 0.13}} {mckp MCKP 0.5} {msp MSP 1} {mtail MTAIL 0.5 1} {minn MINN 1 1} {mxp MXP 1 1}} {{meq MEQ 1}}}
     {strap VDD}
     {loads rppd}
     {pre_a pmos {{dp_pre_a DUMMY {2 0.5}} {mpt_a MPT 0.25} {mpinp_a MPINP 0.25} {mpinn_a MPINN 0.25}} {}}
+    {strap VDD}
     {pre_b pmos {{dp_pre_b DUMMY {2 0.5}} {mpt_b MPT 0.25} {mpinn_b MPINN 0.25} {mpinp_b MPINP 0.25}} {}}
     {strap VDD}
 }
