@@ -16,7 +16,7 @@ REST_LEVEL = 0.3
 HALF_WIDTH = 0.02
 ROUNDS = 13
 LATCH_RISE = 3e-9
-SAMPLE = 6e-9
+SAMPLE = 8e-9
 GAIN_STEP = 0.002
 
 # device, polarity (None for the rppd load), group, kinds

@@ -210,31 +210,31 @@ proc mirrored_columns {needs axis supplies limit} {
         } else {
             set wanted $mean
         }
+        # candidates alternate about the wanted place, first outwards
         set done 0
-        for {set step 0} {$step < 80 && !$done} {incr step} {
-            foreach sign [list [expr {$step % 2 ? 1 : -1}]] {
-                set x [snap5 [expr {$wanted + $sign * (($step + 1) / 2) * $column_pitch}]]
-                if {abs($x - $axis) > $limit} continue
-                if {$partner ne $net || $symmetric} {
-                    if {$x > $axis - $column_pitch / 2.0} continue
-                    set pair [list [list $x $low $high] [list [expr {2 * $axis - $x}] $low $high]]
-                } else {
-                    set pair [list [list $x $low $high]]
-                }
-                if {![column_free $placed $pair]} continue
-                set placed [concat $placed $pair]
-                if {$partner ne $net} {
-                    set left [expr {$mean < $axis + 0.001 ? $net : $partner}]
-                    dict set columns $left [list $x]
-                    dict set columns [mirror_of $left] [list [expr {2 * $axis - $x}]]
-                } else {
-                    set xs_placed {}
-                    foreach column $pair {lappend xs_placed [lindex $column 0]}
-                    dict set columns $net $xs_placed
-                }
-                set done 1
-                break
+        for {set step 0} {$step < 80} {incr step} {
+            set sign [expr {$step % 2 ? 1 : -1}]
+            set x [snap5 [expr {$wanted + $sign * (($step + 1) / 2) * $column_pitch}]]
+            if {abs($x - $axis) > $limit} continue
+            if {$partner ne $net || $symmetric} {
+                if {$x > $axis - $column_pitch / 2.0} continue
+                set pair [list [list $x $low $high] [list [expr {2 * $axis - $x}] $low $high]]
+            } else {
+                set pair [list [list $x $low $high]]
             }
+            if {![column_free $placed $pair]} continue
+            set placed [concat $placed $pair]
+            if {$partner ne $net} {
+                set left [expr {$mean < $axis + 0.001 ? $net : $partner}]
+                dict set columns $left [list $x]
+                dict set columns [mirror_of $left] [list [expr {2 * $axis - $x}]]
+            } else {
+                set xs_placed {}
+                foreach column $pair {lappend xs_placed [lindex $column 0]}
+                dict set columns $net $xs_placed
+            }
+            set done 1
+            break
         }
         if {!$done} {error "strongarm: no column for $net"}
     }
@@ -242,9 +242,10 @@ proc mirrored_columns {needs axis supplies limit} {
 }
 
 # tracks of one channel, nearest the row first; a mirrored pair shares a track when its two spans
-# are apart (0.51 um leaves the Metal3 space at the track ends); a pair that crosses gets tracks
-# between three tracks of the channel's supply (named SUPPLY@k here), so that both nets see the
-# same neighbours and not each other, and the pair's next crossing swaps its order
+# are apart (0.51 um leaves the Metal3 space at the track ends), and a pair that crosses swaps its
+# order from one crossing to the next; OP and OM cross between two tracks of the channel's supply
+# (the inner one named SUPPLY@k here), so that both see the same neighbours, and any other crossing
+# pair has its supply between its two tracks
 proc pack_channel {channel spans priority} {
     global crossings
     # the clock and its complement, and the tail against the clock that drives it, move in

@@ -38,7 +38,7 @@ The stepped end of each stepping chain is pulled to VREFN on P1 and then held th
 
 ## Comparator
 
-Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The preamplifier's 8u/0.5u input pair runs at a gm/Id near 17 on a 10 uA tail (10u/1u on VBP) into 52 kohm rppd loads to VSS, so its gain is gm times 52 kohm: 4.5 at tt, 5.4 at ss_cold and 3.8 at ff_hot by DC analysis. The gain at ff_hot is below the 4 to 5 of the plan; loads near 107u would raise it to 4, which has not been run. The loads are kept small because the drawn AP and AM columns carry about 31 fF each, 10 fF of it between them, and the preamplifier has to settle from a saturated cycle before the next latch edge. The tail current was doubled to hold the gain at the lower load resistance (doc/notes/quant-comparator-memory.md). The latch keeps its earlier sizes: a pmos input pair (4u/0.5u) driven from the preamplifier outputs, cross-coupled pmos (2u/0.13u) and nmos (1u/0.25u), output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock. In reset a pmos equaliser on LATCH joins the drains of the latch's input pair (XP, XM), which the output reset leaves floating near |Vtp| and which otherwise keep the last decision into the next one (doc/notes/quant-comparator-memory.md).
+Each comparator is a static pmos preamplifier ahead of a StrongARM latch. The preamplifier's 8u/0.5u input pair runs at a gm/Id near 17 on a 10 uA tail (10u/1u on VBP) into 52 kohm rppd loads to VSS, so its gain is gm times 52 kohm: 4.5 at tt, 5.4 at ss_cold and 3.8 at ff_hot by DC analysis. The gain at ff_hot is below the 4 to 5 of the plan; loads near 107u would raise it to 4, which has not been run. The loads are kept small because the preamplifier has to settle from a saturated cycle before the next latch edge, with about 12.6 fF of drawn wiring on each of AP and AM. The tail current was doubled to hold the gain at the lower load resistance (doc/notes/quant-comparator-memory.md). The latch keeps its earlier sizes: a pmos input pair (4u/0.5u) driven from the preamplifier outputs, cross-coupled pmos (2u/0.13u) and nmos (1u/0.25u), output reset on LATCH low, two skewed inverters that ignore the losing output's bump, a NAND SR latch and an output inverter. A local inverter makes the active-low clock. In reset a pmos equaliser on LATCH joins the drains of the latch's input pair (XP, XM), which the output reset leaves floating near |Vtp| and which otherwise keep the last decision into the next one (doc/notes/quant-comparator-memory.md).
 
 | device | size | reason |
 |---|---|---|
