@@ -168,7 +168,7 @@ proc column_free {placed wanted} {
 
 # column positions: supplies at the fixed edges, mirrored nets as mirrored pairs, a net that is its
 # own mirror image on the axis or else as a pair about it, any other net near its centre
-proc mirrored_columns {needs axis supplies limit} {
+proc mirrored_columns {needs axis supplies limit {spread {}}} {
     global column_pitch
     set placed {}
     set columns [dict create]
@@ -193,8 +193,9 @@ proc mirrored_columns {needs axis supplies limit} {
             if {!$found} {set symmetric 0}
         }
         if {$partner ne $net} {
-            set wanted [expr {min($mean, $axis - $column_pitch / 2.0)}]
-            if {$mean > $axis + 0.001} {set wanted [expr {2 * $axis - max($mean, $axis + $column_pitch / 2.0)}]}
+            set gap [expr {$net in $spread ? 1.5 * $column_pitch : $column_pitch / 2.0}]
+            set wanted [expr {min($mean, $axis - $gap)}]
+            if {$mean > $axis + 0.001} {set wanted [expr {2 * $axis - max($mean, $axis + $gap)}]}
         } elseif {$symmetric} {
             if {[column_free $placed [list [list $axis $low $high]]]} {
                 lappend placed [list $axis $low $high]
@@ -433,7 +434,10 @@ proc draw_strongarm {cell ports stack resistor_order priority} {
         if {$high > $low || [lsearch {INP INN D} $net] >= 0} {dict set wanted $net [dict get $needs $net]}
     }
     set half [expr {($right_edge - $left_edge) / 2.0}]
-    set columns [mirrored_columns $wanted $axis [list VSS [list [expr {$half - 0.5}]] VDD [list [expr {$half - 1.2}]]] [expr {$half - 0.4}]]
+    # the input pins stand 2.1 um apart, which keeps their coupling low and leaves room for the
+    # routes that arrive from above
+    set columns [mirrored_columns $wanted $axis [list VSS [list [expr {$half - 0.5}]] VDD [list [expr {$half - 1.2}]]] \
+        [expr {$half - 0.4}] {INP INN}]
 
     # tracks of every channel
     set layout [dict create]
