@@ -244,9 +244,9 @@ proc mirrored_columns {needs axis supplies limit {spread {}}} {
 
 # tracks of one channel, nearest the row first; a mirrored pair shares a track when its two spans
 # are apart (0.51 um leaves the Metal3 space at the track ends), and a pair that crosses swaps its
-# order from one crossing to the next; OP and OM cross between two tracks of the channel's supply
-# (the inner one named SUPPLY@k here), so that both see the same neighbours, and any other crossing
-# pair has its supply between its two tracks
+# order from one crossing to the next; OP and OM, and AP and AM, cross between two tracks of the
+# channel's supply (the inner one named SUPPLY@k here), so that both see the same neighbours, and
+# any other crossing pair has its supply between its two tracks
 proc pack_channel {channel spans priority} {
     global crossings
     # the clock and its complement, and the tail against the clock that drives it, move in
@@ -291,7 +291,7 @@ proc pack_channel {channel spans priority} {
     set occupied [dict create]
     set assigned [dict create]
     set floor 0
-    if {[llength $crossing] && [llength $supplies] && [lindex $crossing 0] ni {OP OM}} {
+    if {[llength $crossing] && [llength $supplies] && [lindex $crossing 0] ni {OP OM AP AM}} {
         lassign $crossing first second
         set crossing [list $first $supplies $second]
         set supplies {}

@@ -8,7 +8,7 @@ The picture is made by `make layout-png` (tools/layout_png.py, KLayout in batch)
 
 ## Comparator
 
-strongarm is one cluster on a vertical axis 14.05 um from its left edge, and every row is an exact mirror image about that axis, the OP side on the left and the OM side on the right. layout/strongarm.tcl gives each row as its left half, from the edge inwards, and the devices on the axis; the right half is drawn from it with each device replaced by its mirror (MXP by MXM, MPINP by MPINN, RPM by RPP) and its source and drain columns exchanged, so the terminals and every wire are mirror images too. The cell is 28.1 um wide and 85.6 um high, and eight of them fit side by side under the ladder.
+strongarm is one cluster on a vertical axis 14.05 um from its left edge, and every row is an exact mirror image about that axis, the OP side on the left and the OM side on the right. layout/strongarm.tcl gives each row as its left half, from the edge inwards, and the devices on the axis; the right half is drawn from it with each device replaced by its mirror (MXP by MXM, MPINP by MPINN, RPM by RPP) and its source and drain columns exchanged, so the terminals and every wire are mirror images too. The cell is 28.1 um wide and 86.8 um high, and eight of them fit side by side under the ladder.
 
 | row, bottom up | left half, edge inwards | on the axis |
 |---|---|---|
@@ -27,16 +27,16 @@ strongarm is one cluster on a vertical axis 14.05 um from its left edge, and eve
 
 The preamplifier's input devices are cut into four 2u fingers each, in the order P N P N in row a and N P N P in row b, so the pair is a mirror image and shares a centroid in both directions. The two 100 um loads are cut into ten 10 um segments each. RPM takes positions 0, 3, 5, 7, 8, 9, 13, 15, 17 and 18 of the twenty, whose mean is the centre, and RPP the mirror positions. RPM is chained from the left end and RPP from the right end, so AM and AP leave from the two outer segments. The latch pairs are not split: a split pair cannot be both a mirror image and a common centroid in one row without its nets crossing the axis, and the latch's offset is divided by the preamplifier's gain. Tap strips and rails run the full width.
 
-Every net has at most one Metal3 track in each channel, and a mirrored pair shares one track, its two halves ending 0.21 um apart at the axis (XP and XM at MEQ). The pairs whose wiring must cross the axis are OP and OM (the cross-coupled gates), Q and QB, AP and AM, and INP and INN. OP and OM cross in the gate channels of the two latch rows on adjacent tracks between two tracks of the channel's supply, so both see the same neighbours, and the nearer track goes to OP in one channel and to OM in the other. The other crossing pairs have their supply track between them, in an order that swaps from one channel to the next. LATCH and LATCHB, and LATCHB and TAIL, move in opposite directions at the latch edge and are never on neighbouring tracks, and the LATCH columns stand outside the latch devices. The Metal4 columns of a mirrored pair are mirror images, a net that is its own mirror image (LATCHB) has its column on the axis, and VDD and VSS have columns at both edges.
+Every net has at most one Metal3 track in each channel, and a mirrored pair shares one track, its two halves ending 0.21 um apart at the axis (XP and XM at MEQ). The pairs whose wiring must cross the axis are OP and OM (the cross-coupled gates), Q and QB, AP and AM, and INP and INN. OP and OM cross in the gate channels of the two latch rows, and AP and AM in the drain channels of the two preamplifier rows, on adjacent tracks between two tracks of the channel's supply, so both nets of a pair see the same neighbours, and the nearer track goes to one net in the first channel and to the other in the second. Q and QB, and INP and INN, have their supply track between them, in an order that swaps from one channel to the next. LATCH and LATCHB, and LATCHB and TAIL, move in opposite directions at the latch edge and are never on neighbouring tracks, and the LATCH columns stand outside the latch devices. The Metal4 columns of a mirrored pair are mirror images, a net that is its own mirror image (LATCHB) has its column on the axis, and VDD and VSS have columns at both edges.
 
 | pin | layer | place |
 |---|---|---|
-| INP, INN | Metal4 | top edge, 13.70 and 14.40 um from the left edge |
+| INP, INN | Metal4 | top edge, 13.00 and 15.10 um from the left edge |
 | D | Metal4 | bottom edge, 12.395 um from the left edge |
 | VDD | Metal3 | rail along the top edge |
 | VSS | Metal3 | rail along the bottom edge |
 | LATCH | Metal4 | column 5.43 um from the left edge, 20.69 um up |
-| VBP | Metal3 | track 9.10 um from the left edge, 71.86 um up |
+| VBP | Metal3 | track 8.40 um from the left edge, 72.46 um up |
 
 The extracted wiring (`signoff extract signoff/quantizer_core.toml strongarm`) carries the following, with the couplings among these nets:
 
@@ -44,14 +44,14 @@ The extracted wiring (`signoff extract signoff/quantizer_core.toml strongarm`) c
 |---|---|---|
 | OP, OM | 9.69 fF, 9.69 fF | 1.59 to XP (XM), 1.2 to LATCHB, 1.03 between them |
 | XP, XM | 5.04 fF, 5.04 fF | 1.62 between them, 1.01 to TAIL |
-| AP, AM | 12.55 fF, 12.63 fF | 0.29 between them, 0.42 to the far input |
+| AP, AM | 13.25 fF, 13.25 fF | 1.65 between them, 0.41 to the far input |
 | Q, QB | 5.92 fF, 5.66 fF | 0.72 between them |
 | SB, RB | 5.64 fF, 5.63 fF | 0.29 and 0.31 to OP and OM |
-| INP, INN | 7.08 fF, 7.00 fF | 2.29 between them, none to LATCHB or LATCH |
+| INP, INN | 6.16 fF, 6.00 fF | 0.82 between them, none to LATCHB or LATCH |
 | LATCHB | 17.08 fF | |
 | TAIL | 7.11 fF | |
 
-The coupling between INP and INN is along their two pin columns, and like the coupling between the partner ladder nodes it does not move their own threshold. From a 50 ohm source at 2 mV (comparator_delay), the extracted cell decides in 1.961 ns at ss_cold, 1.136 ns at tt and 0.789 ns at ff_hot, and its systematic offset (comparator_offset) is -0.11 mV at ss_cold, -0.24 mV at tt and -0.41 mV at ff_hot (doc/notes/quant-comparator-layout.md).
+The input pins stand 2.1 um apart, which leaves room for the routes from the ladder and keeps the coupling between the two inputs low. From a 50 ohm source at 2 mV (comparator_delay), the extracted cell decides in 1.962 ns at ss_cold, 1.137 ns at tt and 0.791 ns at ff_hot, and draws 18.1 uW at tt. Its systematic offset (comparator_offset) is -0.09 mV at ss_cold, -0.18 mV at tt and -0.32 mV at ff_hot (doc/notes/quant-comparator-layout.md).
 
 ## Ladder
 
@@ -71,7 +71,7 @@ signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_
 
 | cell | DRC (KLayout deck) | LVS (Magic and netgen) | area |
 |---|---|---|---|
-| strongarm | no violation | 31 devices and 7 ports match | 2405 um2 |
+| strongarm | no violation | 31 devices and 7 ports match | 2439 um2 |
 | qladder | no violation | 2258 devices and 30 ports match | 79269 um2 |
 
 The figures above are from `signoff run signoff/quantizer_core.toml --only drc,lvs` on the current layout. The planted fault missing_topvia (tests/faults/missing_topvia.patch) leaves out the TopVia1 of the first capacitor column, and LVS of qladder catches it.
