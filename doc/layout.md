@@ -16,7 +16,7 @@ strongarm is one cluster on a vertical axis 14.05 um from its left edge, and eve
 | SR latch, nmos | dummy, MQNA, MQNB | MON |
 | SR latch, pmos | dummy, MQPA, MQPB | MOP |
 | VDD and VSS taps | | |
-| latch, nmos | dummy, MSN, half of MCKN, MRP, MNP | |
+| latch, nmos | dummy, half of MCKN, MSN, MRP, MNP | |
 | latch, pmos | dummy, half of MCKP, MSP, half of MTAIL, MINN, MXP | MEQ |
 | VDD tap | | |
 | loads, rppd | dummy, ten 10 um segments | |

@@ -8,7 +8,7 @@ The cell was redrawn as one cluster, 28.1 um wide, with every row an exact mirro
 
 - LATCH and LATCHB had their Metal4 columns 0.7 um apart and adjacent tracks in both latch channels, 7.9 fF between them. Both switch at the latch edge in opposite directions, and the first redraw decided in 2.13 ns at ss_cold. The two nets, and LATCHB and TAIL, are now kept off neighbouring tracks and the LATCH columns stand outside the latch, which gave 1.99 ns.
 - The cross-coupled gates make OP and OM cross in both latch gate channels. On two adjacent tracks with the nearer track swapped between the channels, OP still carried 0.35 fF more than OM, because the nmos and pmos rows are not alike, and the offset was +0.74 mV at tt and +1.23 mV at ff_hot. Setting the two equal in the extracted netlist moved the offset to -0.04 mV, about 2 mV for each fF of difference. The crossing tracks now lie between two tracks of the supply, which leaves OP and OM equal to 0.01 fF, and AP and AM cross the same way in the preamplifier rows. The offset is -0.18 mV at tt and -0.32 mV at ff_hot.
-- MSP and MSN at the row ends stretched the OP and OM crossings over the LATCH gates. With MCKP and MCKN outermost the decision took 1.961 ns at ss_cold.
+- MSP and MSN at the row ends stretched the OP and OM crossings over the LATCH gates. With MCKP and MCKN outermost instead, the decision takes 1.96 ns at ss_cold.
 
 The preamplifier in two rows put the lower row's pmos more than 20 um from a well tie (LU.a), so a VDD tap runs between the two rows.
 
