@@ -7,11 +7,10 @@ set device_gap 0.7
 set channel_margin 0.5
 set resistor_pitch 1.2
 
-# unit capacitor array: 2.66 um is the 5 nm grid's nearest square to the schematic's 2.656 um
+# unit capacitor array: 2.66 um is the 5 nm grid's nearest square to the schematic's 2.656 um, and units
+# of one plate pair sit at the minimum MIM space (MIM.b) on shared Metal5 and TopMetal1 sheets
 set unit_side 2.66
-set unit_rows 32
-set array_pitch 5.0
-set array_row_pitch 3.4
+set unit_pitch 3.26
 
 proc um {value} {return "[format %.3f $value]um"}
 
@@ -122,9 +121,10 @@ proc channel_nets {channel} {
 
 # a row of single-finger transistors; a slot is {instance device fraction ?x?} or {instance DUMMY {w l}}
 # and a device with ng fingers becomes ng instances; returns {left right bottom top}
-proc place_row {devices slots y0 kind row {dry 0}} {
+# flip turns the row upside down, gate contacts on the far side from the usual one
+proc place_row {devices slots y0 kind row {dry 0} {flip 0}} {
     global device_gap
-    set sign [expr {$kind eq "pmos" ? 1 : -1}]
+    set sign [expr {($kind eq "pmos") != $flip ? 1 : -1}]
     set rail [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
     set x 0.0
     set extent [list 1e9 -1e9 1e9 -1e9]
@@ -152,7 +152,7 @@ proc place_row {devices slots y0 kind row {dry 0}} {
             set x [snap5 $x]
             set name [expr {$copies > 1 ? "${instance}_$copy" : $instance}]
             if {!$dry} {
-                set top_contact [expr {$kind eq "pmos"}]
+                set top_contact [expr {$sign > 0}]
                 place [generated_def sg13_lv_$kind w $w l $l nf 1 topc $top_contact botc [expr {!$top_contact}] viagate 0] $name $x $y0
             }
 
@@ -233,25 +233,54 @@ proc place_resistor_row {devices order segments y0 kind row {dry 0}} {
     return $extent
 }
 
-# one M3 track per net in a channel, an M2 stub from each terminal with a via2 on the track;
-# SHIELD:NET in the order adds a track of NET across the whole channel
-proc route_channel {channel order y_start direction} {
-    global terminals track_pitch track_width stub_width tracks
+# the track of each net of a channel in order, as {net slot}, and the count of tracks; SHIELD:NET in the
+# order adds a track of NET across the whole channel; with pack, nets whose spans (widened to
+# net_hulls, where their columns will fall) lie apart share a track
+proc track_slots {channel order {pack 0}} {
+    global terminals net_hulls
     set nets [channel_nets $channel]
-    set left 1e9; set right -1e9
-    foreach terminal $terminals($channel) {
-        set left [expr {min($left, [lindex $terminal 1])}]
-        set right [expr {max($right, [lindex $terminal 1])}]
-    }
     set ordered {}
     foreach net $order {
         if {[string match SHIELD:* $net] || [lsearch -exact $nets $net] >= 0} {lappend ordered $net}
     }
     foreach net $nets {if {[lsearch -exact $ordered $net] < 0} {lappend ordered $net}}
-    set index 0
+    set slots {}
+    set occupied {}
     foreach net $ordered {
-        set y [snap5 [expr {$y_start + $direction * ($index * $track_pitch + $track_width / 2.0)}]]
-        incr index
+        set slot [llength $occupied]
+        set interval {-1e9 1e9}
+        if {$pack && ![string match SHIELD:* $net]} {
+            set xs {}
+            foreach terminal $terminals($channel) {if {[lindex $terminal 0] eq $net} {lappend xs [lindex $terminal 1]}}
+            if {[info exists net_hulls] && [dict exists $net_hulls $net]} {lappend xs {*}[dict get $net_hulls $net]}
+            set interval [list [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]]
+            for {set slot 0} {$slot < [llength $occupied]} {incr slot} {
+                set free 1
+                foreach other [lindex $occupied $slot] {
+                    if {[lindex $interval 0] < [lindex $other 1] && [lindex $interval 1] > [lindex $other 0]} {set free 0; break}
+                }
+                if {$free} break
+            }
+        }
+        if {$slot == [llength $occupied]} {lappend occupied {}}
+        lset occupied $slot [concat [lindex $occupied $slot] [list $interval]]
+        lappend slots [list $net $slot]
+    }
+    return [list $slots [llength $occupied]]
+}
+
+# one M3 track per net in a channel (track_slots), an M2 stub from each terminal with a via2 on the track
+proc route_channel {channel order y_start direction {pack 0}} {
+    global terminals track_pitch track_width stub_width tracks
+    set left 1e9; set right -1e9
+    foreach terminal $terminals($channel) {
+        set left [expr {min($left, [lindex $terminal 1])}]
+        set right [expr {max($right, [lindex $terminal 1])}]
+    }
+    lassign [track_slots $channel $order $pack] slots count
+    foreach item $slots {
+        lassign $item net slot
+        set y [snap5 [expr {$y_start + $direction * ($slot * $track_pitch + $track_width / 2.0)}]]
         if {[regsub {^SHIELD:} $net {} shield]} {
             lappend tracks($shield) [list $y $left $right]
             continue
@@ -268,7 +297,7 @@ proc route_channel {channel order y_start direction} {
         set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.5)}]
         lappend tracks($net) [list $y $x1 $x2]
     }
-    return [expr {$y_start + $direction * max(1, $index) * $track_pitch}]
+    return [expr {$y_start + $direction * max(1, $count) * $track_pitch}]
 }
 
 proc channel_height {channel order} {
@@ -284,11 +313,14 @@ proc tap_strip {net y} {
     lappend straps($net) [list $y 0 0]
 }
 
-# an M4 column for each net with more than one track or a strap, at the mean of its spans
+# an M4 column for each net with more than one track or a strap, at the mean of its spans; a net in
+# fixed_columns gets its column at the given x even with one track, and no column comes near those
 proc route_columns {} {
-    global tracks straps column_pitch track_width
+    global tracks straps column_pitch track_width fixed_columns
+    if {![info exists fixed_columns]} {set fixed_columns [dict create]}
     set wanted {}
     foreach net [array names tracks] {
+        if {[dict exists $fixed_columns $net]} continue
         set spans $tracks($net)
         if {[info exists straps($net)]} {set spans [concat $spans $straps($net)]}
         if {[llength $spans] < 2} continue
@@ -296,8 +328,8 @@ proc route_columns {} {
         foreach span $spans {set sum [expr {$sum + ([lindex $span 1] + [lindex $span 2]) / 2.0}]}
         lappend wanted [list $net [expr {$sum / [llength $spans]}]]
     }
-    set placed {}
-    set columns [dict create]
+    set placed [dict values $fixed_columns]
+    set columns $fixed_columns
     foreach item [lsort -real -index 1 $wanted] {
         lassign $item net x
         set x [snap5 $x]
@@ -355,88 +387,48 @@ proc label_ports {ports columns} {
     }
 }
 
-# capacitor array: columns of units on one metal5 plate (bottom net) under one TopMetal1 strip
-# (top net); both nets drop to the channel below the array through via stacks at the column foot
-proc place_array {columns y_foot {dry 0}} {
-    global unit_side array_pitch array_row_pitch
+# capacitor array: each group is {top bottom x y columns}, a block of unit columns from its lower left
+# unit centre (x, y), columns listing the units of each column from the bottom, with one Metal5 sheet
+# (bottom net) and one TopMetal1 sheet (top net) over the whole block; each joint {x y} is the TopVia1
+# from a top plate sheet down to the Metal5 of the net's next capacitor
+proc place_array {groups joints} {
+    global unit_side unit_pitch
     set def [generated_def cap_cmim w $unit_side l $unit_side]
-    set plate [expr {$unit_side / 2.0 + 0.6}]
-    set x 0.0
+    set half [expr {$unit_side / 2.0}]
+    set extents {}
     set number 0
-    foreach column $columns {
-        lassign $column top bottom count
-        set y_plate [expr {$y_foot + 0.8}]
-        set y_top [expr {$y_plate + 2 * $plate + ($count - 1) * $array_row_pitch}]
-        set x_bottom [expr {$x - $plate + 0.5}]
-        set x_top [expr {$x + 0.65}]
-        if {$dry} {
-            add_terminal array $bottom $x_bottom $y_foot
-            add_terminal array $top $x_top $y_foot
-            set x [expr {$x + $array_pitch}]
-            continue
+    foreach group $groups {
+        lassign $group top bottom x0 y0 columns
+        set height [tcl::mathfunc::max {*}$columns]
+        for {set column 0} {$column < [llength $columns]} {incr column} {
+            set x [expr {$x0 + $column * $unit_pitch}]
+            for {set row 0} {$row < [lindex $columns $column]} {incr row} {
+                place $def unit_${number}_${column}_$row $x [expr {$y0 + $row * $unit_pitch}]
+            }
         }
-        for {set row 0} {$row < $count} {incr row} {
-            place $def unit_${number}_$row $x [expr {$y_plate + $plate + $row * $array_row_pitch}]
-        }
-        paint_box metal5 [expr {$x - $plate}] $y_plate [expr {$x + $plate}] $y_top
-        paint_box metal6 [expr {$x - 1.3}] [expr {$y_foot - 0.63}] [expr {$x + 1.3}] [expr {$y_top - 0.6}]
-
-        # bottom plate: metal5 tongue to a via4 stack kept 0.81 um from the capacitor (MIM.i)
-        paint_box metal5 [expr {$x - $plate}] [expr {$y_foot - 0.31}] [expr {$x - $plate + 1.0}] $y_plate
-        # top plate: TopVia1 onto a metal5 island 0.49 um below the plate
-        paint_square via5 $x_top $y_foot 0.62
-        foreach {drop net} [list $x_bottom $bottom $x_top $top] {
-            paint_square via4 $drop $y_foot 0.3
-            paint_square via3 $drop $y_foot 0.4
-            paint_square via2 $drop $y_foot 0.3
-            add_terminal array $net $drop $y_foot
-        }
-        set x [expr {$x + $array_pitch}]
+        set x1 [expr {$x0 - $half}]
+        set y1 [expr {$y0 - $half}]
+        set x2 [expr {$x0 + ([llength $columns] - 1) * $unit_pitch + $half}]
+        set y2 [expr {$y0 + ($height - 1) * $unit_pitch + $half}]
+        paint_box metal5 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+        paint_box metal6 [expr {$x1 + 0.03}] [expr {$y1 + 0.03}] [expr {$x2 - 0.03}] [expr {$y2 - 0.03}]
+        lappend extents [list $x1 $y1 $x2 $y2]
         incr number
     }
-}
 
-# ladder columns: pair TN on the left, TP mirrored on the right, C4 halves at the centre; within each
-# capacitor one chain's columns sit between two halves of the other's, so the pair shares a centroid
-# and meets at two edges only, and the outer chain alternates from one capacitor to the next so that
-# both chains border the neighbouring capacitors equally
-proc ladder_columns {devices units rows} {
-    set nets [dict create]
-    dict for {name info} $devices {
-        if {[dict get $info model] ne "cap_cmim"} continue
-        if {![regexp {^(C[0-4][AB]?)(T[PN][PN])(_\d+)?$} $name -> capacitor chain]} {error "qladder: cannot read $name"}
-        dict set nets $capacitor$chain [dict get $info nets]
+    # the TopVia1 sits on Metal5 outside every capacitor, so MIM.d does not apply
+    set number 0
+    foreach joint $joints {
+        lassign $joint x y
+        paint_square via5 $x $y 0.62
+        incr number
     }
-    set capacitors {C0 C1 C2 C3 C4A C4B}
-    set halves {}
-    foreach pair {TN TP} chains {{TNN TNP} {TPP TPN}} {
-        set half {}
-        set outer_index 0
-        foreach capacitor $capacitors {
-            set count [dict get $units $capacitor]
-            set per_chain [expr {($count + $rows - 1) / $rows}]
-            set group [dict create]
-            foreach chain $chains {
-                lassign [dict get $nets $capacitor$chain] top bottom
-                for {set k 0} {$k < $per_chain} {incr k} {
-                    set filled [expr {($count * ($k + 1)) / $per_chain - ($count * $k) / $per_chain}]
-                    dict lappend group $chain [list $top $bottom $filled]
-                }
-            }
-            set outer [dict get $group [lindex $chains $outer_index]]
-            set inner [dict get $group [lindex $chains [expr {1 - $outer_index}]]]
-            set split [expr {($per_chain + 1) / 2}]
-            set half [concat $half [lrange $outer 0 [expr {$split - 1}]] $inner [lrange $outer $split end]]
-            set outer_index [expr {1 - $outer_index}]
-        }
-        lappend halves $half
-    }
-    return [concat [lindex $halves 0] [lreverse [lindex $halves 1]]]
+    return $extents
 }
 
 # a cell of transistor rows, bottom up, each row {kind slots tap}, with channels on both sides of
-# each row and an optional capacitor array on top
-proc draw_cell {cell ports rows order {array {}}} {
+# each row
+proc draw_cell {cell ports rows order} {
     global root terminals tracks straps channel_margin
     array unset terminals
     array unset tracks
@@ -494,12 +486,6 @@ proc draw_cell {cell ports rows order {array {}}} {
         set right [expr {max($right, [lindex $extent 1])}]
         incr index
     }
-    if {$array ne ""} {
-        lassign $array columns array_order
-        set y_foot [expr {$cursor + [channel_height_of_array $columns $array_order] + 2 * $channel_margin + 0.35}]
-        place_array $columns $y_foot
-        route_channel array $array_order [expr {$y_foot - 0.35 - $channel_margin}] -1
-    }
 
     # tap strips run the full width once it is known
     foreach net {VDD VSS} {
@@ -520,13 +506,4 @@ proc draw_cell {cell ports rows order {array {}}} {
     select top cell
     gds write $cell.gds
     return $columns
-}
-
-proc channel_height_of_array {columns order} {
-    global track_pitch
-    set nets {}
-    foreach column $columns {lappend nets [lindex $column 0] [lindex $column 1]}
-    set count [llength [lsort -unique $nets]]
-    foreach net $order {if {[string match SHIELD:* $net]} {incr count}}
-    return [expr {$count * $track_pitch}]
 }

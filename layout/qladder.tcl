@@ -1,43 +1,363 @@
-# qladder: test and input switches mirrored, P side on the left; node reset switches in their own
-# row under the array, each under its node's columns, with P2D kept two channels from the nodes
+# qladder: the TN pair fills the left half and the TP pair the mirror image on the right, each chain in
+# its own band with the capacitors in chain order from the axis outward; node j of both chains of a
+# pair is joined in a channel straight above comparator j, whose two Metal3 routes run from the node
+# resets at the top to the pins at the bottom edge
+set comparator_pitch 32.0
+set pin_offset 1.2
+set ladder_rows 18
+
+# MIM to MIM across a node channel, and the Metal5 and TopMetal1 clearances that set it
+set channel_gap 4.2
+set band_gap 2.0
+set axis_clearance 1.41
+
 set ladder [read_netlist [file join $root build lvs qladder.spice] qladder]
 set units [read_units [file join $root xschem schematics.py]]
-set columns [ladder_columns $ladder $units $unit_rows]
 
-array unset terminals
-place_array $columns 0 1
-set node_x [dict create]
-foreach terminal $terminals(array) {
-    lassign $terminal net x
-    if {[regexp {^T[PN][PN][0-3]$} $net]} {dict lappend node_x $net $x}
+# plate nets of each capacitor of each chain
+set plates [dict create]
+dict for {name info} $ladder {
+    if {[dict get $info model] ne "cap_cmim"} continue
+    if {![regexp {^(C[0-4][AB]?)(T[PN][PN])(_\d+)?$} $name -> capacitor chain]} {error "qladder: cannot read $name"}
+    dict set plates $capacitor$chain [lrange [dict get $info nets] 0 1]
 }
-array unset terminals
 
+# columns of one capacitor, units spread evenly from the bottom row
+proc column_counts {count columns} {
+    set counts {}
+    for {set k 0} {$k < $columns} {incr k} {
+        lappend counts [expr {($count * ($k + 1)) / $columns - ($count * $k) / $columns}]
+    }
+    return $counts
+}
+
+# distance of each channel from the axis, and the column count of each capacitor
+set half_unit [expr {$unit_side / 2.0}]
+set half_gap [expr {$channel_gap / 2.0}]
+set channel_u {}
+for {set j 0} {$j < 4} {incr j} {lappend channel_u [expr {$comparator_pitch * ($j + 0.5)}]}
+set column_count [dict create]
+foreach capacitor {C0 C1 C2 C3} {
+    dict set column_count $capacitor [expr {([dict get $units $capacitor] + $ladder_rows - 1) / $ladder_rows}]
+}
+if {[dict get $units C4A] + [dict get $units C4B] > $ladder_rows - 1} {error "qladder: C4 does not fit one column"}
+
+# inner and outer MIM edge of each capacitor: C0 abuts channel 0, the others abut the channel inside them
+set span [dict create]
+set width [expr {[dict get $column_count C0] * $unit_pitch - 0.6}]
+set outer [expr {[lindex $channel_u 0] - $half_gap}]
+dict set span C0 [list [expr {$outer - $width}] $outer]
+if {$outer - $width < $axis_clearance} {error "qladder: C0 reaches the axis"}
+for {set j 1} {$j < 4} {incr j} {
+    set inner [expr {[lindex $channel_u [expr {$j - 1}]] + $half_gap}]
+    set outer [expr {$inner + [dict get $column_count C$j] * $unit_pitch - 0.6}]
+    if {$outer > [lindex $channel_u $j] - $half_gap + 1e-6} {error "qladder: C$j does not fit between its channels"}
+    dict set span C$j [list $inner $outer]
+}
+set inner [expr {[lindex $channel_u 3] + $half_gap}]
+dict set span C4 [list $inner [expr {$inner + $unit_side}]]
+
+# reference lines outside C4: VCM, VREFN and the stepped reference, then the cell edge
+set feed_u [dict create]
+set u [expr {[lindex [dict get $span C4] 1] + 0.6 + 0.7}]
+foreach role {VCM VREFN step} {dict set feed_u $role $u; set u [expr {$u + 0.7}]}
+set edge_u [expr {$u - 0.7 + 1.0}]
+set axis [snap5 $edge_u]
+
+# band rows: the stepping chain below, the quiet chain above
+set rows_height [expr {($ladder_rows - 1) * $unit_pitch}]
+set band_y [dict create s [expr {1.6 + $half_unit}]]
+dict set band_y q [expr {[dict get $band_y s] + $rows_height + 2 * $half_unit + $band_gap}]
+set array_top [expr {[dict get $band_y q] + $rows_height + $half_unit + 0.6}]
+
+# each half: side, the quiet and the stepping chain, the stepped reference
+set halves {{-1 TNP TNN RTN} {1 TPN TPP RTP}}
+proc at {side u} {global axis; return [expr {$axis + $side * $u}]}
+
+load qladder -force
+select top cell
+erase *
+array unset terminals
+array unset tracks
+array unset straps
+set fixed_columns [dict create BP [expr {$axis - 0.35}] BN [expr {$axis + 0.35}]]
+
+# capacitor groups and node joints
+set groups {}
+set joints {}
+set vias {}
+set routes {}
+foreach half $halves {
+    lassign $half side quiet stepping step
+    foreach band {q s} chain [list $quiet $stepping] {
+        set y0 [dict get $band_y $band]
+        foreach capacitor {C0 C1 C2 C3} {
+            lassign [dict get $span $capacitor] u1 u2
+            set x1 [expr {min([at $side $u1], [at $side $u2]) + $half_unit}]
+            set counts [column_counts [dict get $units $capacitor] [dict get $column_count $capacitor]]
+            lassign [dict get $plates $capacitor$chain] top bottom
+            lappend groups [list $top $bottom $x1 $y0 $counts]
+        }
+        lassign [dict get $span C4] u1 u2
+        set x4 [expr {[at $side [expr {($u1 + $u2) / 2.0}]]}]
+        set count_b [dict get $units C4B]
+        set count_a [dict get $units C4A]
+        lassign [dict get $plates C4B$chain] top bottom_b
+        lassign [dict get $plates C4A$chain] - bottom_a
+        lappend groups [list $top $bottom_b $x4 $y0 [list $count_b]]
+        lappend groups [list $top $bottom_a $x4 [expr {$y0 + ($ladder_rows - $count_a) * $unit_pitch}] [list $count_a]]
+        paint_box metal6 [expr {$x4 - $half_unit + 0.03}] [expr {$y0 - $half_unit + 0.03}] \
+            [expr {$x4 + $half_unit - 0.03}] [expr {$y0 + $rows_height + $half_unit - 0.03}]
+
+        # C4 halves to their reference lines
+        foreach net [list VCM [expr {$band eq "q" ? "VREFN" : $step}]] y [list $y0 [expr {$y0 + $rows_height}]] \
+                role [list VCM [expr {$band eq "q" ? "VREFN" : "step"}]] {
+            set feed [at $side [dict get $feed_u $role]]
+            paint_box metal5 $x4 [expr {$y - 0.25}] [expr {$feed + $side * 0.25}] [expr {$y + 0.25}]
+            paint_square via4 $feed $y 0.3
+            lappend vias [list $net $feed $y]
+        }
+
+        # node joints: the top plate of Cj reaches across its channel to a TopVia1 on a Metal5 tongue of
+        # C(j+1), and the tongue drops to this chain's route; the quiet chain takes the outer route
+        set y_via [expr {$y0 + 1.0}]
+        set route_u [expr {$band eq "q" ? 1.2 : -1.2}]
+        set drop_u [expr {$band eq "q" ? 0.3 : -0.3}]
+        for {set j 0} {$j < 4} {incr j} {
+            set uc [lindex $channel_u $j]
+            set plate_edge [expr {[lindex [dict get $span C$j] 1] - 0.03}]
+            if {$j < 3} {
+                set via_u [expr {$uc - 0.26}]
+                set tongue [list [expr {$uc - 0.57}] [expr {$uc + $half_gap - 0.6}]]
+                set strip_end [expr {$uc + 0.37}]
+            } else {
+                set via_u $uc
+                set tongue [list [expr {$uc - 0.6}] [expr {$uc + 0.6}]]
+                set strip_end [expr {$uc + $half_gap + 0.03}]
+            }
+            paint_box metal5 [at $side [lindex $tongue 0]] [expr {$y0 - 0.5}] [at $side [lindex $tongue 1]] [expr {$y_via + 0.3}]
+            paint_box metal6 [at $side $plate_edge] [expr {$y0 - 0.85}] [at $side $strip_end] [expr {$y0 + 0.85}]
+            lappend joints [list [at $side $via_u] $y0]
+            set drop [at $side [expr {$uc + $drop_u}]]
+            set route [at $side [expr {$uc + $route_u}]]
+            paint_square via4 $drop $y_via 0.3
+            paint_box metal4 [expr {min($drop, $route) - 0.15}] [expr {$y_via - 0.15}] [expr {max($drop, $route) + 0.15}] [expr {$y_via + 0.15}]
+            paint_square via3 $route $y_via 0.3
+            dict set routes $chain$j $route
+        }
+    }
+
+    # plate taps at row 0 of each band: beside the axis in the quiet band, across it in the stepping band
+    set quiet_plate [lindex [dict get $plates C0$quiet] 1]
+    set stepping_plate [lindex [dict get $plates C0$stepping] 1]
+    set c0_edge [at $side [expr {[lindex [dict get $span C0] 0] - 0.6}]]
+    set y [dict get $band_y q]
+    set column [dict get $fixed_columns $quiet_plate]
+    paint_box metal5 $c0_edge [expr {$y - 0.25}] [expr {$column - $side * 0.2}] [expr {$y + 0.25}]
+    paint_square via4 $column $y 0.3
+    lappend vias [list $quiet_plate $column $y]
+    set y [expr {[dict get $band_y s] + ($side < 0 ? -0.5 : 0.5)}]
+    set column [dict get $fixed_columns $stepping_plate]
+    paint_box metal5 $c0_edge [expr {$y - 0.25}] [expr {$column - $side * 0.2}] [expr {$y + 0.25}]
+    paint_square via4 $column $y 0.3
+    lappend vias [list $stepping_plate $column $y]
+}
+place_array $groups $joints
+
+# node resets in a row above the array, one finger a chain under its channel: the left finger's drain
+# and the right finger's source land on the two routes, their VREFN sides meet between them
+set reset_devices $ladder
 set reset_slots {}
-foreach node [lsort [dict keys $node_x]] {
-    set xs [dict get $node_x $node]
-    set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    lappend reset_slots [list mr$node MR$node 1 $mean]
+foreach half $halves {
+    lassign $half side quiet stepping
+    foreach j {0 1 2 3} {
+        set uc [lindex $channel_u $j]
+        set pair [expr {$side < 0 ? [list $quiet $stepping] : [list $stepping $quiet]}]
+        set left [lindex $pair 0]
+        set right [lindex $pair 1]
+        set x [at $side $uc]
+        lappend reset_slots [list mr$left$j MR$left$j 1 [expr {$x - $pin_offset + 0.255}]]
+        lassign [dict get $ladder MR$right$j nets] drain gate source body
+        dict set reset_devices MR$right$j nets [list $source $gate $drain $body]
+        lappend reset_slots [list mr$right$j MR$right$j 1 [expr {$x + $pin_offset - 0.255}]]
+    }
 }
 set reset_slots [lsort -real -index 3 $reset_slots]
+set width [spice_um [dict get [dict get $ladder MR${quiet}0] values w]]
+set reset_bottom [expr {$array_top + 1.5}]
+set y0 [snap5 [expr {$reset_bottom + $width / 2.0 + 0.15 + 0.095}]]
+set reset_extent [place_row $reset_devices $reset_slots $y0 nmos reset 0 1]
+set route_top [expr {$reset_bottom - 0.3}]
+set gate_top [lindex $reset_extent 3]
+set p2d_y [snap5 [expr {$gate_top + 0.65}]]
+set vrefn_y [expr {$p2d_y + $track_pitch}]
+set vcm_y [expr {$vrefn_y + $track_pitch}]
+foreach terminal $terminals(reset.sd) {
+    lassign $terminal net x y
+    if {$net eq "VREFN"} {
+        paint_box metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$route_top - 0.1}]
+    } else {
+        paint_box metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $route_top
+        paint_square via2 $x $route_top 0.3
+        if {abs($x - [dict get $routes $net]) > 0.01} {error "qladder: reset of $net misses its route"}
+    }
+}
+foreach half $halves {
+    lassign $half side
+    foreach uc $channel_u {
+        set x [at $side $uc]
+        paint_box metal2 [expr {$x - 0.79}] [expr {$route_top - 0.3}] [expr {$x + 0.79}] [expr {$route_top - 0.1}]
+        paint_box metal2 [expr {$x - 0.1}] [expr {$route_top - 0.3}] [expr {$x + 0.1}] $vrefn_y
+        paint_square via2 $x $vrefn_y 0.3
+    }
+}
+set gate_xs {}
+foreach terminal $terminals(reset.gate) {
+    lassign $terminal net x y
+    paint_box metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $p2d_y
+    paint_square via2 $x $p2d_y 0.3
+    lappend gate_xs $x
+}
 
-set ladder_pmos {
-    {mqpp MQPP 1} {mipp MIPP 1} {mspp MSPP 1} {mvpp MVPP 1} {mkprtp MKPRTP 1} {mhrtp MHRTP 1} {mtestp MTESTP 1}
-    {mhrtn MHRTN 1} {mkprtn MKPRTN 1} {mvnp MVNP 1} {msnp MSNP 1} {minp MINP 1} {mqnp MQNP 1}
+# node routes, pins at the bottom edge
+dict for {node x} $routes {
+    paint_box metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$route_top + 0.15}]
 }
-set ladder_nmos {
-    {mqpn MQPN 1} {mipn MIPN 1} {mspn MSPN 1} {mvpn MVPN 1} {mknrtp MKNRTP 1} {mlkrtp MLKRTP 1} {mldrtp MLDRTP 1}
-    {mlrtp MLRTP 1} {mtestn MTESTN 1} {mlrtn MLRTN 1}
-    {mldrtn MLDRTN 1} {mlkrtn MLKRTN 1} {mknrtn MKNRTN 1} {mvnn MVNN 1} {msnn MSNN 1} {minn MINN 1} {mqnn MQNN 1}
+
+# P2D, VREFN and VCM over the reset row; VREFN and VCM run on to the reference lines at both ends
+set left_end [at -1 [dict get $feed_u VREFN]]
+set right_end [at 1 [dict get $feed_u VREFN]]
+set tracks(P2D) [list [list $p2d_y [tcl::mathfunc::min {*}$gate_xs] [tcl::mathfunc::max {*}$gate_xs]]]
+set tracks(VREFN) [list [list $vrefn_y $left_end $right_end]]
+set tracks(VCM) [list [list $vcm_y [at -1 [dict get $feed_u VCM]] [at 1 [dict get $feed_u VCM]]]]
+foreach side {-1 1} {
+    foreach role {VCM VREFN} y [list $vcm_y $vrefn_y] {
+        set x [at $side [dict get $feed_u $role]]
+        paint_square via3 $x $y 0.3
+        dict set fixed_columns end$role$side $x
+    }
 }
-set ladder_order {VDD VSS VREFN TPP0 TPN0 TPP1 TPN1 TPP2 TPN2 TPP3 TPN3 TNP0 TNN0 TNP1 TNN1 TNP2 TNN2 TNP3 TNN3}
-# node tracks in compared pairs, which may couple freely, with a VREFN shield between pairs
-set array_order {
-    VREFN SHIELD:VREFN TPP0 TPN0 SHIELD:VREFN TPP1 TPN1 SHIELD:VREFN TPP2 TPN2 SHIELD:VREFN TPP3 TPN3
-    SHIELD:VREFN TNP0 TNN0 SHIELD:VREFN TNP1 TNN1 SHIELD:VREFN TNP2 TNN2 SHIELD:VREFN TNP3 TNN3 SHIELD:VREFN
-    BP BN VCM RTP RTN VREFP
+foreach via $vias {
+    lassign $via net x y
+    if {$net eq "VCM" || $net eq "VREFN"} {
+        set top [expr {$net eq "VCM" ? $vcm_y : $vrefn_y}]
+        paint_box metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+    } else {
+        lappend tracks($net) [list $y [expr {$x < $axis ? $x - 0.5 : $x}] [expr {$x < $axis ? $x : $x + 0.5}]]
+    }
 }
-set ladder_ports {VDD VSS QP QN INP INN VREFP VREFN VCM P1 P1B P2D P2DB TEST
-    TPP0 TPN0 TPP1 TPN1 TPP2 TPN2 TPP3 TPN3 TNP0 TNN0 TNP1 TNN1 TNP2 TNN2 TNP3 TNN3}
-draw_cell qladder $ladder_ports [list [list nmos $ladder_nmos ptap] [list pmos $ladder_pmos ntap] [list nmos $reset_slots ptap]] \
-    $ladder_order [list $columns $array_order]
+foreach half $halves {
+    lassign $half side - - step
+    dict set fixed_columns $step [at $side [dict get $feed_u step]]
+}
+tap_strip VSS [expr {$vcm_y + 0.9}]
+
+# plate, test and reference switches in an nmos and a pmos row, the P side left of the axis and the
+# N side mirrored on the right; each reference's switches sit at its own end
+set switch_rows [list \
+    [list nmos {{mlrtn MLRTN} {mknrtn MKNRTN} {mlkrtn MLKRTN} {mldrtn MLDRTN}} \
+        {{mvpn MVPN} {mspn MSPN} {mipn MIPN} {mqpn MQPN}} {mtestn MTESTN} \
+        {{mqnn MQNN} {minn MINN} {msnn MSNN} {mvnn MVNN}} {{mldrtp MLDRTP} {mlkrtp MLKRTP} {mknrtp MKNRTP} {mlrtp MLRTP}}] \
+    [list pmos {{mhrtn MHRTN} {mkprtn MKPRTN}} {{mvpp MVPP} {mspp MSPP} {mipp MIPP} {mqpp MQPP}} {mtestp MTESTP} \
+        {{mqnp MQNP} {minp MINP} {msnp MSNP} {mvnp MVNP}} {{mkprtp MKPRTP} {mhrtp MHRTP}}]]
+proc group_width {devices slots kind} {
+    set slots [lmap slot $slots {list {*}$slot 1}]
+    set extent [place_row $devices $slots 0 $kind probe 1]
+    array unset ::terminals probe.*
+    return [expr {[lindex $extent 1] - [lindex $extent 0]}]
+}
+set switch_order {VDD VSS VREFN VCM VREFP SP SN BP BN QP QN INP INN P1 P1B P2D P2DB TEST TESTB RTN RTP
+    KRTN KRTP HRTN HRTP}
+set left_edge [at -1 $edge_u]
+set right_edge [at 1 $edge_u]
+set row_slots {}
+foreach row $switch_rows {
+    lassign $row kind left_ref p_side test n_side right_ref
+    set slots {}
+    set first 1
+    foreach slot $left_ref {lappend slots [list {*}$slot 1 [expr {$first ? $left_edge + 1.0 : ""}]]; set first 0}
+    set p_width [group_width $ladder $p_side $kind]
+    set first 1
+    foreach slot $p_side {lappend slots [list {*}$slot 1 [expr {$first ? $axis - 1.2 - $p_width : ""}]]; set first 0}
+    lappend slots [list {*}$test 1 [expr {$axis - 0.3}]]
+    set first 1
+    foreach slot $n_side {lappend slots [list {*}$slot 1 [expr {$first ? $axis + 1.6 : ""}]]; set first 0}
+    set r_width [group_width $ladder $right_ref $kind]
+    set first 1
+    foreach slot $right_ref {lappend slots [list {*}$slot 1 [expr {$first ? $right_edge - 1.0 - $r_width : ""}]]; set first 0}
+    lappend row_slots $kind $slots
+}
+
+# where each net's column can fall, so that channels share tracks only between nets that stay apart
+set net_hulls [dict create]
+proc widen_hull {net args} {
+    global net_hulls
+    set xs $args
+    if {[dict exists $net_hulls $net]} {lappend xs {*}[dict get $net_hulls $net]}
+    dict set net_hulls $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+foreach {kind slots} $row_slots {
+    place_row $ladder $slots 0 $kind hull 1
+}
+foreach channel [array names terminals hull.*] {
+    foreach terminal $terminals($channel) {widen_hull [lindex $terminal 0] [lindex $terminal 1]}
+}
+array unset terminals hull.*
+foreach net [array names tracks] {
+    foreach span $tracks($net) {widen_hull $net [lindex $span 1] [lindex $span 2]}
+}
+dict for {net x} $fixed_columns {widen_hull $net $x}
+
+set cursor [expr {$vcm_y + 1.9}]
+foreach {kind slots} $row_slots {
+    set below [expr {$kind eq "pmos" ? "sd" : "gate"}]
+    set above [expr {$kind eq "pmos" ? "gate" : "sd"}]
+    set probe [place_row $ladder $slots 0 $kind probe 1]
+    set height [expr {max(1, [lindex [track_slots probe.$below $switch_order 1] 1]) * $track_pitch}]
+    array unset terminals probe.*
+    if {$kind eq "nmos"} {
+        tap_strip VSS [expr {$cursor + 0.45}]
+        set cursor [expr {$cursor + 1.0}]
+    }
+    set y0 [snap5 [expr {$cursor + $height + 2 * $channel_margin - [lindex $probe 2]}]]
+    set extent [place_row $ladder $slots $y0 $kind $kind]
+    route_channel $kind.$below $switch_order [expr {[lindex $extent 2] - $channel_margin}] -1 1
+    set cursor [route_channel $kind.$above $switch_order [expr {[lindex $extent 3] + $channel_margin}] 1 1]
+    if {$kind eq "pmos"} {
+        paint_box nwell [expr {[lindex $extent 0] - 0.6}] [expr {[lindex $extent 2] - 0.5}] [expr {[lindex $extent 1] + 0.6}] [expr {$cursor + 0.5}]
+        tap_strip VDD [expr {$cursor + 0.45}]
+        set cursor [expr {$cursor + 1.0}]
+    }
+    set cursor [expr {$cursor + 1.0}]
+}
+
+# tap strips across the cell
+foreach net {VDD VSS} {
+    set spans {}
+    foreach strap $straps($net) {
+        set y [lindex $strap 0]
+        lappend spans [list $y $left_edge $right_edge]
+        paint_box [expr {$net eq "VDD" ? "ntap" : "ptap"}] $left_edge [expr {$y - 0.25}] $right_edge [expr {$y + 0.25}]
+        paint_box [expr {$net eq "VDD" ? "ntapc" : "ptapc"}] [expr {$left_edge + 0.1}] [expr {$y - 0.15}] [expr {$right_edge - 0.1}] [expr {$y + 0.15}]
+        if {$net eq "VDD"} {paint_box nwell [expr {$left_edge - 0.4}] [expr {$y - 0.65}] [expr {$right_edge + 0.4}] [expr {$y + 0.65}]}
+    }
+    set straps($net) $spans
+}
+
+set columns [route_columns]
+label_ports {VDD VSS QP QN INP INN VREFP VREFN VCM P1 P1B P2D P2DB TEST} $columns
+set number 15
+foreach node {TPP0 TPN0 TPP1 TPN1 TPP2 TPN2 TPP3 TPN3 TNP0 TNN0 TNP1 TNN1 TNP2 TNN2 TNP3 TNN3} {
+    set x [dict get $routes $node]
+    box_um [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.2
+    label $node s metal3
+    port make $number
+    incr number
+}
+
+# comparator j sits under its node pair, its INP pin left and INN right of its axis
+set comparator_axes {}
+foreach j {3 2 1 0} {lappend comparator_axes [at -1 [lindex $channel_u $j]]}
+foreach j {0 1 2 3} {lappend comparator_axes [at 1 [lindex $channel_u $j]]}
+select top cell
+gds write qladder.gds

@@ -13,21 +13,32 @@ drc off
 
 foreach part {lib strongarm qladder} {source [file join $root layout $part.tcl]}
 
-# core floorplan: the ladder with the eight comparators in a row under its switch rows, D0 to D7
-# from the left; the wiring between the cells is not drawn yet
+# core floorplan: the eight comparators in a row under the ladder, D0 to D7 from the left, each centred
+# under its pin pair with its top edge comparator_clearance below the ladder's bottom edge; the wiring
+# from the pins to the comparator inputs is not drawn yet
+set comparator_clearance 1.0
 load quantizer_core -force
 select top cell
 erase *
 box 0 0 0 0
-getcell qladder child ll parent 0 0
+getcell strongarm child ll parent 0 0
+lassign [box values] left bottom right top
+set comparator_width [expr {$right - $left}]
+set comparator_height [expr {$top - $bottom}]
+delete
+box 0 0 0 0
+getcell qladder child 0 0 parent 0 0
 identify ladder
-set x 0.0
+
+# a comparator wider than the pitch would overlap its neighbours, so the odd ones then drop a row
+set stagger [expr {$comparator_width + 2.0 > $comparator_pitch}]
 for {set k 0} {$k < 8} {incr k} {
+    set x [expr {[lindex $comparator_axes $k] - $comparator_width / 2.0}]
+    set y [expr {-$comparator_clearance - $comparator_height * (1 + ($stagger && $k % 2))}]
+    if {$stagger && $k % 2} {set y [expr {$y - $comparator_clearance}]}
     box 0 0 0 0
-    getcell strongarm child ul parent [um $x] -10um
+    getcell strongarm child ll parent [um $x] [um $y]
     identify comparator$k
-    lassign [box values] left bottom right top
-    set x [expr {$x + $right - $left + 4.0}]
 }
 select top cell
 gds write quantizer_core.gds

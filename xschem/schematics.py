@@ -170,7 +170,7 @@ def strongarm():
 
 # grid solved for the drawn ladder's node wiring and the preamplifiers' decision shunt, see doc/notes/ladder_grid.md
 UNIT_SIDE = 2.656
-UNITS = {"C0": 56, "C1": 84, "C2": 163, "C3": 234, "C4A": 8, "C4B": 8}
+UNITS = {"C0": 56, "C1": 59, "C2": 104, "C3": 142, "C4A": 7, "C4B": 7}
 BOTTOM_SHARE = 0.006
 UNIT_FARADS = 11e-15
 
@@ -201,7 +201,7 @@ def chain(name, plate, reference):
     devices += unit_array(f"C4A{name}", nodes[3], reference, UNITS["C4A"], "half of C4, to the reference")
     devices += unit_array(f"C4B{name}", nodes[3], "VCM", UNITS["C4B"], "half of C4, held at VCM")
     for j, node in enumerate(nodes):
-        devices.append(nmos(f"MR{name}{j}", node, "P2D", "VREFN", 6.0, 0.13, "node to 0.3 V, 4.5 pF in 2.3 ns at ss_cold"))
+        devices.append(nmos(f"MR{name}{j}", node, "P2D", "VREFN", 5.0, 0.13, "node to 0.3 V, one finger under its node's routes"))
     return devices
 
 
@@ -231,13 +231,15 @@ def qladder():
     ]
     for side in ("P", "N"):
         select, plate = f"S{side}", f"B{side}"
+        # at VCM, ss_cold both halves of a gate sit near weak inversion, and two gates of 8u/16u in series
+        # left the plate up to 10 mV short of the pin at the latch edge; three times wider settles it
         devices += [
-            nmos(f"MQ{side}N", select, "TESTB", f"Q{side}", 8.0, 0.13, "4 kohm at ss_cold"),
-            pmos(f"MQ{side}P", select, "TEST", f"Q{side}", 16.0, 0.13, "4 kohm at ss_cold"),
-            nmos(f"MI{side}N", select, "TEST", f"IN{side}", 8.0, 0.13, "4 kohm at ss_cold"),
-            pmos(f"MI{side}P", select, "TESTB", f"IN{side}", 16.0, 0.13, "4 kohm at ss_cold"),
-            nmos(f"MS{side}N", plate, "P1", select, 8.0, 0.13, "4 kohm at ss_cold"),
-            pmos(f"MS{side}P", plate, "P1B", select, 16.0, 0.13, "4 kohm at ss_cold"),
+            nmos(f"MQ{side}N", select, "TESTB", f"Q{side}", 24.0, 0.13, "1.3 kohm at ss_cold, settling at VCM"),
+            pmos(f"MQ{side}P", select, "TEST", f"Q{side}", 48.0, 0.13, "1.3 kohm at ss_cold, settling at VCM"),
+            nmos(f"MI{side}N", select, "TEST", f"IN{side}", 24.0, 0.13, "1.3 kohm at ss_cold, settling at VCM"),
+            pmos(f"MI{side}P", select, "TESTB", f"IN{side}", 48.0, 0.13, "1.3 kohm at ss_cold, settling at VCM"),
+            nmos(f"MS{side}N", plate, "P1", select, 24.0, 0.13, "1.3 kohm at ss_cold, settling at VCM"),
+            pmos(f"MS{side}P", plate, "P1B", select, 48.0, 0.13, "1.3 kohm at ss_cold, settling at VCM"),
             # the plate sees both C0 during reset, and 1.4 kohm settles it 8 tau before P1
             nmos(f"MV{side}N", plate, "P2D", "VCM", 24.0, 0.13, "1.4 kohm at ss_cold"),
             pmos(f"MV{side}P", plate, "P2DB", "VCM", 48.0, 0.13, "1.4 kohm at ss_cold"),
