@@ -4,7 +4,7 @@
 # resets at the top to the pins at the bottom edge
 set comparator_pitch 32.0
 set pin_offset 1.2
-set ladder_rows 18
+set ladder_rows 19
 
 # MIM to MIM across a node channel, and the Metal5 and TopMetal1 clearances that set it
 set channel_gap 4.2
@@ -252,41 +252,89 @@ foreach half $halves {
 }
 tap_strip VSS [expr {$vcm_y + 0.9}]
 
-# plate, test and reference switches in an nmos and a pmos row, the P side left of the axis and the
-# N side mirrored on the right; each reference's switches sit at its own end
-set switch_rows [list \
-    [list nmos {{mlrtn MLRTN} {mknrtn MKNRTN} {mlkrtn MLKRTN} {mldrtn MLDRTN}} \
-        {{mvpn MVPN} {mspn MSPN} {mipn MIPN} {mqpn MQPN}} {mtestn MTESTN} \
-        {{mqnn MQNN} {minn MINN} {msnn MSNN} {mvnn MVNN}} {{mldrtp MLDRTP} {mlkrtp MLKRTP} {mknrtp MKNRTP} {mlrtp MLRTP}}] \
-    [list pmos {{mhrtn MHRTN} {mkprtn MKPRTN}} {{mvpp MVPP} {mspp MSPP} {mipp MIPP} {mqpp MQPP}} {mtestp MTESTP} \
-        {{mqnp MQNP} {minp MINP} {msnp MSNP} {mvnp MVNP}} {{mkprtp MKPRTP} {mhrtp MHRTP}}]]
+# plate, test and reference switches in one band of nmos and pmos groups side by side, the P side
+# left of the axis and the N side mirrored on the right, each reference's switches at its own end;
+# the nmos gates share the lower channel with the pmos drains, and the other way round above
 proc group_width {devices slots kind} {
     set slots [lmap slot $slots {list {*}$slot 1}]
     set extent [place_row $devices $slots 0 $kind probe 1]
     array unset ::terminals probe.*
     return [expr {[lindex $extent 1] - [lindex $extent 0]}]
 }
-set switch_order {VDD VSS VREFN VCM VREFP SP SN BP BN QP QN INP INN P1 P1B P2D P2DB TEST TESTB RTN RTP
-    KRTN KRTP HRTN HRTP}
 set left_edge [at -1 $edge_u]
 set right_edge [at 1 $edge_u]
-set row_slots {}
-foreach row $switch_rows {
-    lassign $row kind left_ref p_side test n_side right_ref
-    set slots {}
-    set first 1
-    foreach slot $left_ref {lappend slots [list {*}$slot 1 [expr {$first ? $left_edge + 1.0 : ""}]]; set first 0}
-    set p_width [group_width $ladder $p_side $kind]
-    set first 1
-    foreach slot $p_side {lappend slots [list {*}$slot 1 [expr {$first ? $axis - 1.2 - $p_width : ""}]]; set first 0}
-    lappend slots [list {*}$test 1 [expr {$axis - 0.3}]]
-    set first 1
-    foreach slot $n_side {lappend slots [list {*}$slot 1 [expr {$first ? $axis + 1.6 : ""}]]; set first 0}
-    set r_width [group_width $ladder $right_ref $kind]
-    set first 1
-    foreach slot $right_ref {lappend slots [list {*}$slot 1 [expr {$first ? $right_edge - 1.0 - $r_width : ""}]]; set first 0}
-    lappend row_slots $kind $slots
+set group_gap 2.5
+set finger_half 0.405
+set switch_groups {}
+set x [expr {$left_edge + 1.0}]
+foreach {kind slots} {
+    nmos {{mlrtn MLRTN} {mknrtn MKNRTN} {mlkrtn MLKRTN} {mldrtn MLDRTN}}
+    pmos {{mhrtn MHRTN} {mkprtn MKPRTN}}
+} {
+    lappend switch_groups [list $kind $slots $x]
+    set x [expr {$x + [group_width $ladder $slots $kind] + $group_gap}]
 }
+set x [expr {$right_edge - 1.0}]
+foreach {kind slots} {
+    nmos {{mldrtp MLDRTP} {mlkrtp MLKRTP} {mknrtp MKNRTP} {mlrtp MLRTP}}
+    pmos {{mkprtp MKPRTP} {mhrtp MHRTP}}
+} {
+    set width [group_width $ladder $slots $kind]
+    set x [expr {$x - $width}]
+    lappend switch_groups [list $kind $slots [expr {$x + $finger_half + ($kind eq "pmos" ? 0.185 : 0)}]]
+    set x [expr {$x - $group_gap}]
+}
+lappend switch_groups [list nmos {{mtestn MTESTN}} $axis]
+set x [expr {$axis - 1.51}]
+foreach {kind slots} {
+    nmos {{mqpn MQPN} {mipn MIPN} {mspn MSPN} {mvpn MVPN}}
+    pmos {{mtestp MTESTP} {mqpp MQPP} {mipp MIPP} {mspp MSPP} {mvpp MVPP}}
+} {
+    set width [group_width $ladder $slots $kind]
+    lappend switch_groups [list $kind $slots [expr {$x - $width + 2 * $finger_half}]]
+    set x [expr {$x - $width - $group_gap}]
+}
+set x [expr {$axis + 1.51}]
+foreach {kind slots} {
+    nmos {{mvnn MVNN} {msnn MSNN} {minn MINN} {mqnn MQNN}}
+    pmos {{mvnp MVNP} {msnp MSNP} {minp MINP} {mqnp MQNP}}
+} {
+    set width [group_width $ladder $slots $kind]
+    lappend switch_groups [list $kind $slots $x]
+    set x [expr {$x + $width + $group_gap}]
+}
+
+proc place_switches {y0 dry} {
+    global ladder switch_groups
+    set extents {}
+    set index 0
+    foreach group $switch_groups {
+        lassign $group kind slots x
+        set slots [lmap slot $slots {list {*}$slot 1}]
+        lset slots 0 3 $x
+        lappend extents [list $kind [place_row $ladder $slots $y0 $kind g$index $dry]]
+        incr index
+    }
+    return $extents
+}
+proc merge_channels {extents} {
+    global terminals
+    array unset terminals switch.*
+    set terminals(switch.lower) {}
+    set terminals(switch.upper) {}
+    set index 0
+    foreach item $extents {
+        set kind [lindex $item 0]
+        set lower [expr {$kind eq "pmos" ? "sd" : "gate"}]
+        set upper [expr {$kind eq "pmos" ? "gate" : "sd"}]
+        lappend terminals(switch.lower) {*}$terminals(g$index.$lower)
+        lappend terminals(switch.upper) {*}$terminals(g$index.$upper)
+        array unset terminals g$index.*
+        incr index
+    }
+}
+set switch_order {VDD VSS VREFN VCM VREFP SP SN BP BN QP QN INP INN P1 P1B P2D P2DB TEST TESTB RTN RTP
+    KRTN KRTP HRTN HRTP}
 
 # where each net's column can fall, so that channels share tracks only between nets that stay apart
 set net_hulls [dict create]
@@ -296,40 +344,35 @@ proc widen_hull {net args} {
     if {[dict exists $net_hulls $net]} {lappend xs {*}[dict get $net_hulls $net]}
     dict set net_hulls $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
-foreach {kind slots} $row_slots {
-    place_row $ladder $slots 0 $kind hull 1
-}
-foreach channel [array names terminals hull.*] {
+set probe [place_switches 0 1]
+merge_channels $probe
+foreach channel {switch.lower switch.upper} {
     foreach terminal $terminals($channel) {widen_hull [lindex $terminal 0] [lindex $terminal 1]}
 }
-array unset terminals hull.*
 foreach net [array names tracks] {
     foreach span $tracks($net) {widen_hull $net [lindex $span 1] [lindex $span 2]}
 }
 dict for {net x} $fixed_columns {widen_hull $net $x}
+set lower_height [expr {max(1, [lindex [track_slots switch.lower $switch_order 1] 1]) * $track_pitch}]
+set bottom [tcl::mathfunc::min {*}[lmap item $probe {lindex $item 1 2}]]
+array unset terminals switch.*
 
 set cursor [expr {$vcm_y + 1.9}]
-foreach {kind slots} $row_slots {
-    set below [expr {$kind eq "pmos" ? "sd" : "gate"}]
-    set above [expr {$kind eq "pmos" ? "gate" : "sd"}]
-    set probe [place_row $ladder $slots 0 $kind probe 1]
-    set height [expr {max(1, [lindex [track_slots probe.$below $switch_order 1] 1]) * $track_pitch}]
-    array unset terminals probe.*
-    if {$kind eq "nmos"} {
-        tap_strip VSS [expr {$cursor + 0.45}]
-        set cursor [expr {$cursor + 1.0}]
-    }
-    set y0 [snap5 [expr {$cursor + $height + 2 * $channel_margin - [lindex $probe 2]}]]
-    set extent [place_row $ladder $slots $y0 $kind $kind]
-    route_channel $kind.$below $switch_order [expr {[lindex $extent 2] - $channel_margin}] -1 1
-    set cursor [route_channel $kind.$above $switch_order [expr {[lindex $extent 3] + $channel_margin}] 1 1]
-    if {$kind eq "pmos"} {
-        paint_box nwell [expr {[lindex $extent 0] - 0.6}] [expr {[lindex $extent 2] - 0.5}] [expr {[lindex $extent 1] + 0.6}] [expr {$cursor + 0.5}]
-        tap_strip VDD [expr {$cursor + 0.45}]
-        set cursor [expr {$cursor + 1.0}]
-    }
-    set cursor [expr {$cursor + 1.0}]
+tap_strip VSS [expr {$cursor + 0.45}]
+set cursor [expr {$cursor + 1.0}]
+set y0 [snap5 [expr {$cursor + $lower_height + 2 * $channel_margin - $bottom}]]
+set extents [place_switches $y0 0]
+merge_channels $extents
+set bottom [tcl::mathfunc::min {*}[lmap item $extents {lindex $item 1 2}]]
+set top [tcl::mathfunc::max {*}[lmap item $extents {lindex $item 1 3}]]
+route_channel switch.lower $switch_order [expr {$bottom - $channel_margin}] -1 1
+set cursor [route_channel switch.upper $switch_order [expr {$top + $channel_margin}] 1 1]
+foreach item $extents {
+    lassign $item kind extent
+    if {$kind ne "pmos"} continue
+    paint_box nwell [expr {[lindex $extent 0] - 0.6}] [expr {[lindex $extent 2] - 0.5}] [expr {[lindex $extent 1] + 0.6}] [expr {$cursor + 0.5}]
 }
+tap_strip VDD [expr {$cursor + 0.45}]
 
 # tap strips across the cell
 foreach net {VDD VSS} {

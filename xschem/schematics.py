@@ -170,7 +170,7 @@ def strongarm():
 
 # grid solved for the drawn ladder's node wiring and the preamplifiers' decision shunt, see doc/notes/ladder_grid.md
 UNIT_SIDE = 2.656
-UNITS = {"C0": 56, "C1": 59, "C2": 104, "C3": 142, "C4A": 7, "C4B": 7}
+UNITS = {"C0": 56, "C1": 60, "C2": 108, "C3": 149, "C4A": 7, "C4B": 7}
 BOTTOM_SHARE = 0.006
 UNIT_FARADS = 11e-15
 
@@ -178,16 +178,14 @@ UNIT_FARADS = 11e-15
 # extraction of this grid averaged over both pairs; "fixed" is every net that holds still while the
 # comparators decide, and couplings under 0.3 fF are left out
 PAIR_WIRING = {
-    ("s0", "q0"): 26.4, ("s1", "q1"): 29.5, ("s2", "q2"): 35.7, ("s3", "q3"): 27.4,
-    ("s0", "s1"): 21.9, ("s1", "s2"): 42.9, ("s2", "s3"): 63.7,
-    ("q0", "q1"): 20.8, ("q1", "q2"): 44.0, ("q2", "q3"): 62.5,
-    ("s0", "q1"): 7.0, ("s1", "q2"): 5.8, ("s2", "q3"): 7.1, ("s3", "q2"): 1.7,
-    ("q0", "s1"): 5.5, ("q1", "s2"): 6.8, ("q0", "s2"): 0.5, ("q3", "s1"): 0.6,
-    ("s0", "plate_s"): 13.1, ("s0", "plate_q"): 1.3, ("q0", "plate_q"): 14.2, ("q0", "plate_s"): 5.6,
-    ("q1", "plate_s"): 0.6,
-    ("s3", "reference"): 2.3, ("q2", "reference"): 1.3, ("q3", "reference"): 0.6,
-    ("s0", "fixed"): 28.3, ("s1", "fixed"): 44.3, ("s2", "fixed"): 65.4, ("s3", "fixed"): 36.5,
-    ("q0", "fixed"): 25.1, ("q1", "fixed"): 43.4, ("q2", "fixed"): 68.3, ("q3", "fixed"): 42.4,
+    ("s0", "q0"): 4.5, ("s1", "q1"): 4.1, ("s2", "q2"): 6.2, ("s3", "q3"): 4.8,
+    ("s0", "s1"): 11.9, ("s1", "s2"): 17.8, ("s2", "s3"): 26.1,
+    ("q0", "q1"): 11.9, ("q1", "q2"): 17.8, ("q2", "q3"): 25.7,
+    ("s3", "q2"): 0.8,
+    ("s0", "plate_s"): 12.4, ("s0", "plate_q"): 1.5, ("q0", "plate_q"): 11.1,
+    ("s3", "reference"): 1.6, ("q3", "reference"): 0.6,
+    ("s0", "fixed"): 18.7, ("s1", "fixed"): 24.9, ("s2", "fixed"): 29.3, ("s3", "fixed"): 17.6,
+    ("q0", "fixed"): 18.7, ("q1", "fixed"): 24.9, ("q2", "fixed"): 29.5, ("q3", "fixed"): 20.4,
 }
 
 
@@ -243,8 +241,8 @@ def qladder():
             # the plate sees both C0 during reset, and 1.4 kohm settles it 8 tau before P1
             nmos(f"MV{side}N", plate, "P2D", "VCM", 24.0, 0.13, "1.4 kohm at ss_cold"),
             pmos(f"MV{side}P", plate, "P2DB", "VCM", 48.0, 0.13, "1.4 kohm at ss_cold"),
-            wire_load(f"CW{select}", select, 5e-15, "route from the pins"),
-            wire_load(f"CW{plate}", plate, 10e-15, "route along both arrays"),
+            wire_load(f"CW{select}", select, 153e-15, "extracted, the wide gates' tracks"),
+            wire_load(f"CW{plate}", plate, 167e-15, "extracted, gates and the drop beside the axis"),
             wire_load(f"CB{plate}", plate, 2 * BOTTOM_SHARE * UNITS["C0"] * UNIT_FARADS, "C0 bottom plates, 0.6%"),
         ]
 
@@ -253,7 +251,7 @@ def qladder():
         devices += [
             pmos(f"MH{stepping}", stepping, "P2DB", "VREFP", 1.0, 0.13, "66 fF in 0.3 ns"),
             nmos(f"ML{stepping}", stepping, "P1", "VREFN", 1.0, 0.13, "66 fF in 0.3 ns"),
-            wire_load(f"CW{stepping}", stepping, 2e-15, "route"),
+            wire_load(f"CW{stepping}", stepping, 22e-15, "extracted"),
         ]
 
         # a keeper holds the stepped end at VREFN after P1 falls, until P2D, while the slow comparators decide;

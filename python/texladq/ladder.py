@@ -16,15 +16,15 @@ FULL_SCALE = 0.6
 
 # built grid in units (C0..C3, both halves of C4), solved for the drawn ladder's wiring and the
 # preamplifiers' decision shunt (doc/notes/ladder_grid.md)
-GRID = (56, 84, 163, 234, 16)
+GRID = (56, 60, 108, 149, 14)
 
 # decision shunt of each comparator's preamplifier at nodes 0..3, in units: the fit to the schematic
 # thresholds run less the wire loads that schematic carried
 COMPARATOR_SHUNTS = (5.80, 4.68, 4.24, 2.10)
 
 # one shunt a node, as fractions of C0, that gives a lone chain of GRID the drawn pair's node gains
-# (0.549, 0.344, 0.272, 0.244), for benches that only need those gains
-GRID_SHUNTS = (0.2600, 0.2918, 0.3312, 0.1974)
+# (0.673, 0.461, 0.375, 0.334), for benches that only need those gains
+GRID_SHUNTS = (0.1489, 0.1344, 0.1441, 0.0823)
 
 
 def exact_ratios(levels_per_side=4):
