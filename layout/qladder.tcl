@@ -6,7 +6,7 @@ set comparator_pitch 32.0
 set pin_offset 1.2
 set ladder_rows 19
 
-# MIM to MIM across a node channel, and the Metal5 and TopMetal1 clearances that set it
+# MIM to MIM across a node channel and between the bands, and from the axis to C0, as the joints and plate taps need
 set channel_gap 4.2
 set band_gap 2.0
 set axis_clearance 1.41

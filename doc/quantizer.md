@@ -21,20 +21,22 @@ qladder brings out the sixteen ladder nodes as TPP0..3, TPN0..3 (positive pair) 
 
 ## Ladder
 
-The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 56, 84, 163, 234 and 8 + 8 units (C0 = 616 fF). Every ratio capacitor is drawn as that many unit instances, each with its own mismatch draw, as in the layout's array (doc/notes/ladder-unit-mismatch.md). The ratios are solved for the loads that the nodes carry at the decision: the preamplifiers' decision shunt, fitted to a tt thresholds run, and the wiring of the drawn ladder, which the schematic carries as wire loads between the same nets (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
+The unit is a cap_cmim of 2.656 um square (11 fF), and each chain uses 56, 60, 108, 149 and 7 + 7 units (C0 = 616 fF, 1524 units in the four chains). Every ratio capacitor is drawn as that many unit instances, each with its own mismatch draw, as in the layout's array (doc/notes/ladder-unit-mismatch.md). The ratios are solved for the loads that the nodes carry at the decision: the preamplifiers' decision shunt, fitted to a tt thresholds run, and the wiring of the drawn ladder, which the schematic carries as wire loads between the same nets (doc/notes/ladder_grid.md). Every bottom plate faces the input side of its capacitor, and C4 turns its bottom plate to the driven end.
 
 The stepped end of each stepping chain is pulled to VREFN on P1 and then held there by a keeper until P2D rises, so it stays driven while the slowest comparator decides (doc/notes/quant-reference-release.md).
 
 | device | size | reason |
 |---|---|---|
-| node reset, 16 nmos | 6u/0.13u | 0.5 kohm at 0.3 V at ss_cold, the 4.5 pF of node 2 settles in 7 time constants of P2D |
+| node reset, 16 nmos | 5u/0.13u, one finger | 0.6 kohm at 0.3 V at ss_cold, 1.7 ns against the 2.9 pF of node 2, which 6u took 2.3 ns to do with the old grid's 4.5 pF |
 | plate reset, 2 TG | 24u + 48u | 1.4 kohm at VCM at ss_cold against both C0 of a side |
-| plate select, 2 TG on P1 | 8u + 16u | 4 kohm at ss_cold |
-| test select, 4 TG | 8u + 16u | static, 4 kohm at ss_cold |
-| reference half of C4, 2 pmos to VREFP and 2 nmos to VREFN | 1u/0.13u | drives the 88 fF of C4A |
+| plate select, 2 TG on P1 | 24u + 48u | 1.3 kohm at ss_cold, in series with the test select |
+| test select, 4 TG | 24u + 48u | static, 1.3 kohm at ss_cold |
+| reference half of C4, 2 pmos to VREFP and 2 nmos to VREFN | 1u/0.13u | drives the 77 fF of C4A |
 | keeper inverter, 2 | 0.5u/0.5u pmos, 0.5u/0.13u nmos | reads the stepped end, long pmos for leakage at 0.9 V |
 | keeper path, 2 pairs of nmos in series | 1u/0.13u | holds the stepped end, opened by P2D |
 | TEST inverter | 1u, 0.5u | static |
+
+The input plate reaches its pin through two transmission gates in series (test select, then plate select on P1), which at ss_cold sit near weak inversion when the plate is within a few tens of mV of VCM. The edges of P2D and P1 first kick the plate about 40 mV away from VCM, and with 8u + 16u gates it had not recovered at the latch edge: the plate stayed up to 8.9 mV short of its pin at ±30 mV about VCM. Gates three times wider leave at most 0.56 mV (at ±40 mV), and less than 0.01 mV from ±80 mV outward. These figures are from a deck of the schematic ladder with its wire loads at ss_cold (1.08 V, -40 C, wcs capacitors), the ss_cold clock phases of the thresholds bench and the pins through 50 ohm, read at the LATCH rising edge; they do not move between a 10 ps and a 50 ps maximum step.
 
 ## Comparator
 
@@ -66,10 +68,10 @@ The latch's groups sum to 1.14 mV at the comparator input, which is 5.1 mV at th
 
 | comparator | outputs | referral factor | input-referred sigma | 3.5 sigma |
 |---|---|---|---|---|
-| 0 | D3, D4 | 3.64 | 7.10 mV | 24.9 mV |
-| 1 | D2, D5 | 5.82 | 11.35 mV | 39.7 mV |
-| 2 | D1, D6 | 7.35 | 14.33 mV | 50.1 mV |
-| 3 | D0, D7 | 8.20 | 15.98 mV | 55.9 mV |
+| 0 | D3, D4 | 2.97 | 5.79 mV | 20.3 mV |
+| 1 | D2, D5 | 4.34 | 8.46 mV | 29.6 mV |
+| 2 | D1, D6 | 5.33 | 10.38 mV | 36.3 mV |
+| 3 | D0, D7 | 5.99 | 11.68 mV | 40.9 mV |
 
 ## Figures
 
@@ -134,7 +136,7 @@ On the schematic of grid 60, 53, 91, 125, 7 + 7 (commit 9b883ec) at tt, the two 
 
 `-D netlists=xschem --schematic` runs the core bench on the schematics with their wire loads.
 
-On the current grid (56, 84, 163, 234, 8 + 8) and before the latch had its drain equaliser, the runs read as follows. Where the memory check stopped a run, the worst error is that of its eight bisection rounds, read back from their records, and the row has no figure.
+On the previous grid (56, 84, 163, 234, 8 + 8), drawn with the switches at the left and a bus under the array, and before the latch had its drain equaliser, the runs read as follows. Where the memory check stopped a run, the worst error is that of its eight bisection rounds, read back from their records, and the row has no figure.
 
 | run | corner | netlists | worst error at the input | memory check |
 |---|---|---|---|---|

@@ -19,19 +19,18 @@ The same fit on the schematic with the drawn wiring as wire loads (grid 56, 80, 
 
 ## Drawn wiring
 
-The drawn ladder adds 97 to 226 fF of wiring at each floating node, to the partner node, along the chain, across the pair and to fixed nets (ladder-extracted-node-capacitance.md). `pair_gains` solves both chains of a pair together with every coupling in its place, and `ladder.drawn_wiring` reads them from the extracted netlist. The schematic carries the mean of both pairs' wiring as wire loads between the same nets (PAIR_WIRING in xschem/schematics.py).
+The drawn ladder adds 46 to 80 fF of wiring at each floating node: 4 to 6 fF to the partner node, 12 to 26 fF to each neighbour along the chain, 14 to 27 fF to fixed nets (mostly the substrate under the next capacitor's bottom plate) and 11 to 12 fF from node 0 to its own input plate (doc/layout.md). `pair_gains` solves both chains of a pair together with every coupling in its place, and `ladder.drawn_wiring` reads them from the extracted netlist. The schematic carries the mean of both pairs' wiring as wire loads between the same nets (PAIR_WIRING in xschem/schematics.py).
 
 ## Grid
 
-C4 must be an even number of units for the split, and one unit of C4 moves the outer threshold by several mV, so `best_grid` takes the two even counts around the solved C4 and fits C1 to C3 to each. On the extracted wiring, C0 = 56 rounds better than 60 (4.1 against 7.7 mV with the first decision shunt, 5.3 against 7.1 mV with the second). The built grid is (56, 84, 163, 234, 8 + 8), with the unit of 11 fF (cap_cmim 2.656 um square, C0 = 616 fF).
+C4 must be an even number of units for the split, and one unit of C4 moves the outer threshold by several mV, so `best_grid` takes the two even counts around the solved C4 and fits C1 to C3 to each. The scale of 0.9 to 1.1 on the decision shunt covers the spread of the capacitor corners on C0 (cap_wcs and cap_bcs) and the uncertainty of the fit. The layout fits C3 into the eight columns between the channels of comparators 2 and 3, so the band height follows C3, and a grid is drawn, extracted and solved until it repeats:
 
-| grid | loads | worst computed error |
-|---|---|---|
-| (60, 53, 91, 125, 14), the previous grid | fitted shunts, schematic wire loads | 2.2 mV |
-| (60, 53, 91, 125, 14) | its own extraction | 137 mV |
-| (56, 84, 163, 234, 16) | its own extraction, decision shunt scaled by 1 | 2.2 mV |
-| (56, 84, 163, 234, 16) | its own extraction, decision shunt scaled by 0.9 to 1.1 | 7.0 mV |
+| step | grid | worst computed error on its own extraction, scale 0.9 to 1.1 | at scale 1 |
+|---|---|---|---|
+| first cut, solved for 12 fF to fixed nets and 5 fF to the partner at every node, 18 rows | 56, 59, 104, 142, 7 + 7 | 20.1 mV | 13.2 mV |
+| solved for that extraction, 19 rows | 56, 61, 107, 147, 7 + 7 | 7.3 mV | 2.9 mV |
+| solved again | 56, 60, 108, 149, 7 + 7 | 6.8 mV | 0.75 mV |
 
-A scale of 0.9 to 1.1 on the decision shunt covers the spread of the capacitor corners on C0 and the uncertainty of the fit.
+The next solution, 56, 61, 106, 148, 7 + 7, would gain 0.2 mV, so the built grid is (56, 60, 108, 149, 7 + 7), 1524 units in the four chains with the unit of 11 fF (cap_cmim 2.656 um square, C0 = 616 fF). A smaller C0 shrinks the array but lowers the node gains: C0 = 48 solves to 48, 52, 99, 138, 6 + 6 at 7.5 mV, with an outer referral factor of 6.35.
 
-With the drawn wiring the node gains are 0.549, 0.344, 0.272 and 0.244, so an offset at comparator j is referred to the modulator input by 3.64, 5.81, 7.35 and 8.20 for j = 0 to 3. GRID_SHUNTS in ladder.py are the single-chain shunts that give these gains (26.0, 29.2, 33.1 and 19.7% of C0), for the benches that only scale by the node gains.
+With the drawn wiring the node gains are 0.673, 0.461, 0.375 and 0.334, so an offset at comparator j is referred to the input by 2.97, 4.34, 5.33 and 5.99 for j = 0 to 3. GRID_SHUNTS in ladder.py are the single-chain shunts that give these gains (14.9, 13.4, 14.4 and 8.2% of C0), for the benches that only scale by the node gains.
