@@ -121,7 +121,7 @@ foreach half $halves {
         # node joints: the top plate of Cj reaches across its channel to a TopVia1 on a Metal5 tongue of
         # C(j+1), and the tongue drops to this chain's route; the quiet chain takes the outer route
         set y_via [expr {$y0 + 1.0}]
-        set route_u [expr {$band eq "q" ? 1.2 : -1.2}]
+        set route_u [expr {$band eq "q" ? $pin_offset : -$pin_offset}]
         set drop_u [expr {$band eq "q" ? 0.3 : -0.3}]
         for {set j 0} {$j < 4} {incr j} {
             set uc [lindex $channel_u $j]
@@ -206,7 +206,7 @@ foreach half $halves {
     lassign $half side
     foreach uc $channel_u {
         set x [at $side $uc]
-        paint_box metal2 [expr {$x - 0.79}] [expr {$route_top - 0.3}] [expr {$x + 0.79}] [expr {$route_top - 0.1}]
+        paint_box metal2 [expr {$x - $pin_offset + 0.41}] [expr {$route_top - 0.3}] [expr {$x + $pin_offset - 0.41}] [expr {$route_top - 0.1}]
         paint_box metal2 [expr {$x - 0.1}] [expr {$route_top - 0.3}] [expr {$x + 0.1}] $vrefn_y
         paint_square via2 $x $vrefn_y 0.3
     }

@@ -172,6 +172,15 @@ The extracted comparator kept a memory of its own, because its preamplifier sett
 
 At ss_cold the extracted comparator still remembers about 1 mV at its input in a deck of one comparator, and the core bench has not been run there (doc/notes/quant-comparator-memory.md).
 
+On the compact ladder (grid 56, 60, 108, 149, 7 + 7, doc/layout.md) with the same comparators, the core bench on the extracted core (`signoff sim signoff/quantizer_core.toml thresholds --corner tt`) passed its memory check and read a worst error of 6.152 mV at the input, in 105 periods and 996 s of CPU:
+
+| threshold | D0 | D1 | D2 | D3 | D4 | D5 | D6 | D7 |
+|---|---|---|---|---|---|---|---|---|
+| pin, mV | -262.94 | -185.60 | -109.42 | -35.60 | +36.77 | +111.18 | +187.35 | +264.70 |
+| error at the input, mV | -0.88 | +3.81 | +6.15 | +3.81 | -1.47 | -2.64 | -0.29 | +4.40 |
+
+The ladder is drawn as a mirror image about its axis, which by itself moves mirrored thresholds by opposite amounts. The runs show, besides that odd part (-2.6, +2.1, +4.4 and +2.6 mV from D0/D7 inward), a common shift of +1.8 mV at the input for the outer three pairs and +1.2 mV for the inner pair, whose source has not been traced. The resolution of the bisection is 0.59 mV at the input.
+
 ## Decision timing
 
 dwa_timing bisects the thresholds as the thresholds bench does (eight rounds, ±20 mV at the pins), then runs two cycles for each comparator, its threshold plus and minus a pin step of 2 mV over the node gain, so the comparator sees 2 mV across its inputs through the ladder's source impedance and with its neighbours' kick. The bench reads the voltage across each comparator's inputs 50 ps before the latch edge and fails unless every overdrive lies within 20% of 2 mV. The decision delay is read from the latch edge (P1E falling) to D crossing mid-supply, and the DWA's worst path from OpenSTA is added to it.
