@@ -25,11 +25,11 @@ layout/qladder.tcl draws the ladder as two mirror-image halves about a vertical 
 | unit | 2.66 um square, the nearest to the schematic's 2.656 um on the 5 nm grid |
 | unit pitch in a block, both ways | 3.26 um |
 | rows a band | 19 (ladder_rows) |
-| columns a chain | C0 4, C1 4, C2 6, C3 8, C4 1 |
+| columns a chain | C0 3, C1 4, C2 6, C3 8, C4 1 |
 | MIM to MIM across a node channel | 4.2 um |
 | MIM to MIM between the bands | 2.0 um |
 
-Node j of a chain is local to its own channel, which runs from top to bottom of the array between Cj and C(j+1), centred on comparator j's axis. There the top plate of Cj reaches across the channel as a TopMetal1 strip to a TopVia1 on a Metal5 tongue of C(j+1)'s bottom plate, and the tongue drops through Via4, a short Metal4 stub and Via3 to the chain's route. Node 3 has the same joint on a Metal5 island between C3 and the C4 column. Where a block is narrower than the space between two channels, the TopMetal1 strip of its top plate crosses the gap at row 0, and no other wire runs under or through the array.
+Node j of a chain is local to its own channel, which runs from top to bottom of the array between Cj and C(j+1), centred on comparator j's axis. There the top plate of Cj reaches across the channel as a TopMetal1 strip to a TopVia1 on a Metal5 tongue of C(j+1)'s bottom plate, and the tongue drops through Via4, a short Metal4 stub and Via3 to the chain's route. Node 3 has the same joint on a Metal5 island between C3 and the C4 column. C0 abuts channel 0 and each other capacitor the channel on its inner side. Where a block is narrower than the space to the next channel, the TopMetal1 strip of its top plate crosses the gap at row 0. Apart from the input plates on the axis, no wire runs under or through the array.
 
 Each channel carries exactly the two Metal3 routes of its comparator, 1.2 um either side of the axis (pin_offset), straight from the node resets above the array to the pins on the cell's bottom edge (y = 0). The quiet chain takes the outer route and the stepping chain the inner one, so the P-chain node reaches INP on the left and the N-chain node INN on the right, in both halves. The two routes of a pair are mirror images and of equal length, and nothing runs between or beside them. Only the plates of the pair's own node joint cross them, and no clock, D, plate or reference line comes near them. At the top, the VREFN side of the pair's reset sits between their ends. The comparator axes sit at the axis of the cell ±(16 + 32 j) um (comparator_pitch of 32 um):
 
