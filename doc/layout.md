@@ -46,7 +46,7 @@ Each channel carries exactly the two Metal3 routes of its comparator, 1.2 um eit
 
 The sixteen node resets are one 5u finger each, in a row just above the array with their gates upward, a pair over each channel. The left finger's drain and the right finger's source land on the two routes, and the VREFN sides of the pair meet between them and rise to the VREFN track, so P2D, VREFN and VCM run above the row and cross no route. The input plates come down the axis on two Metal4 columns (BP left, BN right) and tap the C0 bottom plates at row 0 of each band, beside the axis for the quiet chains and across it for the stepping chains. The reference lines (VCM, VREFN and the stepped reference) come down outside each C4 column, the stepped one outermost.
 
-The plate, test and reference switches share one band above the node resets, in nmos and pmos groups side by side: the P side's nmos and pmos groups left of the axis, the TEST inverter's nmos on the axis, the N side's groups mirrored on the right, and each stepped reference's switches at its own end. The nmos gates share the lower channel with the pmos drains and the other way round above, and route_channel packs nets whose spans lie apart onto one track. The cell is 241.7 um by 161.8 um.
+The plate, test and reference switches share one band above the node resets, in nmos and pmos groups side by side: the P side's nmos and pmos groups left of the axis, the TEST inverter's nmos on the axis and its pmos at the outer end of the P side's pmos group, the N side's groups mirrored on the right, and each stepped reference's switches at its own end. The nmos gates share the lower channel with the pmos drains and the other way round above, and route_channel packs nets whose spans lie apart onto one track. The cell is 241.7 um by 161.8 um.
 
 ## Sign-off
 
