@@ -172,14 +172,27 @@ The extracted comparator kept a memory of its own, because its preamplifier sett
 
 At ss_cold the extracted comparator still remembers about 1 mV at its input in a deck of one comparator, and the core bench has not been run there (doc/notes/quant-comparator-memory.md).
 
-On the compact ladder (grid 56, 60, 108, 149, 7 + 7, doc/layout.md) with the same comparators, the core bench on the extracted core (`signoff sim signoff/quantizer_core.toml thresholds --corner tt`) passed its memory check and read a worst error of 6.152 mV at the input, in 105 periods and 996 s of CPU:
+On the compact ladder (grid 56, 60, 108, 149, 7 + 7, doc/layout.md) with the same comparators, the core bench on the extracted core (`signoff sim signoff/quantizer_core.toml thresholds --corner CORNER`) read as follows. At ss_cold the memory check stopped the run at D0, and the figures there are those of its eight bisection rounds, read back from their records.
 
-| threshold | D0 | D1 | D2 | D3 | D4 | D5 | D6 | D7 |
+| corner | worst error at the input | memory check | CPU |
+|---|---|---|---|
+| tt | 6.152 mV | passed | 996 s, 105 periods |
+| ss_cold | 17.29 mV (rounds only) | D0 fails | |
+| ff_hot | 27.246 mV | passed | 907 s, 105 periods |
+
+| threshold, pin mV | D0 | D1 | D2 | D3 | D4 | D5 | D6 | D7 |
 |---|---|---|---|---|---|---|---|---|
-| pin, mV | -262.94 | -185.60 | -109.42 | -35.60 | +36.77 | +111.18 | +187.35 | +264.70 |
-| error at the input, mV | -0.88 | +3.81 | +6.15 | +3.81 | -1.47 | -2.64 | -0.29 | +4.40 |
+| tt | -262.94 | -185.60 | -109.42 | -35.60 | +36.77 | +111.18 | +187.35 | +264.70 |
+| ss_cold | -255.62 | -178.86 | -105.32 | -32.96 | +39.40 | +114.70 | +189.99 | +264.70 |
+| ff_hot | -276.12 | -194.38 | -114.40 | -38.23 | +32.37 | +105.03 | +182.37 | +262.06 |
 
-The ladder is drawn as a mirror image about its axis, which by itself moves mirrored thresholds by opposite amounts. The runs show, besides that odd part (-2.6, +2.1, +4.4 and +2.6 mV from D0/D7 inward), a common shift of +1.8 mV at the input for the outer three pairs and +1.2 mV for the inner pair, whose source has not been traced. The resolution of the bisection is 0.59 mV at the input.
+| error at the input, mV | D0 | D1 | D2 | D3 | D4 | D5 | D6 | D7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.88 | +3.81 | +6.15 | +3.81 | -1.47 | -2.64 | -0.29 | +4.40 |
+| ss_cold | +13.77 | +17.29 | +14.36 | +9.08 | +3.81 | +4.39 | +4.98 | +4.39 |
+| ff_hot | -27.25 | -13.77 | -3.81 | -1.47 | -10.25 | -14.94 | -10.25 | -0.88 |
+
+The ladder is drawn as a mirror image about its axis, which by itself moves mirrored thresholds by opposite amounts. At tt the runs show, besides that odd part (-2.6, +2.1, +4.4 and +2.6 mV from D0/D7 inward), a common shift of +1.8 mV at the input for the outer three pairs and +1.2 mV for the inner pair, whose source has not been traced. At ff_hot the common shift is -14.1, -12.0, -9.4 and -5.9 mV from the outer pair inward, close to 2.2 mV at every comparator's input times its referral factor, which is the drawn comparator's systematic offset seen before. The resolution of the bisection is 0.59 mV at the input.
 
 ## Decision timing
 
