@@ -3,7 +3,9 @@
 # pair is joined in a channel straight above comparator j, whose two Metal3 routes run from the node
 # resets at the top to the pins at the bottom edge
 set comparator_pitch 32.0
-set pin_offset 1.2
+# the routes land on the comparator's input columns, which the comparator drawn before sets
+set pin_offset [expr {([dict get $comparator_inputs INN] - [dict get $comparator_inputs INP]) / 2.0}]
+if {$pin_offset < 1.0 || $pin_offset > 1.3} {error "qladder: comparator inputs [expr {2 * $pin_offset}] um apart, routes drawn for 2.0 to 2.6 um"}
 set ladder_rows 19
 
 # MIM to MIM across a node channel and between the bands, and from the axis to C0, as the joints and plate taps need

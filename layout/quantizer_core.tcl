@@ -13,32 +13,27 @@ drc off
 
 foreach part {lib strongarm qladder} {source [file join $root layout $part.tcl]}
 
-# core floorplan: the eight comparators in a row under the ladder, D0 to D7 from the left, each centred
-# under its pin pair with its top edge comparator_clearance below the ladder's bottom edge; the wiring
-# from the pins to the comparator inputs is not drawn yet
+# core: the eight comparators in a row under the ladder, D0 to D7 from the left, each on the axis of its
+# node pair's channel and comparator_clearance below the ladder; a Metal4 stub and a via3 join each
+# route's end to the comparator's input column
 set comparator_clearance 1.0
 load quantizer_core -force
 select top cell
 erase *
 box 0 0 0 0
-getcell strongarm child ll parent 0 0
-lassign [box values] left bottom right top
-set comparator_width [expr {$right - $left}]
-set comparator_height [expr {$top - $bottom}]
-delete
-box 0 0 0 0
 getcell qladder child 0 0 parent 0 0
 identify ladder
-
-# a comparator wider than the pitch would overlap its neighbours, so the odd ones then drop a row
-set stagger [expr {$comparator_width + 2.0 > $comparator_pitch}]
+set comparator_y [expr {-$comparator_clearance - [dict get $comparator_inputs top]}]
 for {set k 0} {$k < 8} {incr k} {
-    set x [expr {[lindex $comparator_axes $k] - $comparator_width / 2.0}]
-    set y [expr {-$comparator_clearance - $comparator_height * (1 + ($stagger && $k % 2))}]
-    if {$stagger && $k % 2} {set y [expr {$y - $comparator_clearance}]}
+    set axis [lindex $comparator_axes $k]
     box 0 0 0 0
-    getcell strongarm child ll parent [um $x] [um $y]
+    getcell strongarm child 0 0 parent [um [expr {$axis - [dict get $comparator_inputs axis]}]] [um $comparator_y]
     identify comparator$k
+    foreach net {INP INN} {
+        set x [expr {$axis + [dict get $comparator_inputs $net] - [dict get $comparator_inputs axis]}]
+        paint_box metal4 [expr {$x - 0.15}] [expr {-$comparator_clearance - 0.3}] [expr {$x + 0.15}] 0.45
+        paint_square via3 $x 0.25 0.3
+    }
 }
 select top cell
 gds write quantizer_core.gds

@@ -568,6 +568,8 @@ proc draw_strongarm {cell ports stack resistor_order priority} {
     }
     select top cell
     gds write $cell.gds
+    # the ladder's routes and the floorplan meet the inputs here
+    set ::comparator_inputs [dict create axis $axis top $top INP [dict get $columns INP] INN [dict get $columns INN]]
     puts "strongarm: axis $axis, edges $left_edge $right_edge, top $top, INP [dict get $columns INP], INN [dict get $columns INN]"
 }
 

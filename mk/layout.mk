@@ -5,8 +5,7 @@ LAYOUT_CELLS := strongarm qladder
 all: layout
 layout: build/layout/strongarm.gds
 
-# the drawn cells' netlists without their estimated wire loads, for LVS and for the layout script;
-# the models configuration still simulates the loads until the core's routes are drawn
+# the drawn cells' netlists for the layout script, with any estimated wire load left out
 build/lvs/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
 	grep -v -i ' cparasitic ' $< > $@

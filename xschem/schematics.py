@@ -51,10 +51,6 @@ def rppd(name, plus, minus, w, l, note):
     return ("rppd", name, {"plus": plus, "minus": minus}, w, l, note)
 
 
-def wire_load(name, net, farads, note, to="VSS"):
-    return ("cpara", name, {"plus": net, "minus": to}, farads, None, note)
-
-
 def label(x, y, net, index):
     return f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{index} sig_type=std_logic lab={net}}}"
 
@@ -93,14 +89,10 @@ def write(cell, pins, devices, columns=8):
             attributes = f"name={name} model=cap_cmim w={micron(side)} l={micron(side)} m=1 spiceprefix=X"
             lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{{attributes}}}")
             offsets = CAP_PINS
-        elif kind == "rppd":
+        else:
             attributes = f"name={name} model=rppd w={micron(size)} l={micron(extra)} m=1 b=0 body=VSS spiceprefix=X"
             lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{{attributes}}}")
             offsets = RES_PINS
-        else:
-            attributes = f"name={name} model=cparasitic C={size * 1e15:.4g}f spiceprefix=X"
-            lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{{attributes}}}")
-            offsets = CAP_PINS
         for pin, (dx, dy) in offsets.items():
             lines.append(label(x + dx, y + dy, nets[pin], count))
             count += 1
@@ -157,13 +149,6 @@ def strongarm():
         # output buffer
         pmos("MOP", "D", "QB", "VDD", 1.0, 0.13, "drives the logic input and wiring"),
         nmos("MON", "D", "QB", "VSS", 0.5, 0.13, "drives the logic input and wiring"),
-
-        # estimated wire loads
-        wire_load("CWAP", "AP", 1e-15, "local"),
-        wire_load("CWAM", "AM", 1e-15, "local"),
-        wire_load("CWOP", "OP", 0.5e-15, "local"),
-        wire_load("CWOM", "OM", 0.5e-15, "local"),
-        wire_load("CWD", "D", 2e-15, "to the cell edge"),
     ]
     write("strongarm", pins, devices)
 
@@ -171,22 +156,6 @@ def strongarm():
 # grid solved for the drawn ladder's node wiring and the preamplifiers' decision shunt, see doc/notes/ladder_grid.md
 UNIT_SIDE = 2.656
 UNITS = {"C0": 56, "C1": 60, "C2": 108, "C3": 149, "C4A": 7, "C4B": 7}
-BOTTOM_SHARE = 0.006
-UNIT_FARADS = 11e-15
-
-# wiring of the floating nodes of one pair in fF, s the stepping chain and q the quiet one, from the
-# extraction of this grid averaged over both pairs; "fixed" is every net that holds still while the
-# comparators decide, and couplings under 0.3 fF are left out
-PAIR_WIRING = {
-    ("s0", "q0"): 4.5, ("s1", "q1"): 4.1, ("s2", "q2"): 6.2, ("s3", "q3"): 4.8,
-    ("s0", "s1"): 11.9, ("s1", "s2"): 17.8, ("s2", "s3"): 26.1,
-    ("q0", "q1"): 11.9, ("q1", "q2"): 17.8, ("q2", "q3"): 25.7,
-    ("s3", "q2"): 0.8,
-    ("s0", "plate_s"): 12.4, ("s0", "plate_q"): 1.5, ("q0", "plate_q"): 11.1,
-    ("s3", "reference"): 1.6, ("q3", "reference"): 0.6,
-    ("s0", "fixed"): 18.7, ("s1", "fixed"): 24.9, ("s2", "fixed"): 29.3, ("s3", "fixed"): 17.6,
-    ("q0", "fixed"): 18.7, ("q1", "fixed"): 24.9, ("q2", "fixed"): 29.5, ("q3", "fixed"): 20.4,
-}
 
 
 def chain(name, plate, reference):
@@ -200,18 +169,6 @@ def chain(name, plate, reference):
     devices += unit_array(f"C4B{name}", nodes[3], "VCM", UNITS["C4B"], "half of C4, held at VCM")
     for j, node in enumerate(nodes):
         devices.append(nmos(f"MR{name}{j}", node, "P2D", "VREFN", 5.0, 0.13, "node to 0.3 V, one finger under its node's routes"))
-    return devices
-
-
-def pair_wiring(stepping, quiet, plate_s, plate_q, reference):
-    """Extracted wiring of one pair's floating nodes as estimated wire loads."""
-    nets = {"plate_s": plate_s, "plate_q": plate_q, "reference": reference, "fixed": "VSS"}
-    nets.update({f"s{j}": f"{stepping}{j}" for j in range(4)})
-    nets.update({f"q{j}": f"{quiet}{j}" for j in range(4)})
-    devices = []
-    for index, ((first, second), farads) in enumerate(PAIR_WIRING.items()):
-        note = "extracted wiring" if index == 0 else ""
-        devices.append(wire_load(f"CW{stepping}{index}", nets[first], farads * 1e-15, note, to=nets[second]))
     return devices
 
 
@@ -241,9 +198,6 @@ def qladder():
             # the plate sees both C0 during reset, and 1.4 kohm settles it 8 tau before P1
             nmos(f"MV{side}N", plate, "P2D", "VCM", 24.0, 0.13, "1.4 kohm at ss_cold"),
             pmos(f"MV{side}P", plate, "P2DB", "VCM", 48.0, 0.13, "1.4 kohm at ss_cold"),
-            wire_load(f"CW{select}", select, 153e-15, "extracted, the wide gates' tracks"),
-            wire_load(f"CW{plate}", plate, 167e-15, "extracted, gates and the drop beside the axis"),
-            wire_load(f"CB{plate}", plate, 2 * BOTTOM_SHARE * UNITS["C0"] * UNIT_FARADS, "C0 bottom plates, 0.6%"),
         ]
 
     # the stepping chain of each pair falls from VREFP to VREFN, its partner stays at VREFN
@@ -251,7 +205,6 @@ def qladder():
         devices += [
             pmos(f"MH{stepping}", stepping, "P2DB", "VREFP", 1.0, 0.13, "66 fF in 0.3 ns"),
             nmos(f"ML{stepping}", stepping, "P1", "VREFN", 1.0, 0.13, "66 fF in 0.3 ns"),
-            wire_load(f"CW{stepping}", stepping, 22e-15, "extracted"),
         ]
 
         # a keeper holds the stepped end at VREFN after P1 falls, until P2D, while the slow comparators decide;
@@ -267,8 +220,6 @@ def qladder():
     devices += chain("TPN", "BN", "VREFN")
     devices += chain("TNP", "BP", "VREFN")
     devices += chain("TNN", "BN", "RTN")
-    devices += pair_wiring("TPP", "TPN", "BP", "BN", "RTP")
-    devices += pair_wiring("TNN", "TNP", "BN", "BP", "RTN")
     write("qladder", pins, devices, columns=10)
 
 

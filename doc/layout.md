@@ -4,7 +4,7 @@ The quantizer core is drawn by one Magic script, layout/quantizer_core.tcl, from
 
 ![quantizer core floorplan](quantizer_core_layout.png)
 
-The picture is made by `make layout-png` (tools/layout_png.py, KLayout in batch). It shows the ladder above and the eight comparators below it, each centred under its pin pair on the ladder's bottom edge with its top edge 1 um below it. While the comparator cell is wider than the pitch less 2 um, the odd comparators drop one cell height so that none overlap. The wiring between the pins and the comparator inputs is not drawn yet, so quantizer_core is a floorplan and only the two leaf cells are signed off.
+The picture is made by `make layout-png` (tools/layout_png.py, KLayout in batch). It shows the ladder above and the eight comparators below it, D0 to D7 from the left, each on the axis of its node pair's channel with its top edge 1 um below the ladder. The ladder's node routes end on its bottom edge exactly above the comparator's input columns, because qladder.tcl takes their spacing from the comparator drawn before it, and a Metal4 stub with a via3 in the top cell joins each route to its column. The supply, LATCH, VBP and D wiring between the cells is not drawn, so quantizer_core is checked by neither DRC nor LVS, and only the two leaf cells are signed off.
 
 ## Comparator
 
@@ -87,7 +87,7 @@ The plate, test and reference switches share one band above the node resets, in 
 
 ## Sign-off
 
-signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_core.limits.toml and lists the two drawn cells, qladder and strongarm, with their LVS netlists (build/lvs). Its thresholds bench carries these two cells alone, so the threshold row is judged on the extracted core. With `-D netlists=xschem --schematic` the same bench runs the schematics with their wire loads, as the models configuration does.
+signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_core.limits.toml and lists the two drawn cells, qladder and strongarm, with their schematics and layouts. Its thresholds bench carries these two cells alone, so the threshold row is judged on the extracted core. signoff/texladq.toml lists the same layouts and simulated netlists, so every bench of the models configuration that carries the ladder or the comparators runs them extracted. The schematics carry no estimated wire loads, and `--schematic` runs them without any wiring.
 
 | cell | DRC (KLayout deck) | LVS (Magic and netgen) | area |
 |---|---|---|---|
@@ -96,14 +96,14 @@ signoff/quantizer_core.toml (kind analog) includes the locked signoff/quantizer_
 
 The figures above are from `signoff run signoff/quantizer_core.toml --only drc,lvs` on the current layout. The planted fault missing_topvia (tests/faults/missing_topvia.patch) leaves out the TopVia1 of the first node joint (TNP0), which leaves the top plates of C0 of that chain open, and LVS of qladder catches it.
 
-The drawn cells are simulated from netlists of their own, build/pex/strongarm.spice and build/pex/qladder.spice, which `make pex` builds after the layout as part of `make all`. `signoff extract` writes Magic's flat netlist of each cell with capacitance only, in the schematic's port order and net names, and python/texladq/pexmerge.py reduces it. Parallel fingers of one transistor are merged, shorted dummies (drain on source, or a resistor on one net) are dropped and rppd segments in series are joined. Fingers of one width become one device with m, which the PSP model simulates exactly as the separate fingers, while a single device with the summed w and ng would carry less drain and gate capacitance. Fingers of unequal widths are summed into w and ng. A node between two segments of the same kind that touches nothing but capacitors is removed, and each of its capacitors is moved to the ends of the joined resistor in proportion to its place along it. A share that would join a net to itself (a capacitor to VSS moved to a resistor end on VSS) is dropped. Every other wiring capacitor is kept as Magic wrote it. The extracted keys of quantizer_core.toml point at these netlists, so signoff matches them against the schematic and requires at least half of Magic's capacitance.
+The drawn cells are simulated from netlists of their own, build/pex/strongarm.spice and build/pex/qladder.spice, which `make pex` builds after the layout as part of `make all`. `signoff extract` writes Magic's flat netlist of each cell with capacitance only, in the schematic's port order and net names, and python/texladq/pexmerge.py reduces it. Parallel fingers of one transistor are merged, shorted dummies (drain on source, or a resistor on one net) are dropped and rppd segments in series are joined. Fingers of one width become one device with m, which the PSP model simulates exactly as the separate fingers, while a single device with the summed w and ng would carry less drain and gate capacitance. Fingers of unequal widths are summed into w and ng. A node between two segments of the same kind that touches nothing but capacitors is removed, and each of its capacitors is moved to the ends of the joined resistor in proportion to its place along it. A share that would join a net to itself (a capacitor to VSS moved to a resistor end on VSS) is dropped. Every other wiring capacitor is kept as Magic wrote it. The extracted keys of both configurations point at these netlists, so signoff matches them against the schematic and requires at least half of Magic's capacitance.
 
 | cell | Magic's netlist | simulated netlist | wiring |
 |---|---|---|---|
-| strongarm | 51 transistors, 22 rppd segments, 338 capacitors | 29 transistors, 2 rppd, 240 capacitors | 247.7 of 256.6 fF kept, 8.9 fF across VSS |
-| qladder | 112 transistors, 2212 cap_cmim, 345 capacitors | 46 transistors, 2212 cap_cmim, 345 capacitors | 2500.1 fF, all kept |
+| strongarm | 53 transistors, 22 rppd segments, 346 capacitors | 29 transistors, 2 rppd, 210 capacitors | 192.6 of 199.6 fF kept, 7.0 fF across VSS |
+| qladder | 150 transistors, 1524 cap_cmim, 294 capacitors | 46 transistors, 1524 cap_cmim, 294 capacitors | 1699.7 fF, all kept |
 
-`signoff run signoff/quantizer_core.toml --only lvs,pex` passes with both netlists (strongarm 31 devices, qladder 2258 devices). In comparator_delay at tt, with the strongarm layout and this netlist listed in the models configuration, the simulated comparator decides in 2.4163 ns (D rising) and 2.5144 ns (D falling), against 2.4454 ns and 2.5729 ns from Magic's flat netlist, at 20.13 against 20.11 uW. The run takes 14987 Newton iterations against 14880, with 45 model instances against 87 (the bias cell included), so the device evaluations fall to 0.52 of the flat run's. Merging the fingers alone moves no figure by more than 1.1 ps, so the difference comes from the joined loads. The joined 100 um rppd has 18 fewer contact ends than the ten drawn segments, which puts it 2.4% under them (50.92 against 52.18 kohm at tt), and the capacitance of the removed nodes is lumped at its ends.
+`signoff run signoff/quantizer_core.toml --only lvs,pex` passes with both netlists (strongarm 31 devices, qladder 1594 devices). The joined 100 um rppd has 18 fewer contact ends than the ten drawn segments, which puts it 2.4% under them, and the capacitance of the removed nodes is lumped at its ends. The merged comparator therefore decides sooner than Magic's flat netlist, 1.921 against 1.962 ns at ss_cold in comparator_delay, while a netlist that keeps the segments costs 1.5 to 1.8 times the analysis time (doc/notes/pex-finger-merge.md). Merging the fingers alone moves no delay by more than 1.1 ps.
 
 ## Extracted ladder
 
