@@ -35,6 +35,7 @@ RPPD_MISMATCH = 0.015
 DECK = """comparator offset, one-sigma sensitivity of each device
 .include {header}
 .include {netlist}
+.option klu
 {copies}
 
 vdd vdd 0 {vdd}

@@ -27,6 +27,8 @@ DECK = """quantizer thresholds in test mode, {title}
 .include {header}
 .include {netlist}
 .include {root}/spice/quantizer.spice
+* the extracted comparators' wiring fills the default solver's matrix, about seven times its CPU
+.option klu
 {drive}
 xquantizer vdd 0 qp qn inp inn vrefp vrefn vcm p1 p1b p2d p2db latch test
 + d0 d1 d2 d3 d4 d5 d6 d7 vbp quantizer

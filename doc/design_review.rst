@@ -222,3 +222,53 @@ case, or says that the part is not built yet.
      - degrades a margin
      - That crossing is in clock_phases (0.321 ns, limit 0.3 ns).
      - phase_gap_min at ff_hot, -40 and 85 C
+   * - D1
+     - The drawn comparator decided in 4.51 to 4.90 ns at ss_cold from 50 ohm (schematic 1.31 to 1.36 ns), because long neighbouring tracks loaded and coupled OP, OM, XP, XM, AP and AM, and the latch rows shared no axis; a decision still open when LATCH fell read as memory on D0.
+     - blocks threshold_error at ss_cold and dwa_valid
+     - strongarm redrawn as one cluster 28.1 um wide, every row an exact mirror image about one axis, OP and OM at 9.7 fF each, LATCH and LATCHB on no neighbouring tracks, no TAIL transistor. The extracted cell decides in 1.962 ns at ss_cold (1.921 ns on the merged netlist), 1.137 ns at tt and 0.791 ns at ff_hot. LATCH still falls after P2D, which rises after the DWA output is valid, so no decision is cut, and clkgen was not changed.
+     - comparator_delay with the project's row of 2.0 ns on the merged extraction at three corners; thresholds, dwa_timing and the core bench on the extracted core; doc/notes/quant-comparator-layout.md
+   * - D2
+     - The extracted core read 57.1 mV at ff_hot with no mismatch: outward ladder error from wiring that does not scale with the MIM, a decision shunt fitted on the schematic comparator, and a drawn comparator offset of -2.3 to -3.0 mV referred by 8.2.
+     - blocks threshold_error and threshold_error_mismatch
+     - Node gains raised (D3), the comparator's loads drawn exactly symmetric (systematic offset -0.09, -0.18 and -0.32 mV at ss_cold, tt and ff_hot), and the grid solved on the new extraction over the 0.9 to 1.1 scales that stand for the capacitor corners (6.8 mV worst computed). The decision shunt was not fitted again on the extracted comparator; the grid uses the shunt fitted on the schematic comparator.
+     - thresholds (three corners and eight samples) and the core bench, both on the extracted core
+   * - D3
+     - The ladder was not compact (79,269 um2, units filling 42% of their pitch), its floating nodes carried 97 to 226 fF of wiring through a bus under the array with every switch at the left, node 3's gain was 0.24, and the routes to the comparators were not drawn.
+     - degrades both threshold rows
+     - qladder redrawn at 39,098 um2 with each node's wiring local to a channel above its comparator, the switches mirrored about the axis and the routes drawn in the cell. The nodes carry 46 to 80 fF, the gains are 0.673, 0.461, 0.375 and 0.334 (referral 2.97 to 5.99) and the grid is 56, 60, 108, 149, 7 + 7.
+     - thresholds and the core bench on the extracted core; doc/notes/ladder-compact-layout.md, doc/notes/ladder_grid.md; the joining of the cells stands in signoff/pending (quantizer_core_routes)
+   * - D4
+     - Two transmission gates of 8u/16u in series left the input plates up to 10.5 mV short of the pins at the latch edge at ss_cold.
+     - degrades threshold_error at ss_cold and the loop's quantizer input
+     - Plate, test and select gates 24u/48u: at most 0.56 mV at ss_cold in a design deck on the schematic.
+     - thresholds and the core bench at ss_cold on the extracted core; doc/notes/ladder-plate-settling.md
+   * - D5
+     - The supply tone reaches x1 through the clock levels of INT1's top-plate and reset switches and OTA1's CMFB switches.
+     - blocks ota1_psrr at ss_cold and ff_hot
+     - Not built yet: switches driven from a level that does not follow VDD.
+     - ota1_psrr (signoff/pending)
+   * - D6
+     - The running loop weighs the supply tone 6 dB above the row's OTA-referred figure.
+     - leaves the sndr row without margin
+     - Not built yet: model_sndr injects the tone with that referral.
+     - model_sndr (not built yet, signoff/pending)
+   * - D7
+     - The 6 dB gain-drop rows do not predict SNDR; the model needs gain against swing.
+     - the model's inputs
+     - Not built yet: the model takes A(v) and the clip level from ota_swing's method.
+     - ota_swing; model_sndr (not built yet)
+   * - D8
+     - OTA2's tail stack has less room than one tail half needs at ss, -40 C, 1.32 V, and is in triode at 1.08 V.
+     - loses the common-mode loop at a crossing
+     - Not built yet.
+     - int2_loop at that crossing (signoff/pending, int2_loop_ss_cold_high_supply)
+   * - D9
+     - CI ran 16 simulations on 8 cores, which inflated every run's CPU, and ran past time-outs on a shared machine.
+     - CI near its 120-minute limit
+     - The configurations run one after the other and dc_transfer's five inputs one after the other, so no more ngspice runs than cores are alive. The drawn cells are simulated from a merged extraction, the quantizer benches set KLU, ota1_psrr starts its fit after 36 cycles (0.13 dB from 40 at ss_cold), and dc_transfer's time-out is 150 minutes.
+     - README CI tally with the most runs at once; doc/notes/psrr-start-up.md, doc/notes/whole-circuit-solver.md
+   * - D10
+     - Thin margins: phase gap 0.321 ns at ff, -40 C, OTA1's loop common mode 0.6095 V, P2D 4.298 ns and the window 15.30 ns at ss, 85 C.
+     - degrades margins
+     - clkgen was not changed, because the redrawn comparator decides before P2D, so the margins stand as measured. The early lead has a lower bound only (row early_lead).
+     - clock_phases with phase_gap_min, early_lead, p2d_delay_slow_hot and int1_window_slow_hot; ota_swing
