@@ -13,8 +13,8 @@ LOG = (CASES / "ci_tally" / "ngspice-cpu.log").read_text()
 
 def test_sums_by_configuration_and_bench():
     table = ci_tally.tally(ci_tally.parse(LOG))
-    assert table[("texladq", "dc_transfer")] == [2, 1, pytest.approx(900.5), pytest.approx(900.1), 1]
-    assert table[("texladq", "ota1_psrr")] == [1, 1, pytest.approx(121.0), pytest.approx(125.0), 0]
+    assert table[("texladq", "dc_transfer")] == [2, 1, pytest.approx(900.5), pytest.approx(900.1), 1, pytest.approx(1300.1)]
+    assert table[("texladq", "ota1_psrr")] == [1, 1, pytest.approx(121.0), pytest.approx(125.0), 0, pytest.approx(125.0)]
     assert table[("quantizer_core", "thresholds")][2] == pytest.approx(60.0)
 
 
@@ -27,7 +27,7 @@ def test_longest_run_is_picked_in_either_order():
 
 def test_table_total():
     text = ci_tally.markdown(ci_tally.tally(ci_tally.parse(LOG)))
-    assert text.splitlines()[-1] == "| all | | 4 | 1 | | 18.0 | |"
+    assert text.splitlines()[-1] == "| all | | 4 | 1 | | 18.0 | | |"
     assert text.splitlines()[2].startswith("| texladq | dc_transfer | 2 | 1 | 1 | 15.0 |")
 
 
@@ -46,12 +46,12 @@ def test_folder_outside_signoff_fails():
 
 def test_build_runs_are_their_own_group():
     table = ci_tally.tally(ci_tally.parse("2 1 4 0 /ci/build/dwa"))
-    assert table == {("build", "dwa"): [1, 1, 3.0, 4.0, 0]}
+    assert table == {("build", "dwa"): [1, 1, 3.0, 4.0, 0, 4.0]}
 
 
 def test_test_runs_are_their_own_group():
     table = ci_tally.tally(ci_tally.parse("1 0 1 0 /tmp/pytest-of-root/pytest-7/test_a0\n1 0 2 5 /tmp/pytest-of-root/pytest-7/test_b0"))
-    assert table == {("pytest", "tests"): [2, 2, 2.0, 2.0, 0]}
+    assert table == {("pytest", "tests"): [2, 2, 2.0, 2.0, 0, 2.0]}
 
 
 def test_most_at_once():
@@ -67,3 +67,11 @@ def test_most_at_once_in_either_order():
 
 def test_touching_runs_do_not_overlap():
     assert ci_tally.most_at_once(ci_tally.parse("1 0 10 0 /ci/build/a\n1 0 10 10 /ci/build/b")) == 1
+
+
+def test_bench_run_spans_its_runs_in_either_order():
+    text = "1 0 10 100 /ci/build/signoff/texladq/spec/dc_transfer/tt/m99\n1 0 20 110 /ci/build/signoff/texladq/spec/dc_transfer/tt/m45\n" \
+           "1 0 5 0 /ci/build/signoff/texladq/spec/dc_transfer/ss_cold/m99"
+    for order in (text.splitlines(), text.splitlines()[::-1]):
+        table = ci_tally.tally(ci_tally.parse("\n".join(order)))
+        assert table[("texladq", "dc_transfer")][5] == pytest.approx(30.0)

@@ -54,18 +54,19 @@ def place(folder):
 
 def tally(runs):
     """{(configuration, bench): [ngspice runs, run folders, CPU seconds, longest run's elapsed seconds,
-    runs that exited with an error]}"""
-    table = collections.defaultdict(lambda: [0, set(), 0.0, 0.0, 0])
-    for cpu, elapsed, _, folder, note in runs:
+    runs that exited with an error, longest span of one run folder from its first start to its last end]}"""
+    table = collections.defaultdict(lambda: [0, {}, 0.0, 0.0, 0])
+    for cpu, elapsed, start, folder, note in runs:
         configuration, bench, run = place(folder)
         entry = table[(configuration, bench)]
         entry[0] += 1
-        entry[1].add(run)
+        first, last = entry[1].get(run, (start, start + elapsed))
+        entry[1][run] = (min(first, start), max(last, start + elapsed))
         entry[2] += cpu
         entry[3] = max(entry[3], elapsed)
         entry[4] += bool(note)
-    return {key: [count, len(folders), cpu, longest, failed]
-            for key, (count, folders, cpu, longest, failed) in table.items()}
+    return {key: [count, len(spans), cpu, longest, failed, max(last - first for first, last in spans.values())]
+            for key, (count, spans, cpu, longest, failed) in table.items()}
 
 
 def most_at_once(runs):
@@ -79,15 +80,17 @@ def most_at_once(runs):
 
 
 def markdown(table):
-    lines = ["| configuration | bench | ngspice runs | runs with an error exit | corners and samples | CPU, min | longest run, min |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| configuration | bench | ngspice runs | runs with an error exit | corners and samples | CPU, min "
+             "| longest run, min | longest bench run, min |",
+             "|---|---|---|---|---|---|---|---|"]
     total = 0.0
-    for (configuration, bench), (count, folders, cpu, longest, failed) in sorted(table.items(),
-                                                                                key=lambda item: -item[1][2]):
-        lines.append(f"| {configuration} | {bench} | {count} | {failed} | {folders} | {cpu / 60:.1f} | {longest / 60:.1f} |")
+    for (configuration, bench), (count, folders, cpu, longest, failed, span) in sorted(table.items(),
+                                                                                      key=lambda item: -item[1][2]):
+        lines.append(f"| {configuration} | {bench} | {count} | {failed} | {folders} | {cpu / 60:.1f} | {longest / 60:.1f} "
+                     f"| {span / 60:.1f} |")
         total += cpu
     lines.append(f"| all | | {sum(entry[0] for entry in table.values())} | {sum(entry[4] for entry in table.values())} "
-                 f"| | {total / 60:.1f} | |")
+                 f"| | {total / 60:.1f} | | |")
     return "\n".join(lines)
 
 
