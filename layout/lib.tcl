@@ -122,15 +122,15 @@ proc channel_nets {channel} {
 # a row of single-finger transistors; a slot is {instance device fraction ?x?} or {instance DUMMY {w l}}
 # and a device with ng fingers becomes ng instances; returns {left right bottom top}
 # flip turns the row upside down, gate contacts on the far side from the usual one
-proc place_row {devices slots y0 kind row {dry 0} {flip 0}} {
+proc place_row {devices slots y0 kind row {dry 0} {flip 0} {x0 0.0}} {
     global device_gap
     set sign [expr {($kind eq "pmos") != $flip ? 1 : -1}]
     set rail [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
-    set x 0.0
+    set x $x0
     set extent [list 1e9 -1e9 1e9 -1e9]
     set first 1
     foreach slot $slots {
-        lassign $slot instance device fraction wanted
+        lassign $slot instance device fraction wanted swap
         if {$device eq "DUMMY"} {
             lassign $fraction w l
             set copies 1
@@ -144,6 +144,7 @@ proc place_row {devices slots y0 kind row {dry 0} {flip 0}} {
             set w [snap5 [expr {double([spice_um [dict get $values w]]) * $fraction / $copies}]]
             set l [spice_um [dict get $values l]]
         }
+        if {$swap ne "" && $swap} {lassign [list $source $drain] drain source}
         set pitch [expr {$l + 0.38}]
         set half [expr {$pitch / 2.0 + 0.15}]
         for {set copy 0} {$copy < $copies} {incr copy} {
@@ -315,6 +316,23 @@ proc tap_strip {net y} {
 
 # an M4 column for each net with more than one track or a strap, at the mean of its spans; a net in
 # fixed_columns gets its column at the given x even with one track, and no column comes near those
+# tap strips run from left to right once the cell's width is known
+proc draw_tap_strips {left right} {
+    global straps
+    foreach net {VDD VSS} {
+        if {![info exists straps($net)]} continue
+        set spans {}
+        foreach strap $straps($net) {
+            set y [lindex $strap 0]
+            lappend spans [list $y $left $right]
+            paint_box [expr {$net eq "VDD" ? "ntap" : "ptap"}] $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+            paint_box [expr {$net eq "VDD" ? "ntapc" : "ptapc"}] [expr {$left + 0.1}] [expr {$y - 0.15}] [expr {$right - 0.1}] [expr {$y + 0.15}]
+            if {$net eq "VDD"} {paint_box nwell [expr {$left - 0.4}] [expr {$y - 0.65}] [expr {$right + 0.4}] [expr {$y + 0.65}]}
+        }
+        set straps($net) $spans
+    }
+}
+
 proc route_columns {} {
     global tracks straps column_pitch track_width fixed_columns
     if {![info exists fixed_columns]} {set fixed_columns [dict create]}
@@ -487,19 +505,7 @@ proc draw_cell {cell ports rows order} {
         incr index
     }
 
-    # tap strips run the full width once it is known
-    foreach net {VDD VSS} {
-        if {![info exists straps($net)]} continue
-        set spans {}
-        foreach strap $straps($net) {
-            set y [lindex $strap 0]
-            lappend spans [list $y $left $right]
-            paint_box [expr {$net eq "VDD" ? "ntap" : "ptap"}] $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
-            paint_box [expr {$net eq "VDD" ? "ntapc" : "ptapc"}] [expr {$left + 0.1}] [expr {$y - 0.15}] [expr {$right - 0.1}] [expr {$y + 0.15}]
-            if {$net eq "VDD"} {paint_box nwell [expr {$left - 0.4}] [expr {$y - 0.65}] [expr {$right + 0.4}] [expr {$y + 0.65}]}
-        }
-        set straps($net) $spans
-    }
+    draw_tap_strips $left $right
 
     set columns [route_columns]
     label_ports $ports $columns

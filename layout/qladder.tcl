@@ -376,18 +376,7 @@ foreach item $extents {
 }
 tap_strip VDD [expr {$cursor + 0.45}]
 
-# tap strips across the cell
-foreach net {VDD VSS} {
-    set spans {}
-    foreach strap $straps($net) {
-        set y [lindex $strap 0]
-        lappend spans [list $y $left_edge $right_edge]
-        paint_box [expr {$net eq "VDD" ? "ntap" : "ptap"}] $left_edge [expr {$y - 0.25}] $right_edge [expr {$y + 0.25}]
-        paint_box [expr {$net eq "VDD" ? "ntapc" : "ptapc"}] [expr {$left_edge + 0.1}] [expr {$y - 0.15}] [expr {$right_edge - 0.1}] [expr {$y + 0.15}]
-        if {$net eq "VDD"} {paint_box nwell [expr {$left_edge - 0.4}] [expr {$y - 0.65}] [expr {$right_edge + 0.4}] [expr {$y + 0.65}]}
-    }
-    set straps($net) $spans
-}
+draw_tap_strips $left_edge $right_edge
 
 set columns [route_columns]
 label_ports {VDD VSS QP QN INP INN VREFP VREFN VCM P1 P1B P2D P2DB TEST} $columns

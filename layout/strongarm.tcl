@@ -26,62 +26,14 @@ proc mirrored_slots {left axis} {
     return $slots
 }
 
-# place_row with a left edge and with flipped devices; a slot is {instance device fraction flip}
+# place_row from a left edge, with flipped devices; a slot is {instance device fraction flip}
 proc mirrored_row {devices slots x0 y0 kind row {dry 0}} {
-    global device_gap
-    set sign [expr {$kind eq "pmos" ? 1 : -1}]
-    set rail [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
-    set x $x0
-    set extent [list 1e9 -1e9 1e9 -1e9]
-    set first 1
+    set converted {}
     foreach slot $slots {
         lassign $slot instance device fraction flip
-        if {$device eq "DUMMY"} {
-            lassign $fraction w l
-            set copies 1
-            set drain $rail; set gate $rail; set source $rail
-        } else {
-            set info [dict get $devices $device]
-            set values [dict get $info values]
-            lassign [dict get $info nets] drain gate source
-            set ng [expr {[dict exists $values ng] ? [dict get $values ng] : 1}]
-            set copies [expr {max(1, int(round($ng * $fraction)))}]
-            set w [snap5 [expr {double([spice_um [dict get $values w]]) * $fraction / $copies}]]
-            set l [spice_um [dict get $values l]]
-        }
-        if {$flip ne "" && $flip} {lassign [list $source $drain] drain source}
-        set pitch [expr {$l + 0.38}]
-        set half [expr {$pitch / 2.0 + 0.15}]
-        for {set copy 0} {$copy < $copies} {incr copy} {
-            if {!$first} {set x [expr {$x + $half}]}
-            set x [snap5 $x]
-            set name [expr {$copies > 1 ? "${instance}_$copy" : $instance}]
-            if {!$dry} {
-                set top_contact [expr {$kind eq "pmos"}]
-                place [generated_def sg13_lv_$kind w $w l $l nf 1 topc $top_contact botc [expr {!$top_contact}] viagate 0] $name $x $y0
-            }
-            set centre [expr {$y0 - $sign * 0.095}]
-            set gate_y [expr {$centre + $sign * ($w / 2.0 + 0.22)}]
-            set via_y [expr {$gate_y + $sign * 0.45}]
-            set end_y [expr {$centre - $sign * ($w / 2.0 + 0.15)}]
-            foreach column [list [expr {$x - $pitch / 2.0}] [expr {$x + $pitch / 2.0}]] net [list $drain $source] {
-                if {!$dry} {paint_box metal1 [expr {$column - 0.1}] $centre [expr {$column + 0.1}] $end_y}
-                add_terminal "$row.sd" $net $column $centre
-            }
-            if {!$dry} {
-                paint_box metal1 [expr {$x - 0.1}] $gate_y [expr {$x + 0.1}] [expr {$via_y + $sign * 0.15}]
-                paint_square via1 $x $via_y 0.3
-            }
-            add_terminal "$row.gate" $gate $x $via_y
-            lset extent 0 [expr {min([lindex $extent 0], $x - $half)}]
-            lset extent 1 [expr {max([lindex $extent 1], $x + $half)}]
-            lset extent 2 [expr {min([lindex $extent 2], $centre - $w / 2.0 - 0.15, $via_y - 0.15)}]
-            lset extent 3 [expr {max([lindex $extent 3], $centre + $w / 2.0 + 0.15, $via_y + 0.15)}]
-            set x [expr {$x + $half + $device_gap}]
-            set first 0
-        }
+        lappend converted [list $instance $device $fraction {} $flip]
     }
-    return $extent
+    return [place_row $devices $converted $y0 $kind $row $dry 0 $x0]
 }
 
 # rppd segments in series, the left resistor chained from the left edge and its mirror from the

@@ -15,11 +15,11 @@ The tt thresholds run with the preamplifier on grid 60, 51, 82, 113, 14 read the
 
 Shunts of 5.90, 8.85, 8.43 and 3.73% of C0 at nodes 0 to 3 (the same on every chain) reproduced them within 0.3 mV. That schematic carried 1.5 fF of route and 0.6% of the next capacitor's bottom plate at each node, which leaves 3.10, 4.68, 4.24 and 2.10 units for the preamplifiers.
 
-The same fit on the schematic with the drawn wiring as wire loads (grid 56, 80, 162, 231, 16, `signoff sim signoff/quantizer_core.toml thresholds --corner tt --schematic -D netlists=xschem`) read the thresholds 0.3, 2.1, 4.0 and 6.0 mV outward at the pins from nodes 0 to 3, which 2.7 units more at node 0 reproduce within 0.34 mV. A shunt at a node does not move that node's own threshold, so this run fixes the shunts at nodes 1 to 3 only through node 0's and leaves them as they were. The decision shunt is therefore 5.80, 4.68, 4.24 and 2.10 units (64, 51, 47 and 23 fF), COMPARATOR_SHUNTS in ladder.py.
+The same fit on the schematic with the drawn wiring as wire loads (grid 56, 80, 162, 231, 16, `signoff sim signoff/quantizer_core.toml thresholds --corner tt --schematic -D netlists=xschem`) read the thresholds 0.3, 2.1, 4.0 and 6.0 mV outward at the pins from nodes 0 to 3, which 2.7 units more at node 0 reproduce within 0.34 mV. A shunt at a node does not move that node's own threshold, so this run fixes the shunts at nodes 1 to 3 only through node 0's and leaves them as they were. The decision shunt is therefore 5.80, 4.68, 4.24 and 2.10 units (64, 51, 47 and 23 fF), COMPARATOR_SHUNTS in ladder.py. It was fitted on the schematic comparator and has not been fitted again on the drawn one, whose input wiring adds a few fF a node; the built grid is solved with it, and the extracted core's thresholds (doc/quantizer.md) show what is left.
 
 ## Drawn wiring
 
-The drawn ladder adds 46 to 80 fF of wiring at each floating node: 4 to 6 fF to the partner node, 12 to 26 fF to each neighbour along the chain, 14 to 27 fF to fixed nets (mostly the substrate under the next capacitor's bottom plate) and 11 to 12 fF from node 0 to its own input plate (doc/layout.md). `pair_gains` solves both chains of a pair together with every coupling in its place, and `ladder.drawn_wiring` reads them from the extracted netlist. The schematic carries the mean of both pairs' wiring as wire loads between the same nets (PAIR_WIRING in xschem/schematics.py).
+The drawn ladder adds 46 to 80 fF of wiring at each floating node: 4 to 6 fF to the partner node, 12 to 26 fF to each neighbour along the chain, 14 to 27 fF to fixed nets (mostly the substrate under the next capacitor's bottom plate) and 11 to 12 fF from node 0 to its own input plate (doc/layout.md). `pair_gains` solves both chains of a pair together with every coupling in its place, and `ladder.drawn_wiring` reads them from the extracted netlist. The schematic carries no wire loads, since both configurations simulate the extracted ladder.
 
 ## Grid
 

@@ -85,3 +85,7 @@ A pmos of 1u/0.13u from TAIL to VDD, gated by LATCH, was added by hand to the ex
 | ff_hot | -0.004 mV | -0.035 mV | -2.41 mV | +1.85 mV |
 
 The memory at ss_cold falls by two thirds but stays above the 0.24 mV that the bench's probe makes at the comparator, and the systematic offset moves by up to 4 mV, so the device is not in the design. It has to be drawn and judged with the decision delay, the offset and the core bench before it can be.
+
+## Cause at ss_cold and fix
+
+The memory that the drawn comparator kept at ss_cold was not held on TAIL. The drawn cell decided in 4.5 to 4.9 ns at 2 mV, so a decision near the threshold was still open when LATCH fell, and the SR latch kept the previous code. Holding LATCH 3 ns longer took the memory from 1.07 to 0.016 mV with TAIL floating as before. The comparator was redrawn compactly (quant-comparator-layout.md) and decides in 1.92 ns at ss_cold on its merged extraction, well before LATCH falls after P2D, so no TAIL device was added. The core bench on the extracted core then passes its memory check at ss_cold (8.496 mV worst error), tt and ff_hot.
