@@ -186,54 +186,6 @@ proc place_row {devices slots y0 kind row {dry 0} {flip 0} {x0 0.0}} {
     return $extent
 }
 
-# a row of rppd segments, each resistor cut into equal segments joined in series by the channels
-# above and below; order lists a device or DUMMY for each position, left to right
-proc place_resistor_row {devices order segments y0 kind row {dry 0}} {
-    global resistor_pitch
-    set counts [dict create]
-    set x 0.0
-    set extent [list 1e9 -1e9 1e9 -1e9]
-    foreach device $order {
-        if {$device eq "DUMMY"} {
-            set bottom VSS; set top VSS
-            dict for {name info} $devices {if {[dict get $info model] eq "rppd"} break}
-        } else {
-            set info [dict get $devices $device]
-            dict incr counts $device
-            set k [dict get $counts $device]
-            lassign [dict get $info nets] plus minus
-            set nodes [list $plus]
-            for {set i 1} {$i < $segments} {incr i} {lappend nodes ${device}_$i}
-            lappend nodes $minus
-            set lower [lindex $nodes [expr {$k - 1}]]
-            set upper [lindex $nodes $k]
-            if {$k % 2} {set bottom $lower; set top $upper} else {set bottom $upper; set top $lower}
-        }
-        set values [dict get $info values]
-        set w [spice_um [dict get $values w]]
-        set l [snap5 [expr {[spice_um [dict get $values l]] / $segments}]]
-        set height [expr {$l + 0.86}]
-        if {!$dry} {
-            set def [generated_def rppd w $w l $l nx 1 guard 0 bar 0]
-            box 0 0 0 0
-            getcell $def child ll parent [um $x] [um $y0]
-            identify ${row}_[incr counts_all]
-        }
-        set centre [expr {$x + $w / 2.0}]
-        add_terminal "$row.bottom" $bottom $centre [expr {$y0 + 0.19}]
-        add_terminal "$row.top" $top $centre [expr {$y0 + $height - 0.19}]
-        lset extent 0 [expr {min([lindex $extent 0], $x - 0.2)}]
-        lset extent 1 [expr {max([lindex $extent 1], $x + $w + 0.2)}]
-        lset extent 2 [expr {min([lindex $extent 2], $y0)}]
-        lset extent 3 [expr {max([lindex $extent 3], $y0 + $height)}]
-        set x [expr {$x + $resistor_pitch}]
-    }
-    dict for {device count} $counts {
-        if {$count != $segments} {error "$device has $count segments, not $segments"}
-    }
-    return $extent
-}
-
 # the track of each net of a channel in order, as {net slot}, and the count of tracks; SHIELD:NET in the
 # order adds a track of NET across the whole channel; with pack, nets whose spans (widened to
 # net_hulls, where their columns will fall) lie apart share a track
@@ -301,21 +253,12 @@ proc route_channel {channel order y_start direction {pack 0}} {
     return [expr {$y_start + $direction * max(1, $count) * $track_pitch}]
 }
 
-proc channel_height {channel order} {
-    global track_pitch
-    set count [llength [channel_nets $channel]]
-    foreach net $order {if {[string match SHIELD:* $net]} {incr count}}
-    return [expr {max(1, $count) * $track_pitch}]
-}
-
 # tap strips are drawn across the cell once its width is known, and join their rail's column
 proc tap_strip {net y} {
     global straps
     lappend straps($net) [list $y 0 0]
 }
 
-# an M4 column for each net with more than one track or a strap, at the mean of its spans; a net in
-# fixed_columns gets its column at the given x even with one track, and no column comes near those
 # tap strips run from left to right once the cell's width is known
 proc draw_tap_strips {left right} {
     global straps
@@ -333,6 +276,8 @@ proc draw_tap_strips {left right} {
     }
 }
 
+# an M4 column for each net with more than one track or a strap, at the mean of its spans; a net in
+# fixed_columns gets its column at the given x even with one track, and no column comes near those
 proc route_columns {} {
     global tracks straps column_pitch track_width fixed_columns
     if {![info exists fixed_columns]} {set fixed_columns [dict create]}
@@ -442,74 +387,4 @@ proc place_array {groups joints} {
         incr number
     }
     return $extents
-}
-
-# a cell of transistor rows, bottom up, each row {kind slots tap}, with channels on both sides of
-# each row
-proc draw_cell {cell ports rows order} {
-    global root terminals tracks straps channel_margin
-    array unset terminals
-    array unset tracks
-    array unset straps
-    set devices [read_netlist [file join $root build lvs $cell.spice] $cell]
-    load $cell -force
-    select top cell
-    erase *
-
-    set used {}
-    foreach row $rows {
-        foreach slot [lindex $row 1] {lappend used [expr {[lindex $row 0] eq "rppd" ? $slot : [lindex $slot 1]}]}
-    }
-    dict for {name info} $devices {
-        if {[dict get $info model] ne "cap_cmim" && [lsearch -exact $used $name] < 0} {error "$cell: $name is not placed"}
-    }
-
-    # dry run for the channel heights, then each row in turn from the bottom
-    set cursor 0.0
-    set left 1e9; set right -1e9
-    set index 0
-    foreach row $rows {
-        lassign $row kind slots tap
-        set name r$index
-        if {$kind eq "rppd"} {
-            set placer [list place_resistor_row $devices $slots $tap]
-            set below bottom
-            set above top
-            set tap ""
-        } else {
-            set placer [list place_row $devices $slots]
-            set below [expr {$kind eq "pmos" ? "sd" : "gate"}]
-            set above [expr {$kind eq "pmos" ? "gate" : "sd"}]
-        }
-        set probe [{*}$placer 0 $kind probe 1]
-        set height [channel_height probe.$below $order]
-        array unset terminals probe.*
-        if {$tap ne "" && $kind eq "nmos"} {
-            tap_strip VSS [expr {$cursor + 0.45}]
-            set cursor [expr {$cursor + 1.0}]
-        }
-        set y0 [snap5 [expr {$cursor + $height + 2 * $channel_margin - [lindex $probe 2]}]]
-        set extent [{*}$placer $y0 $kind $name]
-        route_channel $name.$below $order [expr {[lindex $extent 2] - $channel_margin}] -1
-        set cursor [route_channel $name.$above $order [expr {[lindex $extent 3] + $channel_margin}] 1]
-        if {$kind eq "pmos"} {
-            paint_box nwell [expr {[lindex $extent 0] - 0.6}] [expr {[lindex $extent 2] - 0.5}] [expr {[lindex $extent 1] + 0.6}] [expr {$cursor + 0.5}]
-        }
-        if {$tap ne "" && $kind eq "pmos"} {
-            tap_strip VDD [expr {$cursor + 0.45}]
-            set cursor [expr {$cursor + 1.0}]
-        }
-        set cursor [expr {$cursor + 1.0}]
-        set left [expr {min($left, [lindex $extent 0])}]
-        set right [expr {max($right, [lindex $extent 1])}]
-        incr index
-    }
-
-    draw_tap_strips $left $right
-
-    set columns [route_columns]
-    label_ports $ports $columns
-    select top cell
-    gds write $cell.gds
-    return $columns
 }
