@@ -14,4 +14,4 @@ The time-outs of thresholds, dwa_timing, dc_transfer and the core's thresholds b
 
 ## One simulation a core
 
-Two configurations side by side, and dc_transfer's five inputs side by side within one of signoff's runs, later put about 16 simulations on the 8 cores, which inflated every run's CPU by about 1.5 times and stretched modulator_sine to 70 minutes of wall time. signoff starts as many bench runs as the machine has cores and counts a command bench as one of them. CI therefore runs the configurations one after the other, and dc_transfer runs its five inputs one after the other, each from its own supply ramp, so no more ngspice runs are alive than cores. Its time-out is 150 minutes, twice the five inputs of the slowest corner with margin. A time-out is a wall-clock safety and is kept at least twice the bench run's measured time at one simulation a core (README, CI time).
+Two configurations side by side, and dc_transfer's five inputs side by side within one of signoff's runs, later put about 16 simulations on the 8 cores, which inflated every run's CPU by about 1.5 times and stretched modulator_sine to 70 minutes of wall time. signoff starts as many bench runs as the machine has cores and counts a command bench as one of them. CI therefore runs the configurations one after the other, and dc_transfer runs its five inputs one after the other, each from its own supply ramp, so no more ngspice runs are alive than cores. Its time-out is 150 minutes, more than three times the 45.8 minutes that its slowest corner took in the CI run of commit 343ad57. A time-out is a wall-clock safety and is kept at least twice the bench run's measured time at one simulation a core (README, CI time).
