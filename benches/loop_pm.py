@@ -191,9 +191,9 @@ def transient(work, header, cells, vdd, pulsed=False):
                   f"vrstn rstnsrc 0 pwl(0 0 {reset_end}n 0 {reset_end + 0.1}n {vdd})", "rrstn rstnsrc rstn 50",
                   "xclocks vddphase 0 clk rstn test p1 p1b p1e p1eb p2 p2b p2d p2db latch ps psb rst rstb clkgen"]
     nodes = sorted({node for _, a, b in held_pairs() for node in (a, b)} | set(floating_plates()) | {"p2", "p2d"})
-    # with the extracted ladder the default solver found no starting point for the pulsed deck at ss_cold;
-    # KLU does, and the AC decks that follow keep the default solver
-    body = circuit(vdd, phases) + probes(None) + [".option klu"]
+    # with the extracted ladder the default solver found no starting point for the pulsed deck at ss_cold,
+    # and KLU none for the clkgen deck at ff, -40 C, so each deck keeps the solver that starts it everywhere
+    body = circuit(vdd, phases) + probes(None) + [".option klu"] * pulsed
     saved = " ".join(f"v({node})" for node in nodes)
     supplies = "i(vddint1) i(vddint2) i(vddbias) i(vbiassupply)"
     control = [f"save {saved} {supplies}", f"tran 20p {CYCLES * PERIOD * 1e9:.4f}n 0 50p", "rusage totiter cputime",

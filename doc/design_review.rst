@@ -266,7 +266,7 @@ case, or says that the part is not built yet.
      - CI ran 16 simulations on 8 cores, which inflated every run's CPU, and ran past time-outs on a shared machine.
      - CI near its 120-minute limit
      - The configurations run one after the other and dc_transfer's five inputs one after the other, so no more ngspice runs than cores are alive. The drawn cells are simulated from a merged extraction, the quantizer benches set KLU, ota1_psrr starts its fit after 36 cycles (0.13 dB from 40 at ss_cold), and dc_transfer's time-out is 150 minutes.
-     - README CI tally with the most runs at once; doc/notes/psrr-start-up.md, doc/notes/whole-circuit-solver.md
+     - README CI tally with the most runs at once (CI runs of commits 343ad57 and 353d990: 49.9 and 56.9 min, at most 8 ngspice runs at once); doc/notes/psrr-start-up.md, doc/notes/whole-circuit-solver.md
    * - D10
      - Thin margins: phase gap 0.321 ns at ff, -40 C, OTA1's loop common mode 0.6095 V, P2D 4.298 ns and the window 15.30 ns at ss, 85 C.
      - degrades margins

@@ -88,7 +88,17 @@ The delays are from `signoff sim signoff/texladq.toml comparator_delay --corner 
 
 ## Figures
 
-FIGURES_PLACEHOLDER
+All figures are from the whole CI run of commit 353d990 on a clean clone, with the ladder and the comparators from their merged extraction and the rest of each bench from its schematics.
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| worst threshold error at the input, quantizer behind clkgen, INT2 and bias | 7.324 mV | 9.082 mV | 11.426 mV | thresholds |
+| worst of 8 mismatch samples at tt | 36.035 mV (sample 4) | | | thresholds |
+| worst threshold error at the input, the drawn core alone | 5.566 mV | 7.910 mV | 15.527 mV | thresholds (core) |
+| latch edge to DWA output valid at 2 mV through the ladder | 1.747 ns | 2.956 ns | 1.206 ns | dwa_timing |
+| LATCH to D at 2 mV from 50 ohm | 1.112 ns | 1.921 ns | 0.774 ns | comparator_delay |
+
+The eight samples read 17.87, 25.49, 19.63, 36.04, 27.25, 10.25, 23.73 and 29.59 mV (samples 1 to 8). At ss_cold the comparator driven from the ladder decides in 2.269 ns, within its 2.5 ns, and P2D rises 0.68 ns after the DWA output is valid (design run `signoff sim signoff/texladq.toml dwa_timing --corner ss_cold` on the same netlists). Every run passed the memory check. The resolution of every threshold run is 0.59 mV at the input.
 
 ## Test mode
 
