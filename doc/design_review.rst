@@ -272,3 +272,8 @@ case, or says that the part is not built yet.
      - degrades margins
      - clkgen was not changed, because the redrawn comparator decides before P2D, so the margins stand as measured. The early lead has a lower bound only (row early_lead).
      - clock_phases with phase_gap_min, early_lead, p2d_delay_slow_hot and int1_window_slow_hot; ota_swing
+   * - E1
+     - With RSTN high from power-up, x1 and q saturated within two clocks and every code read 8 (tt, whole circuit).
+     - no start without reset
+     - Power-up reset stated in the README, circuit unchanged.
+     - startup holds RSTN low 16 periods

@@ -1,6 +1,6 @@
 # texladq
 
-texladq is a second-order, nine-level switched-capacitor delta-sigma modulator for the baseband of a narrowband IoT receiver, on IHP SG13G2. It samples at 25.6 MHz with an oversampling ratio of 64 (200 kHz band), has a 1.2 Vpp differential full scale and runs from 1.08 to 1.32 V over -40 to 85 C. Its quantizer is a capacitive ladder with eight comparators (a static PMOS preamplifier ahead of a StrongARM latch) sharing one zero threshold, and the feedback DAC is an eight-unit cap_cmim array whose units are rotated by data-weighted averaging. Clock, references and the 20 uA bias current come from outside.
+texladq is a second-order, nine-level switched-capacitor delta-sigma modulator for the baseband of a narrowband IoT receiver, on IHP SG13G2. It samples at 25.6 MHz with an oversampling ratio of 64 (200 kHz band), has a 1.2 Vpp differential full scale and runs from 1.08 to 1.32 V over -40 to 85 C. Its quantizer is a capacitive ladder with eight comparators (a static PMOS preamplifier ahead of a StrongARM latch) sharing one zero threshold, and the feedback DAC is an eight-unit cap_cmim array whose units are rotated by data-weighted averaging. Clock, references and the 20 uA bias current come from outside. RSTN must be held low at power-up until VDD, the references, IBIAS and CLK are steady, and then for at least 16 clock periods, as in the startup bench (benches/startup.sp). With RSTN held high from power-up the integrators stay saturated and the modulator does not start.
 
 ```
              +----------------------------------- texladq_core ------------------------------------+

@@ -10,4 +10,4 @@ The delay is set by a 0.5u/1.6u pmos charging a cap_cmim. The long pmos loses cu
 
 ## Fix
 
-The delay capacitor went from 4.1 um to 3.6 um square. P2D now rises 4.298 ns after the latch edge at ss, 85 C (window 15.30 ns), 3.620 ns at ss_cold, 2.645 ns at tt, 2.145 ns at ff_hot and 1.694 ns at ff, -40 C, 1.32 V. The margin over the DWA output (1.22, 2.02 and 0.86 ns at tt, ss_cold, ff_hot) is at least 1.29 ns. Both crossings are rows of the project's configuration.
+The delay capacitor went from 4.1 um to 3.6 um square. P2D now rises 4.298 ns after the latch edge at ss, 85 C (window 15.30 ns), 3.620 ns at ss_cold, 2.645 ns at tt, 2.145 ns at ff_hot and 1.694 ns at ff, -40 C, 1.32 V. Its margin over the DWA output is given in doc/clocks.md. Both crossings are rows of the project's configuration.
