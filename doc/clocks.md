@@ -47,7 +47,7 @@ A transmission gate counts as open once both of its gates are off and as closed 
 | P2D rise to end of phase 2, ns | 15.97 | 16.93 | 17.42 | 15.30 | 17.87 | 15 or more |
 | worst 10 to 90% edge, ps | 356 (P2B) | 295 (P2B) | 279 (P2B) | 424 (P2B) | 212 (P2B) | |
 
-The figures are from the schematic netlist, run as `signoff sim signoff/texladq.toml clock_phases --corner CORNER` (the crossings with `--at temp=85` on ss_cold and `--at temp=-40` on ff_hot) with the gear method at reltol 1e-4. In test mode PS stays below 30 mV and RST within 2 mV of the supply at ff_hot and at ff, -40 C, while P1, P2, P2D and LATCH keep running. Clock power is 0.207 mW at ff_hot and 0.184 mW at ff, -40 C. P2D rises 0.90, 0.66 and 0.94 ns after the DWA output is valid at tt, ss_cold and ff_hot, which is the latch-to-P2D delay above less dwa_valid in the README's results (extracted ladder and comparators).
+The figures are from the schematic netlist, run as `signoff sim signoff/texladq.toml clock_phases --corner CORNER` (the crossings with `--at temp=85` on ss_cold and `--at temp=-40` on ff_hot) with the gear method at reltol 1e-4. In test mode PS stays below 30 mV and RST within 2 mV of the supply at ff_hot and at ff, -40 C, while P1, P2, P2D and LATCH keep running. Clock power is 0.207 mW at ff_hot and 0.184 mW at ff, -40 C. P2D rises 0.90, 0.66 and 0.94 ns after the DWA output is valid at tt, ss_cold and ff_hot, which is the latch-to-P2D delay above (schematic) less dwa_valid in the README's results (extracted ladder and comparators).
 
 The early lead is set by gate delays, which differ by a factor of about 2.5 between ff at -40 C and ss_cold, so a lead of 0.33 ns at ff, -40 C gives 0.82 ns at ss_cold (doc/notes/clkgen-early-lead-spread.md). The lead has a lower bound only. A longer lead delays P2 and is paid from the phase-2 window, which has rows of its own and is still 15.3 ns at ss, 85 C, and it keeps the ladder's input plates on q while the comparators decide.
 
